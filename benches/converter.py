@@ -1,0 +1,193 @@
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from measure import converter  # noqa: E402
+from measure.waveform import RecordError, read_table  # noqa: E402
+
+# SCHEDULE
+PERIOD = 500e-9
+FRAME = 20 * PERIOD
+RELEASE = 1.0e-6                # rst_n rises between clock edges
+CALIBRATION_CYCLES = 32         # nominal, only to place the inputs; the figure is measured
+TARGETS = (100, 400, 650, 900)  # codes of the four DC inputs, each held mid-code
+EDGE = 10e-9
+SETTLE = 1e-6                   # the input must be still over the last part of tracking
+LIBRARY = ROOT / "build" / "rtl" / "sar_sequencer_cosim.so"
+
+SIGNALS = ["clk", "rst_n", "done", "cal_done", "sample", "vinp", "vinn", "vdd", "idd", "vref", "iref"] + \
+    [f"code{bit}" for bit in range(converter.BITS)] + [f"trim{bit}" for bit in range(5)]
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+osdi {pdk}/libs.tech/ngspice/osdi/psp103.osdi
+osdi {pdk}/libs.tech/ngspice/osdi/psp103_nqs.osdi
+osdi {pdk}/libs.tech/ngspice/osdi/r3_cmc.osdi
+osdi {pdk}/libs.tech/ngspice/osdi/mosvar.osdi
+"""
+
+
+def first_frame():
+    return RELEASE + (CALIBRATION_CYCLES + 2) * PERIOD
+
+
+def input_steps():
+    """PWL points of vinp and vinn.
+
+    Input k changes three quarters into frame k-1, after that frame has sampled, so a
+    calibration a few cycles longer or shorter than nominal still finds it settled.
+    """
+    points_p, points_n = [(0.0, 0.6)], [(0.0, 0.6)]
+    for index, code in enumerate(TARGETS):
+        differential = (code + 0.5) * converter.LSB - 0.6
+        change = first_frame() + (index - 0.25) * FRAME if index else 2e-6
+        points_p += [(change, points_p[-1][1]), (change + EDGE, 0.6 + differential / 2)]
+        points_n += [(change, points_n[-1][1]), (change + EDGE, 0.6 - differential / 2)]
+    return points_p, points_n
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
+
+
+def deck(header, netlist, vdd, vref):
+    points_p, points_n = input_steps()
+    stop = first_frame() + len(TARGETS) * FRAME + 3 * PERIOD
+    save = " ".join(SIGNALS)
+    return f"""* sar_adc converter bench
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/comparator.sp
+.include {ROOT}/spice/sar_adc.sp
+.option method=gear reltol=1e-4
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+vreference vref_source 0 {vref}
+rreference vref_source vref 50
+
+* INPUTS THROUGH 1 KOHM
+vsignalp vinp_source 0 {pwl(points_p)}
+vsignaln vinn_source 0 {pwl(points_n)}
+rsignalp vinp_source vinp 1k
+rsignaln vinn_source vinn 1k
+
+* CLOCK, RESET, ENABLE
+vclock clk_source 0 pulse(0 {vdd} {PERIOD / 2:.9g} 1n 1n {PERIOD / 2 - 1e-9:.9g} {PERIOD:.9g})
+rclock clk_source clk 100
+vreset rst_source 0 pwl(0 0 {RELEASE:.9g} 0 {RELEASE + 1e-9:.9g} {vdd})
+rreset rst_source rst_n 100
+venable en_source 0 pwl(0 0 0.5u 0 0.501u {vdd})
+renable en_source en 100
+
+xadc vinp vinn vref vdd 0 clk rst_n en code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done cal_done sar_adc
+
+* OUTPUT LOADS
+ccode0 code0 0 20f
+ccode1 code1 0 20f
+ccode2 code2 0 20f
+ccode3 code3 0 20f
+ccode4 code4 0 20f
+ccode5 code5 0 20f
+ccode6 code6 0 20f
+ccode7 code7 0 20f
+ccode8 code8 0 20f
+ccode9 code9 0 20f
+cdone done 0 20f
+ccaldone cal_done 0 20f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(rst_n) v(done) v(cal_done) v(xadc.sample) v(vinp) v(vinn) v(vdd) v(vref_source) i(vsupply) i(vreference) {' '.join(f'v(code{b})' for b in range(10))} {' '.join(f'v(xadc.trim{b})' for b in range(5))}
+tran 2n {stop:.9g} 0 5n
+let clk = v(clk)
+let rst_n = v(rst_n)
+let done = v(done)
+let cal_done = v(cal_done)
+let sample = v(xadc.sample)
+let vinp = v(vinp)
+let vinn = v(vinn)
+let vdd = v(vdd)
+let idd = -i(vsupply)
+let vref = v(vref_source)
+let iref = -i(vreference)
+{chr(10).join(f'let code{b} = v(code{b})' for b in range(10))}
+{chr(10).join(f'let trim{b} = v(xadc.trim{b})' for b in range(5))}
+wrdata waves.txt {save}
+.endc
+.end
+"""
+
+
+def simulate(folder, text):
+    (folder / "converter.sp").write_text(text)
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+    link = folder / LIBRARY.name
+    if not LIBRARY.exists():
+        raise RecordError(f"{LIBRARY} is missing: run 'make sequencer' first")
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(LIBRARY)
+    with open(folder / "converter.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "converter.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "converter.log").read_text(errors="replace")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for marker in ("Error", "error:", "Timestep too small", "timestep too small", "aborted"):
+        if marker in text:
+            raise RecordError(f"ngspice reported '{marker}', see {folder / 'converter.log'}")
+    if status.returncode:
+        raise RecordError(f"ngspice exited with {status.returncode}, see {folder / 'converter.log'}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def measure(folder, vdd):
+    half = vdd / 2
+    table = read_table(folder / "waves.txt", SIGNALS)
+    cycles, cal_done = converter.calibration_cycles(table, half)
+    early = converter.early_outputs(table, half, cal_done)
+    trim = sum(1 << bit for bit in range(5) if converter.value_at(table["time"], table[f"trim{bit}"], cal_done) > half)
+    windows = [window for window in converter.track_windows(table, half) if window[1] > cal_done]
+    inputs = converter.frame_inputs(table, windows, SETTLE)
+    results = [(when, code) for when, code in converter.conversions(table, half) if when > cal_done]
+    if len(results) < len(TARGETS) or len(inputs) < len(TARGETS):
+        raise RecordError(f"{len(results)} conversions and {len(inputs)} tracking phases after cal_done, "
+                          f"expected {len(TARGETS)}")
+    expected, measured = [], []
+    for (stop, differential, spread), (when, code) in zip(inputs, results):
+        if spread > converter.LSB / 4:
+            raise RecordError(f"input moved by {spread * 1e3:.3f} mV while tracking before {stop:g} s")
+        expected.append(int(converter.ideal_code(differential)))
+        measured.append(code)
+        print(f"input {differential * 1e3:+.2f} mV: code {code}, ideal {expected[-1]}")
+    starts = [start for start, _ in windows[:len(TARGETS)]] + [results[len(TARGETS) - 1][0]]
+    power = converter.frame_power(table, starts)
+    return {"cal_cycles": cycles, "early_outputs": early, "trim_code": trim,
+            "code_error_lsb": converter.code_errors(expected, measured), "power_uw": power * 1e6}
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
+    try:
+        seconds = simulate(folder, deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vref))
+        figures = measure(folder, vdd)
+    except RecordError as error:
+        print(f"converter bench failed: {error}", file=sys.stderr)
+        return 1
+    figures["cpu_seconds"] = round(seconds, 1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,21 @@
+.subckt bias vdd vss nbias
+* The current is (VDD - replica)/R with no loop, so the preamp output common mode
+* tracks the latch pair threshold at every corner. Six units of the preamp load in all.
+
+* TOP RESISTOR
+* four units make twice the preamp load, which matches the 4:1 tail mirror
+xrb1 vdd top1 vss rppd w=0.5u l=88u b=0
+xrb2 top1 top2 vss rppd w=0.5u l=88u b=0
+xrb3 top2 top3 vss rppd w=0.5u l=88u b=0
+xrb4 top3 nbias vss rppd w=0.5u l=88u b=0
+
+* LATCH PAIR REPLICA
+* a quarter of the latch input device, gm/ID 22 at 2 uA and ss_cold (sg13_lv_nmos.csv, L 0.2 um)
+xmr nbias nbias source vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* LEVEL SHIFT
+* two units lift the replica to about 0.67 V, and the same drop in the tail
+* degeneration makes the mirror insensitive to its drain voltage
+xrs1 source shift vss rppd w=0.5u l=88u b=0
+xrs2 shift vss vss rppd w=0.5u l=88u b=0
+.ends

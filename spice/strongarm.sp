@@ -1,0 +1,26 @@
+.subckt strongarm inp inn strobe outp outn latchp latchn vdd vss
+* TAIL SWITCH
+xmt tail strobe vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* INPUT PAIR
+* four replica widths, 6 mV sigma at the latch, below 1 mV at the input
+xm1 latchn inp tail vss sg13_lv_nmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xm2 latchp inn tail vss sg13_lv_nmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* CROSS-COUPLED PAIRS
+xm3 outn outp latchn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm4 outp outn latchp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm5 outn outp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm6 outp outn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* RESET
+xm7 outn strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm8 outp strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm9 latchn strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm10 latchp strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+cwon outn vss 2f  $ wire load estimate
+cwop outp vss 2f  $ wire load estimate
+cwln latchn vss 2f  $ wire load estimate
+cwlp latchp vss 2f  $ wire load estimate
+.ends

@@ -1,0 +1,216 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import converter, histogram, spectrum, waveform
+from measure.waveform import RecordError
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.2
+HALF = VDD / 2
+PERIOD = 500e-9
+
+
+# SYNTHETIC CONVERTER RECORD
+def square(time, period, delay=0.0):
+    phase = ((time - delay) % period) / period
+    return np.where((time >= delay) & (phase < 0.5), VDD, 0.0)
+
+
+def step(time, when, rising=True):
+    level = (time >= when).astype(float) * VDD
+    return level if rising else VDD - level
+
+
+def record(cal_edge=30, release=1.1e-6, frames=((2.0e-5, 100), (3.0e-5, 700)), early_done=None):
+    time = np.arange(0, 4.2e-5, 10e-9)
+    table = {"time": time, "clk": square(time, PERIOD)}
+    table["rst_n"] = step(time, release)
+    first_edge = np.ceil(release / PERIOD) * PERIOD
+    table["cal_done"] = step(time, first_edge + (cal_edge - 1) * PERIOD + 5e-9)
+    table["done"] = np.zeros_like(time)
+    for bit in range(converter.BITS):
+        table[f"code{bit}"] = np.zeros_like(time)
+    pulses = list(frames) + ([early_done] if early_done else [])
+    for when, code in pulses:
+        inside = (time >= when) & (time < when + PERIOD)
+        table["done"][inside] = VDD
+        for bit in range(converter.BITS):
+            if code >> bit & 1:
+                table[f"code{bit}"][time >= when] = VDD
+            else:
+                table[f"code{bit}"][time >= when] = 0.0
+    return table
+
+
+# WAVEFORM READING
+def test_reads_columns():
+    table = waveform.read_table(CASES / "wrdata_small.txt", ["v(a)", "v(b)"])
+    assert table["time"][-1] == pytest.approx(3e-9)
+    assert list(table["v(b)"]) == [1.2, 1.2, 0.6, 0.0]
+
+
+def test_truncated_record_fails():
+    with pytest.raises(RecordError, match="fields"):
+        waveform.read_table(CASES / "wrdata_truncated.txt", ["v(a)"])
+
+
+def test_garbled_record_fails():
+    with pytest.raises(RecordError, match="unparsed"):
+        waveform.read_table(CASES / "wrdata_garbled.txt", ["v(a)"])
+
+
+def test_missing_column_and_file_fail():
+    with pytest.raises(RecordError, match="missing columns"):
+        waveform.read_table(CASES / "wrdata_small.txt", ["v(c)"])
+    with pytest.raises(RecordError, match="cannot read"):
+        waveform.read_table(CASES / "no_such_file.txt", ["v(a)"])
+
+
+def test_crossing_direction_and_time():
+    table = waveform.read_table(CASES / "wrdata_small.txt", ["v(a)", "v(b)"])
+    rise = waveform.crossings(table["time"], table["v(a)"], HALF)
+    fall = waveform.crossings(table["time"], table["v(b)"], HALF, rising=False)
+    assert rise == pytest.approx([1e-9])
+    assert fall == pytest.approx([2e-9])
+    assert waveform.crossings(table["time"], table["v(a)"], HALF, rising=False).size == 0
+
+
+def test_average_of_known_ramp():
+    time = np.linspace(0, 1, 11)
+    assert waveform.average(time, 2 * time, 0.0, 1.0) == pytest.approx(1.0)
+    assert waveform.average(time, 2 * time, 0.25, 0.75) == pytest.approx(1.0)
+    with pytest.raises(RecordError):
+        waveform.average(time, time, 0.5, 1.5)
+
+
+# CONVERTER FIGURES
+def test_ideal_code_edges_and_sign():
+    lsb = converter.LSB
+    assert converter.ideal_code(-0.6) == 0
+    assert converter.ideal_code(-0.6 + 1.5 * lsb) == 1
+    assert converter.ideal_code(0.0) == 512
+    assert converter.ideal_code(-lsb / 2) == 511
+    assert converter.ideal_code(0.7) == 1023
+    assert converter.ideal_code(0.3) == 768
+
+
+def test_calibration_cycles_counts_edges():
+    for edges in (12, 30, 41):
+        cycles, _ = converter.calibration_cycles(record(cal_edge=edges), HALF)
+        assert cycles == edges
+
+
+def test_calibration_needs_both_edges():
+    table = record()
+    table["cal_done"] = np.zeros_like(table["time"])
+    with pytest.raises(RecordError, match="cal_done"):
+        converter.calibration_cycles(table, HALF)
+    table = record()
+    table["rst_n"] = np.zeros_like(table["time"])
+    with pytest.raises(RecordError, match="rst_n"):
+        converter.calibration_cycles(table, HALF)
+
+
+def test_conversions_read_codes():
+    table = record(frames=((2.0e-5, 100), (3.0e-5, 700), (3.5e-5, 1023)))
+    codes = [code for _, code in converter.conversions(table, HALF)]
+    assert codes == [100, 700, 1023]
+
+
+def test_early_outputs_counted():
+    clean = record()
+    _, finish = converter.calibration_cycles(clean, HALF)
+    assert converter.early_outputs(clean, HALF, finish) == 0
+    early = record(early_done=(5e-6, 3))
+    _, finish = converter.calibration_cycles(early, HALF)
+    assert converter.early_outputs(early, HALF, finish) >= 3
+
+
+def test_code_error_worst_in_both_orders():
+    assert converter.code_errors([100, 400, 700], [101, 397, 700]) == 3
+    assert converter.code_errors([101, 397, 700], [100, 400, 700]) == 3
+    assert converter.code_errors([700, 400, 100], [700, 397, 101]) == 3
+    with pytest.raises(RecordError):
+        converter.code_errors([1, 2], [1])
+    with pytest.raises(RecordError):
+        converter.code_errors([], [])
+
+
+def test_frame_power_known_value():
+    time = np.linspace(0, 1e-5, 1001)
+    table = {"time": time, "vdd": np.full_like(time, 1.2), "idd": np.full_like(time, 20e-6),
+             "vref": np.full_like(time, 1.2), "iref": np.where(time < 5e-6, 10e-6, 30e-6)}
+    power = converter.frame_power(table, [0.0, 1e-5])
+    assert power == pytest.approx(1.2 * 20e-6 + 1.2 * 20e-6, rel=1e-3)
+    with pytest.raises(RecordError):
+        converter.frame_power(table, [0.0])
+
+
+def test_frame_inputs_and_windows():
+    time = np.linspace(0, 2e-5, 2001)
+    sample = np.where((time % 1e-5) < 4.75e-6, VDD, 0.0)
+    vinp = np.where(time < 1e-5, 0.7, 0.4)
+    table = {"time": time, "sample": sample, "vinp": vinp, "vinn": 1.2 - vinp}
+    windows = converter.track_windows(table, HALF)
+    assert len(windows) == 2
+    inputs = converter.frame_inputs(table, windows, 1e-6)
+    assert inputs[0][1] == pytest.approx(0.2)
+    assert inputs[1][1] == pytest.approx(-0.4)
+    assert all(spread < 1e-9 for _, _, spread in inputs)
+
+
+# SPECTRUM AND HISTOGRAM
+def test_ideal_quantiser_sndr():
+    samples, rate = 4096, 100e3
+    frequency, cycles = spectrum.coherent_tone(samples, rate, 47e3)
+    assert cycles % 2 == 1
+    time = np.arange(samples) / rate
+    differential = 0.6 * np.sin(2 * np.pi * frequency * time + 0.3)
+    codes = converter.ideal_code(differential)
+    assert spectrum.sndr_db(codes, cycles) == pytest.approx(61.96, abs=0.15)
+
+
+def test_sndr_sees_one_bit_less():
+    samples, rate = 4096, 100e3
+    frequency, cycles = spectrum.coherent_tone(samples, rate, 47e3)
+    time = np.arange(samples) / rate
+    codes = converter.ideal_code(0.6 * np.sin(2 * np.pi * frequency * time + 0.3)) // 2
+    assert spectrum.sndr_db(codes, cycles) == pytest.approx(61.96 - 6.02, abs=0.3)
+
+
+def test_truncated_spectrum_record_fails():
+    codes = np.arange(4096) % 1024
+    with pytest.raises(RecordError):
+        spectrum.sndr_db(codes[:4000], 1927)
+    with pytest.raises(RecordError):
+        spectrum.sndr_db(codes[:32], 5)
+
+
+def test_histogram_flags_missing_code():
+    ramp = np.repeat(np.arange(1024), 16)
+    dnl, inl, missing = histogram.code_density(ramp, 10)
+    assert missing == []
+    assert np.max(np.abs(dnl)) == pytest.approx(0.0)
+    holed = ramp[ramp != 300]
+    dnl, _, missing = histogram.code_density(holed, 10)
+    assert missing == [300]
+    assert dnl[300 - 1] == pytest.approx(-1.0, abs=0.01)
+
+
+def test_histogram_wide_code_sign():
+    ramp = np.repeat(np.arange(1024), 16)
+    wide = np.concatenate([ramp, np.full(16, 500)])
+    dnl, _, _ = histogram.code_density(wide, 10)
+    assert dnl[500 - 1] == pytest.approx(1.0, abs=0.01)
+    assert dnl[499 - 1] == pytest.approx(0.0, abs=0.01)
+
+
+def test_histogram_rejects_short_or_bad_record():
+    with pytest.raises(RecordError):
+        histogram.code_density(np.arange(1024), 10)
+    with pytest.raises(RecordError):
+        histogram.code_density(np.array([1, 2, 2000]), 10)
+    with pytest.raises(RecordError):
+        histogram.code_density(np.array([]), 10)
