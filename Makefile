@@ -1,14 +1,33 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GENERATED := spice/ref_ladder.sp spice/tap_mux.sp spice/sar_adc.sp
 
-.PHONY: all check test signoff converter sim clean
+.PHONY: all check test netlists netlists-current tables signoff converter sim clean
 
-all: sequencer
+all: sequencer netlists-current
 
 include rtl/sequencer.mk
 
+# GENERATED NETLISTS
+netlists:
+	$(PYTHON) design/dac/generate.py .
+	$(PYTHON) design/top/generate.py .
+
+# The committed netlists must equal what their generators type out now
+netlists-current:
+	rm -rf build/netlists && mkdir -p build/netlists/spice
+	$(PYTHON) design/dac/generate.py build/netlists
+	$(PYTHON) design/top/generate.py build/netlists
+	for file in $(GENERATED); do diff -q $$file build/netlists/$$file || exit 1; done
+
+# DEVICE TABLES
+# gm/ID, rppd unit and switch sweeps on the kit; minutes, so not part of check
+tables:
+	$(PYTHON) design/gmid/gmid.py
+	cd design/dac && $(PYTHON) rppd_sweep.py rppd_unit.csv && $(PYTHON) switch_sweep.py
+
 # TESTS
-test:
+test: sequencer
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
@@ -16,11 +35,12 @@ test:
 signoff: sequencer
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: sequencer test signoff
+check: netlists-current sequencer test signoff
 
 # WHOLE CONVERTER AT TT
 converter: sequencer
 	signoff sim signoff/sar_adc.toml converter --corner tt
+	@grep -h "^input\|^trim_code\|^cal_cycles\|^cpu_seconds" build/signoff/sar_adc.sim.converter/spec/converter/tt/command.log
 
 # ONE BENCH WHILE DESIGNING
 # make sim BENCH=decision CORNER=ss_cold

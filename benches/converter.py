@@ -14,11 +14,11 @@ from measure.waveform import RecordError, read_table  # noqa: E402
 PERIOD = 500e-9
 FRAME = 20 * PERIOD
 RELEASE = 1.0e-6                # rst_n rises between clock edges
-CALIBRATION_CYCLES = 32         # nominal, only to place the inputs; the figure is measured
+CALIBRATION_CYCLES = 29         # nominal from reset release, only to place the inputs; the figure is measured
 TARGETS = (100, 400, 650, 900)  # codes of the four DC inputs, each held mid-code
 EDGE = 10e-9
 SETTLE = 1e-6                   # the input must be still over the last part of tracking
-LIBRARY = ROOT / "build" / "rtl" / "sar_sequencer_cosim.so"
+LIBRARY = ROOT / "build" / "rtl" / "sar_sequencer.so"
 
 SIGNALS = ["clk", "rst_n", "done", "cal_done", "sample", "vinp", "vinn", "vdd", "idd", "vref", "iref"] + \
     [f"code{bit}" for bit in range(converter.BITS)] + [f"trim{bit}" for bit in range(5)]
@@ -34,7 +34,7 @@ osdi {pdk}/libs.tech/ngspice/osdi/mosvar.osdi
 
 
 def first_frame():
-    return RELEASE + (CALIBRATION_CYCLES + 2) * PERIOD
+    return RELEASE + (CALIBRATION_CYCLES + 1) * PERIOD
 
 
 def input_steps():
@@ -58,14 +58,16 @@ def pwl(points):
 
 def deck(header, netlist, vdd, vref):
     points_p, points_n = input_steps()
-    stop = first_frame() + len(TARGETS) * FRAME + 3 * PERIOD
+    stop = first_frame() + len(TARGETS) * FRAME + PERIOD
     save = " ".join(SIGNALS)
     return f"""* sar_adc converter bench
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/comparator.sp
 .include {ROOT}/spice/sar_adc.sp
-.option method=gear reltol=1e-4
+* The whole circuit runs at the default reltol with a 20 ns step limit, three
+* times faster than the block benches' 1e-4 setting.
+.option method=gear reltol=1e-3
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -105,15 +107,15 @@ ccaldone cal_done 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(rst_n) v(done) v(cal_done) v(xadc.sample) v(vinp) v(vinn) v(vdd) v(vref_source) i(vsupply) i(vreference) {' '.join(f'v(code{b})' for b in range(10))} {' '.join(f'v(xadc.trim{b})' for b in range(5))}
-tran 2n {stop:.9g} 0 5n
+save v(clk) v(rst_n) v(done) v(cal_done) v(xadc.sample) v(vinp_source) v(vinn_source) v(vdd) v(vref_source) i(vsupply) i(vreference) {' '.join(f'v(code{b})' for b in range(10))} {' '.join(f'v(xadc.trim{b})' for b in range(5))}
+tran 2n {stop:.9g} 0 20n
 let clk = v(clk)
 let rst_n = v(rst_n)
 let done = v(done)
 let cal_done = v(cal_done)
 let sample = v(xadc.sample)
-let vinp = v(vinp)
-let vinn = v(vinn)
+let vinp = v(vinp_source)
+let vinn = v(vinn_source)
 let vdd = v(vdd)
 let idd = -i(vsupply)
 let vref = v(vref_source)

@@ -1,0 +1,134 @@
+noise of the DAC path at the comparator input, estimate from .noise
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vreference vref_source 0 {vref}
+rreference vref_source vref_in 50
+
+* LADDERS
+xladder_pos
++ vref_in vss lp63 lp64 lp65 lp66 lp67 lp68 lp69 lp70 lp71 lp72 lp73 lp74 lp75 lp76 lp77
++ lp78 lp79 lp80 lp81 lp82 lp83 lp84 lp85 lp86 lp87 lp88 lp89 lp90 lp91 lp92 lp93 lp94 lp95
++ lp96 lp97 lp98 lp99 lp100 lp101 lp102 lp103 lp104 lp105 lp106 lp107 lp108 lp109 lp110
++ lp111 lp112 lp113 lp114 lp115 lp116 lp117 lp118 lp119 lp120 lp121 lp122 lp123 lp124 lp125
++ lp126 lp127 lp128 lp129 lp130 lp131 lp132 lp133 lp134 lp135 lp136 lp137 lp138 lp139 lp140
++ lp141 lp142 lp143 lp144 lp145 lp146 lp147 lp148 lp149 lp150 lp151 lp152 lp153 lp154 lp155
++ lp156 lp157 lp158 lp159 lp160 lp161 lp162 lp163 lp164 lp165 lp166 lp167 lp168 lp169 lp170
++ lp171 lp172 lp173 lp174 lp175 lp176 lp177 lp178 lp179 lp180 lp181 lp182 lp183 lp184 lp185
++ lp186 lp187 lp188 lp189 lp190 lp191 lp192 lp193 ref_ladder
+xladder_neg
++ vref_in vss ln63 ln64 ln65 ln66 ln67 ln68 ln69 ln70 ln71 ln72 ln73 ln74 ln75 ln76 ln77
++ ln78 ln79 ln80 ln81 ln82 ln83 ln84 ln85 ln86 ln87 ln88 ln89 ln90 ln91 ln92 ln93 ln94 ln95
++ ln96 ln97 ln98 ln99 ln100 ln101 ln102 ln103 ln104 ln105 ln106 ln107 ln108 ln109 ln110
++ ln111 ln112 ln113 ln114 ln115 ln116 ln117 ln118 ln119 ln120 ln121 ln122 ln123 ln124 ln125
++ ln126 ln127 ln128 ln129 ln130 ln131 ln132 ln133 ln134 ln135 ln136 ln137 ln138 ln139 ln140
++ ln141 ln142 ln143 ln144 ln145 ln146 ln147 ln148 ln149 ln150 ln151 ln152 ln153 ln154 ln155
++ ln156 ln157 ln158 ln159 ln160 ln161 ln162 ln163 ln164 ln165 ln166 ln167 ln168 ln169 ln170
++ ln171 ln172 ln173 ln174 ln175 ln176 ln177 ln178 ln179 ln180 ln181 ln182 ln183 ln184 ln185
++ ln186 ln187 ln188 ln189 ln190 ln191 ln192 ln193 ref_ladder
+
+* MULTIPLEXERS
+* both sides on tap index 64, ladder node 128, the calibration level
+xmux_pos vdd vss
++ lp64 lp65 lp66 lp67 lp68 lp69 lp70 lp71 lp72 lp73 lp74 lp75 lp76 lp77 lp78 lp79 lp80 lp81
++ lp82 lp83 lp84 lp85 lp86 lp87 lp88 lp89 lp90 lp91 lp92 lp93 lp94 lp95 lp96 lp97 lp98 lp99
++ lp100 lp101 lp102 lp103 lp104 lp105 lp106 lp107 lp108 lp109 lp110 lp111 lp112 lp113 lp114
++ lp115 lp116 lp117 lp118 lp119 lp120 lp121 lp122 lp123 lp124 lp125 lp126 lp127 lp128 lp129
++ lp130 lp131 lp132 lp133 lp134 lp135 lp136 lp137 lp138 lp139 lp140 lp141 lp142 lp143 lp144
++ lp145 lp146 lp147 lp148 lp149 lp150 lp151 lp152 lp153 lp154 lp155 lp156 lp157 lp158 lp159
++ lp160 lp161 lp162 lp163 lp164 lp165 lp166 lp167 lp168 lp169 lp170 lp171 lp172 lp173 lp174
++ lp175 lp176 lp177 lp178 lp179 lp180 lp181 lp182 lp183 lp184 lp185 lp186 lp187 lp188 lp189
++ lp190 lp191 lp192 lp193 vdd vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd
++ vss vss vss vss vdd vss vss vss vss vdd vdd vdd vdd vss vdd vdd vdd vdd vdd vss vss vss
++ vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vdd vss vss vss vss vdd
++ vdd vdd vdd vss vdd vdd vdd vdd even_pos odd_pos tap_mux
+xmux_neg vdd vss
++ ln192 ln191 ln190 ln189 ln188 ln187 ln186 ln185 ln184 ln183 ln182 ln181 ln180 ln179 ln178
++ ln177 ln176 ln175 ln174 ln173 ln172 ln171 ln170 ln169 ln168 ln167 ln166 ln165 ln164 ln163
++ ln162 ln161 ln160 ln159 ln158 ln157 ln156 ln155 ln154 ln153 ln152 ln151 ln150 ln149 ln148
++ ln147 ln146 ln145 ln144 ln143 ln142 ln141 ln140 ln139 ln138 ln137 ln136 ln135 ln134 ln133
++ ln132 ln131 ln130 ln129 ln128 ln127 ln126 ln125 ln124 ln123 ln122 ln121 ln120 ln119 ln118
++ ln117 ln116 ln115 ln114 ln113 ln112 ln111 ln110 ln109 ln108 ln107 ln106 ln105 ln104 ln103
++ ln102 ln101 ln100 ln99 ln98 ln97 ln96 ln95 ln94 ln93 ln92 ln91 ln90 ln89 ln88 ln87 ln86
++ ln85 ln84 ln83 ln82 ln81 ln80 ln79 ln78 ln77 ln76 ln75 ln74 ln73 ln72 ln71 ln70 ln69 ln68
++ ln67 ln66 ln65 ln64 ln63 vdd vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd
++ vss vss vss vss vdd vss vss vss vss vdd vdd vdd vdd vss vdd vdd vdd vdd vdd vss vss vss
++ vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vdd vss vss vss vss vdd
++ vdd vdd vdd vss vdd vdd vdd vdd even_neg odd_neg tap_mux
+
+* ARRAYS
+* held after sampling, every group on the even bus, top plates open
+xdac_pos vinp even_pos odd_pos lp160 top_pos vss vdd vss vdd
++ vdd vss vdd vss vdd vss vdd vss vss vdd vss vdd vss vdd vss vdd vdd vss cap_dac
+xdac_neg vinn even_neg odd_neg ln160 top_neg vss vdd vss vdd
++ vdd vss vdd vss vdd vss vdd vss vss vdd vss vdd vss vdd vss vdd vdd vss cap_dac
+vinput_pos vinp 0 0.6
+vinput_neg vinn 0 0.6
+
+* TOP-PLATE BIAS
+* 1 Tohm holds the floating plates at the reset level for the operating point
+* and puts its own noise below the sweep.
+vhold hold 0 0.75
+rhold_pos hold top_pos 1e12
+rhold_neg hold top_neg 1e12
+
+* PREAMP AND ITS LATCH LOAD
+xbias vdd vss nbias bias
+xpreamp top_pos top_neg outp outn nbias vdd vss preamp
+xlatch outp outn vss latch_outp latch_outn latchp latchn vdd vss strongarm
+
+* REFERENCE PREAMP
+* The same preamp fed from noiseless array capacitance alone. Its output noise is
+* taken from the first, which leaves the DAC path's share.
+xcap_pos_a clean_pos clean_bottom_pos cap_cmim w=7u l=7u
+xcap_pos_b clean_pos clean_bottom_pos cap_cmim w=7u l=7u
+xcap_pos_c clean_pos clean_bottom_pos cap_cmim w=7u l=7u
+xcap_pos_d clean_pos clean_bottom_pos cap_cmim w=7u l=7u
+xcap_pos_e clean_pos clean_bottom_pos cap_cmim w=7u l=7u
+xcap_pos_f clean_pos clean_bottom_pos cap_cmim w=7u l=7u
+xcap_pos_g clean_pos clean_bottom_pos cap_cmim w=7u l=7u
+xcap_pos_h clean_pos clean_bottom_pos cap_cmim w=7u l=7u
+xcap_neg_a clean_neg clean_bottom_neg cap_cmim w=7u l=7u
+xcap_neg_b clean_neg clean_bottom_neg cap_cmim w=7u l=7u
+xcap_neg_c clean_neg clean_bottom_neg cap_cmim w=7u l=7u
+xcap_neg_d clean_neg clean_bottom_neg cap_cmim w=7u l=7u
+xcap_neg_e clean_neg clean_bottom_neg cap_cmim w=7u l=7u
+xcap_neg_f clean_neg clean_bottom_neg cap_cmim w=7u l=7u
+xcap_neg_g clean_neg clean_bottom_neg cap_cmim w=7u l=7u
+xcap_neg_h clean_neg clean_bottom_neg cap_cmim w=7u l=7u
+vclean_pos clean_bottom_pos 0 dc 0 ac 0.5
+vclean_neg clean_bottom_neg 0 dc 0 ac 0.5 180
+rclean_pos hold clean_pos 1e12
+rclean_neg hold clean_neg 1e12
+xbias_clean vdd vss nbias_clean bias
+xpreamp_clean clean_pos clean_neg clean_outp clean_outn nbias_clean vdd vss preamp
+xlatch_clean clean_outp clean_outn vss clean_latch_outp clean_latch_outn clean_latchp clean_latchn vdd vss strongarm
+
+.control
+set num_threads=1
+
+* PREAMP GAIN AND TOP-PLATE ATTENUATION
+ac lin 1 1k 1k
+let gain = real(mag(v(clean_outp) - v(clean_outn)) / mag(v(clean_pos) - v(clean_neg)))
+let attenuation = real(mag(v(clean_pos) - v(clean_neg)))
+set gain = "$&gain"
+set attenuation = "$&attenuation"
+
+* OUTPUT NOISE WITH AND WITHOUT THE DAC PATH
+noise v(outp, outn) vclean_pos dec 20 1k 10g
+setplot noise2
+let total = onoise_total
+set total = "$&total"
+noise v(clean_outp, clean_outn) vclean_pos dec 20 1k 10g
+setplot noise4
+let preamp_only = onoise_total
+set preamp_only = "$&preamp_only"
+
+* DIFFERENTIAL INPUT REFERRED
+let input_uv = 1e6 * sqrt($total^2 - $preamp_only^2) / $gain / $attenuation
+echo "preamp gain $gain, attenuation a $attenuation"
+echo "estimate, output noise $total V with the DAC path and $preamp_only V without"
+echo "input_uv = $&input_uv"
+.endc
+.end

@@ -37,7 +37,7 @@ xladder_neg
 
 * MULTIPLEXERS
 * positive side moves from segment 4 to segment 6 of both sets, negative side rests on segment 4
-xmux_pos
+xmux_pos vdd vss
 + lp64 lp65 lp66 lp67 lp68 lp69 lp70 lp71 lp72 lp73 lp74 lp75 lp76 lp77 lp78 lp79 lp80 lp81
 + lp82 lp83 lp84 lp85 lp86 lp87 lp88 lp89 lp90 lp91 lp92 lp93 lp94 lp95 lp96 lp97 lp98 lp99
 + lp100 lp101 lp102 lp103 lp104 lp105 lp106 lp107 lp108 lp109 lp110 lp111 lp112 lp113 lp114
@@ -50,8 +50,8 @@ xmux_pos
 + vss vss vss vss even_segment4 vss even_segment6 vss vss vdd vdd vdd vdd even_segment4_b
 + vdd even_segment6_b vdd vdd vdd vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd
 + vdd vss vss vss vss odd_segment4 vss odd_segment6 vss vss vdd vdd vdd vdd odd_segment4_b
-+ vdd odd_segment6_b vdd vdd even_pos odd_pos vdd vss tap_mux
-xmux_neg
++ vdd odd_segment6_b vdd vdd even_pos odd_pos tap_mux
+xmux_neg vdd vss
 + ln192 ln191 ln190 ln189 ln188 ln187 ln186 ln185 ln184 ln183 ln182 ln181 ln180 ln179 ln178
 + ln177 ln176 ln175 ln174 ln173 ln172 ln171 ln170 ln169 ln168 ln167 ln166 ln165 ln164 ln163
 + ln162 ln161 ln160 ln159 ln158 ln157 ln156 ln155 ln154 ln153 ln152 ln151 ln150 ln149 ln148
@@ -63,7 +63,7 @@ xmux_neg
 + ln67 ln66 ln65 ln64 ln63 vdd vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd
 + vss vss vss vss vdd vss vss vss vss vdd vdd vdd vdd vss vdd vdd vdd vdd vdd vss vss vss
 + vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vdd vss vss vss vss vdd
-+ vdd vdd vdd vss vdd vdd vdd vdd even_neg odd_neg vdd vss tap_mux
++ vdd vdd vdd vss vdd vdd vdd vdd even_neg odd_neg tap_mux
 
 * ARRAYS
 xdac_pos vinp even_pos odd_pos lp160 top_pos sample sample_b reset reset_b
@@ -124,8 +124,8 @@ xpreamp_gain gain_inp gain_inn gain_outp gain_outn nbias_gain vdd vss preamp
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(top_pos) v(top_neg) v(outp) v(outn) v(xdac_pos.bottom0)
-tran 0.1n 3.5u
+save v(top_pos) v(top_neg) v(outp) v(outn) v(xdac_pos.bottom0) v(gain_outp) v(gain_outn)
+tran 1n 3.5u
 
 * FINAL VALUES AND ATTENUATION
 let difference = v(outp) - v(outn)
@@ -145,14 +145,15 @@ alter vgain_pos dc = common_mode
 alter vgain_neg dc = common_mode
 ac lin 1 1k 1k
 let gain = mag(v(gain_outp) - v(gain_outn))
-let gain_real = real(gain[0])
+let gain_real = real(gain)
+set gain_value = "$&gain_real"
 
 * SETTLING TO A QUARTER LSB AT THE PREAMP OUTPUT
 setplot tran1
-let limit = gain_real * attenuation * 0.29297e-3
+let limit = $gain_value * attenuation * 0.29297e-3
 meas tran settled when error = limit cross=last
 let time_ns = (settled - 2.501e-6) * 1e9
-echo "attenuation a: $&attenuation, preamp gain: $&gain_real, common mode: $&common_mode V"
+echo "attenuation a: $&attenuation, preamp gain: $gain_value, common mode: $&common_mode V"
 echo "time_ns = $&time_ns"
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Types out spice/sar_adc.sp, the top level, from the control-line table below."""
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -50,6 +50,20 @@ def group_controls(side):
     return names
 
 
+def wrap(line, width=100):
+    # ngspice mangles node names on very long instance lines, so they are continued
+    words = line.split(" ")
+    if len(line) <= width or not line.startswith(("x", "a")):
+        return [line]
+    rows, row = [], words[0]
+    for word in words[1:]:
+        if len(row) + len(word) + 1 > width:
+            rows.append(row)
+            row = "+"
+        row += " " + word
+    return rows + [row]
+
+
 def netlist():
     lines = control_lines()
     ports = "vinp vinn vref vdd vss clk rst_n en " + " ".join(OUTPUTS)
@@ -66,7 +80,7 @@ def netlist():
     for side, label, node in (("pos", "p", lambda i: 64 + i), ("neg", "n", lambda i: 192 - i)):
         taps = " ".join(f"ladder_{label}{node(i)}" for i in range(130))
         controls = " ".join(mux_controls(side))
-        out.append(f"xmux_{side} {taps} {controls} {side}_even {side}_odd vdd vss tap_mux")
+        out.append(f"xmux_{side} vdd vss {taps} {controls} {side}_even {side}_odd tap_mux")
     out.append("")
 
     out.append("* CAPACITOR ARRAYS")
@@ -91,21 +105,23 @@ def netlist():
     out.append("")
 
     out.append("* SEQUENCER")
-    out.append("* Verilator model through d_cosim; the library is linked into the run folder by the bench.")
-    out.append("abridge_in [clk rst_n en comp] [digital_clk digital_rst_n digital_en digital_comp] to_logic")
-    inputs = "digital_clk digital_rst_n digital_en digital_comp"
-    outputs = " ".join(f"digital_{name}" for name in lines + OUTPUTS)
+    out.append("* The Verilator library is linked into the run folder by the bench. d_cosim")
+    out.append("* takes each vector most significant bit first, so comp and cal_done lead.")
+    out.append("abridge_in [comp en rst_n clk] [digital_comp digital_en digital_rst_n digital_clk] to_logic")
+    order = list(reversed(lines + OUTPUTS))
+    inputs = "digital_comp digital_en digital_rst_n digital_clk"
+    outputs = " ".join(f"digital_{name}" for name in order)
     out.append(f"asequencer [{inputs}] [{outputs}] sequencer")
-    bridged = " ".join(f"digital_{name}" for name in lines + OUTPUTS)
-    analog = " ".join(f"logic_{name}" for name in lines) + " " + " ".join(OUTPUTS)
-    out.append(f"abridge_out [{bridged}] [{analog}] to_analog")
-    out.append('.model sequencer d_cosim simulation="./sar_sequencer_cosim.so"')
-    out.append(".model to_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})")
-    out.append(".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)")
+    analog = " ".join(name if name in OUTPUTS else f"logic_{name}" for name in order)
+    out.append(f"abridge_out [{outputs}] [{analog}] to_analog")
+    out.append('.model sequencer d_cosim simulation="./sar_sequencer.so"')
+    out.append(".model to_logic adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})")
+    out.append(".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n)")
     out.append(".ends sar_adc")
-    return "\n".join(out) + "\n"
+    return "\n".join(wrapped for line in out for wrapped in wrap(line)) + "\n"
 
 
 if __name__ == "__main__":
     assert len(control_lines()) + len(OUTPUTS) == 104
-    (ROOT / "spice" / "sar_adc.sp").write_text(netlist())
+    root = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT
+    (root / "spice" / "sar_adc.sp").write_text(netlist())

@@ -1,10 +1,8 @@
-#!/usr/bin/env python3
 import bisect
 import pathlib
 import subprocess
-import sys
 
-ROOT = pathlib.Path(__file__).resolve().parents[2]
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests/cases/cosim_smoke.sp"
 LIBRARY = ROOT / "build/rtl/sar_sequencer.so"
 WAVES = ROOT / "build/rtl/cosim_smoke.txt"
@@ -148,19 +146,11 @@ def check(waves):
     return failures, cal_edge, trim, code
 
 
-def main():
-    if not LIBRARY.exists():
-        sys.exit(f"{LIBRARY} is missing, run make sequencer first")
+def test_sequencer_cosim():
+    assert LIBRARY.exists(), f"{LIBRARY} is missing, run make sequencer first"
+    if WAVES.exists():
+        WAVES.unlink()
     run = subprocess.run(["ngspice", "-b", str(DECK)], cwd=ROOT, capture_output=True, text=True)
-    if run.returncode != 0 or not WAVES.exists():
-        sys.exit(run.stdout + run.stderr)
+    assert run.returncode == 0 and WAVES.exists(), run.stdout + run.stderr
     failures, cal_edge, trim, code = check(Waves(WAVES))
-    print(f"cal_cycles = {cal_edge}, trim = {trim}, code = {code}")
-    for failure in failures:
-        print("FAIL", failure)
-    print(f"{0 if failures else 1} passed, {1 if failures else 0} failed")
-    sys.exit(1 if failures else 0)
-
-
-if __name__ == "__main__":
-    main()
+    assert not failures, "\n".join(failures)

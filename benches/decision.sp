@@ -1,0 +1,91 @@
+comparator decision time at 1 mV overdrive
+.include spice/comparator.sp
+.param vdiff=0 code0=0 code1=0 code2=0 code3=0 code4=1
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* INPUTS
+* each top plate is 0.6 pF held from a 0.75 V tap through 3 kOhm
+vinp srcp 0 {0.75 + vdiff/2}
+vinn srcn 0 {0.75 - vdiff/2}
+rinp srcp inp 3k
+rinn srcn inn 3k
+xcinp inp vss cap_cmim w=20u l=20u
+xcinn inn vss cap_cmim w=20u l=20u
+
+* STROBE
+* rises at 20 ns through the same driver as in the converter and stays high
+* for 200 ns, so a slow latch is still measured
+vstrobe strobesrc 0 pulse(0 {vdd} 20n 1n 1n 200n 400n)
+rstrobe strobesrc strobein 100
+xstrobe strobein strobe strobeb vdd vss switch_driver
+
+* TRIM CODE 16
+vcode0 codesrc0 0 {code0*vdd}
+vcode1 codesrc1 0 {code1*vdd}
+vcode2 codesrc2 0 {code2*vdd}
+vcode3 codesrc3 0 {code3*vdd}
+vcode4 codesrc4 0 {code4*vdd}
+rcode0 codesrc0 trim0 100
+rcode1 codesrc1 trim1 100
+rcode2 codesrc2 trim2 100
+rcode3 codesrc3 trim3 100
+rcode4 codesrc4 trim4 100
+
+* COMPARATOR AND ITS LOAD
+xdut inp inn strobe trim0 trim1 trim2 trim3 trim4 comp vdd vss comparator
+xload comp load loadb vdd vss switch_driver
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(comp) v(vdd) v(strobe) v(xdut.setp) v(xdut.setn)
+
+* TRIP POINT
+* The overdrive is taken from the trip point, so the offset of the nominal
+* circuit and the half-step trim bias do not add to it.
+set low = -0.02
+set high = 0.02
+repeat 14
+  let middle = ($low + $high)/2
+  set middle = $&middle
+  alterparam vdiff = $middle
+  reset
+  tran 0.1n 230n
+  let last = length(time) - 1
+  if v(comp)[last] > v(vdd)[last]/2
+    set high = $middle
+  else
+    set low = $middle
+  end
+  destroy all
+end
+let trip = ($low + $high)/2
+
+* BOTH SIGNS OF OVERDRIVE
+* Strobe until the latch buffer outputs split by half the supply, slower sign kept.
+* Each run is a fresh plot, so a failed measure leaves no old value behind.
+let worst = -1e9
+foreach sign 1 -1
+  let drive = trip + $sign*1e-3
+  alterparam vdiff = $&drive
+  reset
+  tran 0.02n 230n
+  let either = abs(v(xdut.setp) - v(xdut.setn))
+  let half = 0.5*v(vdd)
+  meas tran start when v(strobe)=half rise=1
+  meas tran first when either=half rise=1
+  let delay = (first - start)*1e9
+  echo "overdrive $sign mV: $&delay ns"
+  if delay > worst
+    let worst = delay
+  end
+  destroy all
+end
+let trip_mv = 1000*trip
+echo "trip point at code 16: $&trip_mv mV"
+echo "time_ns = $&worst"
+.endc
+.end
