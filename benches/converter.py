@@ -17,6 +17,7 @@ RELEASE = 1.0e-6                # rst_n rises between clock edges
 CALIBRATION_CYCLES = 29         # nominal from reset release, only to place the inputs; the figure is measured
 TARGETS = (100, 400, 650, 900)  # codes of the four DC inputs, each held mid-code
 EDGE = 10e-9
+RAMP = 200e-9                   # supply ramp at power-up
 SETTLE = 1e-6                   # the input must be still over the last part of tracking
 LIBRARY = ROOT / "build" / "rtl" / "sar_sequencer.so"
 
@@ -70,8 +71,10 @@ def deck(header, netlist, vdd, vref):
 .option method=gear reltol=1e-3
 
 * SUPPLIES
-vsupply vdd 0 {vdd}
-vreference vref_source 0 {vref}
+* Both ramp up from zero and the run starts from rest (uic). The operating point
+* with the sequencer outputs still undefined does not converge at ss_cold.
+vsupply vdd 0 pwl(0 0 {RAMP:.9g} {vdd})
+vreference vref_source 0 pwl(0 0 {RAMP:.9g} {vref})
 rreference vref_source vref 50
 
 * INPUTS THROUGH 1 KOHM
@@ -108,7 +111,7 @@ ccaldone cal_done 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(rst_n) v(done) v(cal_done) v(xadc.sample) v(vinp_source) v(vinn_source) v(vdd) v(vref_source) i(vsupply) i(vreference) {' '.join(f'v(code{b})' for b in range(10))} {' '.join(f'v(xadc.trim{b})' for b in range(5))}
-tran 2n {stop:.9g} 0 20n
+tran 2n {stop:.9g} 0 20n uic
 let clk = v(clk)
 let rst_n = v(rst_n)
 let done = v(done)

@@ -67,11 +67,12 @@ vinput_pos vinp 0 0.6
 vinput_neg vinn 0 0.6
 
 * TOP-PLATE BIAS
-* 1 Tohm holds the floating plates at the reset level for the operating point
-* and puts its own noise below the sweep.
+* 1 Gohm holds the floating plates at the reset level for the operating point,
+* against the input pair gate leakage at 105 C, and puts its own noise below the sweep.
 vhold hold 0 0.75
-rhold_pos hold top_pos 1e12
-rhold_neg hold top_neg 1e12
+rhold_pos hold top_pos 1e9
+rhold_neg hold top_neg 1e9
+.nodeset v(top_pos)=0.75 v(top_neg)=0.75 v(clean_pos)=0.75 v(clean_neg)=0.75
 
 * PREAMP AND ITS LATCH LOAD
 xbias vdd vss nbias bias
@@ -99,14 +100,24 @@ xcap_neg_g clean_neg clean_bottom_neg cap_cmim w=7u l=7u
 xcap_neg_h clean_neg clean_bottom_neg cap_cmim w=7u l=7u
 vclean_pos clean_bottom_pos 0 dc 0 ac 0.5
 vclean_neg clean_bottom_neg 0 dc 0 ac 0.5 180
-rclean_pos hold clean_pos 1e12
-rclean_neg hold clean_neg 1e12
+rclean_pos hold clean_pos 1e9
+rclean_neg hold clean_neg 1e9
 xbias_clean vdd vss nbias_clean bias
 xpreamp_clean clean_pos clean_neg clean_outp clean_outn nbias_clean vdd vss preamp
 xlatch_clean clean_outp clean_outn vss clean_latch_outp clean_latch_outn clean_latchp clean_latchn vdd vss strongarm
 
 .control
 set num_threads=1
+
+* OPERATING POINT CHECK
+* A failed operating point falls back to a transient one, which leaves the held
+* plates wherever the ramp put them. No figure is printed then.
+op
+let held = abs(v(top_pos) - 0.75) + abs(v(top_neg) - 0.75) + abs(v(clean_pos) - 0.75) + abs(v(clean_neg) - 0.75)
+if held > 50e-3
+  echo "top plates off the reset level by $&held V"
+  quit 1
+end
 
 * PREAMP GAIN AND TOP-PLATE ATTENUATION
 ac lin 1 1k 1k

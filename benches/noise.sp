@@ -7,14 +7,17 @@ vss vss 0 0
 
 * INPUTS
 * Each input is a held top plate, 0.6 pF of array driven on its bottom plate.
-* The 1 Tohm bias puts its own noise below 1 Hz, outside the sweep.
+* The 1 Gohm hold puts most of its own noise below the 1 kHz start of the sweep and
+* still holds the plate against the gate leakage of the input pair at 105 C. What
+* it leaves above 1 kHz adds to the figure.
 vbottomp bottomp 0 dc 0 ac 0.5
 vbottomn bottomn 0 dc 0 ac 0.5 180
 xcinp inp bottomp cap_cmim w=20u l=20u
 xcinn inn bottomn cap_cmim w=20u l=20u
 vhold hold 0 0.75
-rholdp hold inp 1e12
-rholdn hold inn 1e12
+rholdp hold inp 1e9
+rholdn hold inn 1e9
+.nodeset v(inp)=0.75 v(inn)=0.75
 
 * STROBE LOW, LATCH IN RESET
 vstrobe strobesrc 0 0
@@ -38,7 +41,14 @@ bkelvin kelvin 0 v=temper+273.15
 set num_threads=1
 
 * PREAMP GAIN
+* A failed operating point falls back to a transient one, which leaves the held
+* inputs wherever the ramp put them. No figure is printed then.
 op
+let held = abs(v(inp) - 0.75) + abs(v(inn) - 0.75)
+if held > 25e-3
+  echo "inputs off the hold level by $&held V"
+  quit 1
+end
 let pair_gm_id = @n.xpair.nsg13_lv_nmos[gm] / abs(@n.xpair.nsg13_lv_nmos[ids])
 let integration = pair_gm_id * @n.xcross.nsg13_lv_nmos[vth]
 set integration = "$&integration"
@@ -49,7 +59,7 @@ let gain_dc = real(gain)
 set gain = "$&gain_dc"
 
 * PREAMP NOISE AT THE OUTPUT, REFERRED THROUGH THE GAIN
-noise v(xdut.prep, xdut.pren) vbottomp dec 20 10 10g
+noise v(xdut.prep, xdut.pren) vbottomp dec 20 1k 10g
 setplot noise2
 let preamp_uv = 1e6 * onoise_total / $gain
 

@@ -1,6 +1,6 @@
 .subckt bias vdd vss nbias
 * The current is (VDD - replica)/R with no loop, so the preamp output common mode
-* tracks the latch pair threshold at every corner. Six units of the preamp load in all.
+* tracks the latch pair threshold at every corner. Eight units of the preamp load in all.
 
 * TOP RESISTOR
 * four units make twice the preamp load, which matches the 4:1 tail mirror
@@ -14,8 +14,11 @@ xrb4 top3 nbias vss rppd w=0.5u l=88u b=0
 xmr nbias nbias source vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * LEVEL SHIFT
-* two units lift the replica to about 0.67 V, and the same drop in the tail
-* degeneration makes the mirror insensitive to its drain voltage
-xrs1 source shift vss rppd w=0.5u l=88u b=0
-xrs2 shift vss vss rppd w=0.5u l=88u b=0
+* Four units lift the preamp output 0.3 to 0.4 V above the replica. With two, the
+* input pair ran out of drain voltage at ff_hot_low, where its threshold is lowest.
+* The same drop in the tail degeneration makes the mirror insensitive to its drain.
+xrs1 source shift1 vss rppd w=0.5u l=88u b=0
+xrs2 shift1 shift2 vss rppd w=0.5u l=88u b=0
+xrs3 shift2 shift3 vss rppd w=0.5u l=88u b=0
+xrs4 shift3 vss vss rppd w=0.5u l=88u b=0
 .ends

@@ -11,7 +11,6 @@ xmt2 tail nbias degen vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.6
 xmt3 tail nbias degen vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmt4 tail nbias degen vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrt1 degen vss vss rppd w=0.5u l=88u b=0
-xrt2 degen vss vss rppd w=0.5u l=88u b=0
 
 * LOADS
 * two bias units each, so half the tail current drops what the bias resistor drops

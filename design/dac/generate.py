@@ -5,12 +5,20 @@ LADDER_PORTS = range(63, 194)
 TAPS = 130
 SEGMENT = 8
 
-# rppd unit, rppd_unit.csv: 403 ohm at typ, sigma 0.42 % at 13.2 um^2
-UNIT_W, UNIT_L = 3.0, 4.4
+# rppd unit, rppd_unit.csv: 202 ohm at typ, sigma 0.29 % at 26.4 um^2.
+# Units of 400 ohm left the DAC settling at 400 ns, because the tap switches load
+# every ladder node and the ladder's own RC dominates the step.
+UNIT_W, UNIT_L = 6.0, 4.4
+UNIT_OHM, UNIT_SIGMA = 202, 0.29
 
-# tap and segment gates, switch_ron.csv row tg_c: 3.3 kohm at 0.6 V, 3.5 kohm worst, ss_cold
-NMOS_W, NMOS_L = 4.0, 0.5
-PMOS_W, PMOS_L = 6.0, 0.3
+# tap gates, switch_ron.csv row tg_b: 3.9 kohm at 0.6 V at ss_cold, with a third less
+# gate and junction on the ladder than tg_c
+TAP_NMOS = (4.0, 0.4)
+TAP_PMOS = (4.0, 0.2)
+
+# segment gates, switch_ron.csv row tg_c: 3.3 kohm at 0.6 V, 3.5 kohm worst, ss_cold
+SEGMENT_NMOS = (4.0, 0.5)
+SEGMENT_PMOS = (6.0, 0.3)
 
 # bus capacitor, brings each bus to about 0.25 pF with switches and wire
 BUS_CAP_W, BUS_CAP_L = 10.0, 10.0
@@ -40,7 +48,7 @@ def node(k):
 def ladder():
     ports = " ".join(f"n{k}" for k in LADDER_PORTS)
     lines = [HEADER, wrap(f".subckt ref_ladder vref vss {ports}"),
-             f"* {UNITS} units of {UNIT_W} um x {UNIT_L} um rppd, 403 ohm, sigma 0.42 % (rppd_unit.csv)"]
+             f"* {UNITS} units of {UNIT_W} um x {UNIT_L} um rppd, {UNIT_OHM} ohm, sigma {UNIT_SIGMA} % (rppd_unit.csv)"]
     for k in range(UNITS):
         lines.append(f"xr{k} {node(k + 1)} {node(k)} vss rppd w={UNIT_W}u l={UNIT_L}u b=0")
     lines.append(".ends")
@@ -53,10 +61,10 @@ def junction(width):
     return f"as={area:.4g}p ad={area:.4g}p ps={perimeter:.4g}u pd={perimeter:.4g}u"
 
 
-def gate(name, a, b, on, off):
+def gate(name, a, b, on, off, nmos, pmos):
     """CMOS transmission gate, NMOS gate on, PMOS gate off."""
-    return [f"xn_{name} {a} {on} {b} vss sg13_lv_nmos w={NMOS_W}u l={NMOS_L}u ng=1 {junction(NMOS_W)}",
-            f"xp_{name} {a} {off} {b} vdd sg13_lv_pmos w={PMOS_W}u l={PMOS_L}u ng=1 {junction(PMOS_W)}"]
+    return [f"xn_{name} {a} {on} {b} vss sg13_lv_nmos w={nmos[0]}u l={nmos[1]}u ng=1 {junction(nmos[0])}",
+            f"xp_{name} {a} {off} {b} vdd sg13_lv_pmos w={pmos[0]}u l={pmos[1]}u ng=1 {junction(pmos[0])}"]
 
 
 def mux():
@@ -72,14 +80,14 @@ def mux():
     lines = [HEADER, wrap(f".subckt tap_mux vdd vss {taps} {' '.join(controls)} even odd")]
     for parity, side, bus in ((0, "e", "even"), (1, "o", "odd")):
         lines.append(f"* {bus.upper()} SET")
-        lines.append("* gates tg_c, 3.3 kohm at 0.6 V at ss_cold (switch_ron.csv)")
+        lines.append("* tap gates tg_b, 3.9 kohm at 0.6 V at ss_cold, segment gates tg_c, 3.3 kohm (switch_ron.csv)")
         for j in range(65):
             segment, position = divmod(j, SEGMENT)
             lines += gate(f"{bus}_tap{j}", f"t{2 * j + parity}", f"{bus}_segment{segment}",
-                          f"{side}tap{position}", f"{side}tapb{position}")
+                          f"{side}tap{position}", f"{side}tapb{position}", TAP_NMOS, TAP_PMOS)
         for segment in range(9):
             lines += gate(f"{bus}_segment{segment}", f"{bus}_segment{segment}", bus,
-                          f"{side}seg{segment}", f"{side}segb{segment}")
+                          f"{side}seg{segment}", f"{side}segb{segment}", SEGMENT_NMOS, SEGMENT_PMOS)
         for segment in range(9):
             lines.append(f"c_{bus}_segment{segment} {bus}_segment{segment} vss 5f"
                          " ; wire load estimate")
