@@ -37,7 +37,9 @@ is not built yet, the row names the open item in signoff/pending that waits for 
      - serious
      - Two-level decode with three switches in series, each under 4 kOhm at 0.6 V at
        ss_cold from a device sweep.
-     - Own row settling, at most 200 ns at every corner.
+     - Own row settling, at most 200 ns at every corner. Not met yet (201 ns at tt, 230 ns
+       at ss_hot), because the tap switches also load the ladder; it stands in
+       signoff/pending with the failure note on DAC settling.
    * - 4
      - Five corners of a 55 us whole-circuit transient took more CPU time than the
        30-minute CI run allows.
@@ -89,7 +91,8 @@ is not built yet, the row names the open item in signoff/pending that waits for 
        replica of the latch pair, open loop, so the preamp output common mode follows the
        replica. No loop, so no stability row.
      - The offset bench at ff_hot against ff_hot_low, which differ only in VDD, prints the
-       trim step at both.
+       trim step at both. The level shift above the replica is four rppd units, because two
+       left the input pair without drain voltage at ff_hot_low.
    * - 11
      - The model's inputs leave out the kT/C noise of the top plates and the top-plate
        droop, so the SNDR row could read above 57 dB where the circuit is below it.

@@ -1,6 +1,7 @@
 .subckt bias vdd vss nbias
 * The current is (VDD - replica)/R with no loop, so the preamp output common mode
-* tracks the latch pair threshold at every corner. Eight units of the preamp load in all.
+* tracks the latch pair threshold at every corner. The branch holds eight rppd
+* units, each half a preamp load.
 
 * TOP RESISTOR
 * four units make twice the preamp load, which matches the 4:1 tail mirror
