@@ -66,9 +66,11 @@ def deck(header, netlist, vdd, vref):
 .include {netlist}
 .include {ROOT}/spice/comparator.sp
 .include {ROOT}/spice/sar_adc.sp
-* The whole circuit runs at the default reltol with a 20 ns step limit, three
-* times faster than the block benches' 1e-4 setting.
-.option method=gear reltol=1e-3
+* The top plates float through the conversion, so their charge is only as good
+* as the solver's current tolerance. At reltol 1e-3 the error reached 1 fC, about
+* 2 LSB, and moved codes by one when a probe was added.
+* KLU is 18 % faster here than the default solver, with the same codes.
+.option method=gear reltol=1e-4 klu
 
 * SUPPLIES
 * Both ramp up from zero and the run starts from rest (uic). The operating point
