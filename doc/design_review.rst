@@ -47,7 +47,7 @@ is not built yet, the row names the open item in signoff/pending that waits for 
      - A CPU table in the plan, at most 15 CPU minutes per converter corner, faults aimed
        at short benches.
      - The converter bench prints cpu_seconds at every corner. The README records the CPU
-       time per corner and the CI wall time.
+       time per corner (497 to 542 s in the CI run) and the CI wall time (840 s).
    * - 5
      - At ff, 1.08 V and 105 C a top plate near 1.02 V leaves the reset PMOS almost
        unbiased and its leakage drops the held charge by more than a quarter LSB.
@@ -91,8 +91,9 @@ is not built yet, the row names the open item in signoff/pending that waits for 
        replica of the latch pair, open loop, so the preamp output common mode follows the
        replica. No loop, so no stability row.
      - The offset bench at ff_hot against ff_hot_low, which differ only in VDD, prints the
-       trim step at both. The level shift above the replica is four rppd units, because two
-       left the input pair without drain voltage at ff_hot_low.
+       trim step at both: 1.16 and 1.00 mV at sample 1 in the CI run, and 0.81 to 1.19 mV
+       over all five corners. The level shift above the replica is four rppd units, because
+       two left the input pair without drain voltage at ff_hot_low.
    * - 11
      - The model's inputs leave out the kT/C noise of the top plates and the top-plate
        droop, so the SNDR row could read above 57 dB where the circuit is below it.

@@ -50,9 +50,36 @@ Device sizes come from tables that our scripts make by running ngspice on the ki
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, from the runs named in the last column. No figure here comes from the model or an extracted layout yet. The untrimmed offset is reported beside the residual.
+Figures are from the schematic with estimated wire loads, from the CI run (`.ci/run`, which calls `signoff run signoff/sar_adc.toml`) on a clean clone of commit d064f86, with logs in build/signoff/sar_adc. No figure here comes from the model or an extracted layout yet. The untrimmed offset is reported beside the residual.
 
-RESULTS_TABLE
+| Figure | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Residual offset after calibration | at most 2 mV | 1.83 mV | ff_hot, 16 mismatch samples a corner | schematic |
+| Untrimmed offset, beside the residual | reported | 3.41 mV | 80 samples over five corners | schematic |
+| Trim step | reported | 0.81 to 1.19 mV | sample 1 at each corner | schematic |
+| Trim range | reported | 14.2 to 19.4 mV | sample 1 at each corner | schematic |
+| Comparator noise, rms | at most 350 uV | 134 uV | ff_hot_low | schematic, estimate from .noise |
+| Decision time at 1 mV overdrive | at most 20 ns | 0.61 ns | ss_hot | schematic |
+| Code error of four DC inputs, tt | at most 2 LSB | 2 LSB | tt | schematic |
+| Code error of four DC inputs, every corner | at most 2 LSB | 2 LSB | tt, ss_hot, ff_hot, ff_hot_low | schematic |
+| Cycles from reset release to cal_done | at most 40 | 29 | every corner | schematic |
+| Outputs before cal_done | none | none | every corner | schematic |
+| Power from VDD and VREF at 100 kS/s | at most 100 uW at tt | 68.8 uW | tt (83.5 uW at ff_hot) | schematic |
+| DAC settling, bit-2 step of one side | at most 200 ns | 230 ns, not met | ss_hot (192 to 230 ns over corners) | schematic |
+| DAC-path noise, rms | at most 150 uV | 114 uV | ff_hot | schematic, estimate from .noise |
+| Model agreement, DNL, SNDR, logic and flow rows | | not measured | | waiting in signoff/pending |
+
+The converter's codes at each corner, for inputs in the middle of codes 100, 400, 650 and 900:
+
+| Corner | Codes | Trim code |
+|---|---|---|
+| tt | 98, 399, 650, 900 | 15 |
+| ss_cold | 99, 399, 650, 900 | 15 |
+| ss_hot | 98, 399, 650, 900 | 15 |
+| ff_hot | 98, 399, 649, 900 | 15 |
+| ff_hot_low | 98, 399, 649, 900 | 15 |
+
+The function rows are met with no margin at four corners. About one LSB of the error is an offset against the trimmed comparator, and up to 0.8 LSB at the ends of the range is the gain error that the reference current (46 uA) makes in the bench's 50 ohm reference source. The note on converter bench accuracy in doc/failures has the diagnosis.
 
 Rows not met and parts not built are listed in signoff/pending, which CI prints.
 
@@ -74,4 +101,14 @@ The project needs ngspice 45 with the SG13G2 OSDI models, Verilator, Python 3 wi
 
 ## CPU time
 
-CPU_TABLE
+The converter bench prints its own CPU seconds. These are from the same CI run, with all benches sharing eight cores.
+
+| Corner | Converter CPU |
+|---|---|
+| tt | 542 s |
+| ss_cold | 507 s |
+| ss_hot | 497 s |
+| ff_hot | 512 s |
+| ff_hot_low | 509 s |
+
+The budget is 15 CPU minutes a corner. The whole of `.ci/run` on a clean clone took 840 s of wall time, against an aim of 30 minutes.
