@@ -2,6 +2,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "design"))
+from netlist import wrap  # noqa: E402
 
 # CONTROL LINES
 # Order of the sequencer's output vector, least significant bit first.
@@ -48,20 +50,6 @@ def group_controls(side):
         for k in range(4):
             names += [f"{side}_group_{bus}{k}", f"{side}_group_{bus}{k}_b"]
     return names
-
-
-def wrap(line, width=100):
-    # ngspice mangles node names on very long instance lines, so they are continued
-    words = line.split(" ")
-    if len(line) <= width or not line.startswith(("x", "a")):
-        return [line]
-    rows, row = [], words[0]
-    for word in words[1:]:
-        if len(row) + len(word) + 1 > width:
-            rows.append(row)
-            row = "+"
-        row += " " + word
-    return rows + [row]
 
 
 def netlist():
@@ -118,7 +106,8 @@ def netlist():
     out.append(".model to_logic adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})")
     out.append(".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n)")
     out.append(".ends sar_adc")
-    return "\n".join(wrapped for line in out for wrapped in wrap(line)) + "\n"
+    # only instance lines are long enough to need continuing
+    return "\n".join(wrap(line) if line.startswith(("x", "a")) else line for line in out) + "\n"
 
 
 if __name__ == "__main__":
