@@ -25,7 +25,7 @@ rstrobe strobesrc strobein 100
 xstrobe strobein strobe strobeb vdd vss switch_driver
 
 * COMPARATOR AT TRIM CODE 16
-xdut inp inn strobe vss vss vss vss vdd comp vdd vss comparator
+xdut inp inn strobe vss vss vss vss vdd vss comp vdd vss comparator
 xload comp load loadb vdd vss switch_driver
 
 * LATCH PAIR AT THE START OF INTEGRATION

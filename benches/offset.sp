@@ -33,7 +33,7 @@ rcode3 codesrc3 trim3 100
 rcode4 codesrc4 trim4 100
 
 * COMPARATOR AND ITS LOAD
-xdut inp inn strobe trim0 trim1 trim2 trim3 trim4 comp vdd vss comparator
+xdut inp inn strobe trim0 trim1 trim2 trim3 trim4 vss comp vdd vss comparator
 xload comp load loadb vdd vss switch_driver
 
 .control

@@ -1,9 +1,9 @@
-.subckt comparator inp inn strobe trim0 trim1 trim2 trim3 trim4 comp vdd vss
+.subckt comparator inp inn strobe trim0 trim1 trim2 trim3 trim4 trim_half comp vdd vss
 * BLOCKS
 xbias vdd vss nbias bias
 xpreamp inp inn prep pren nbias vdd vss preamp
 xlatch prep pren clock outp outn latchp latchn vdd vss strongarm
-xtrim latchp latchn trim0 trim1 trim2 trim3 trim4 vdd vss trim_bank
+xtrim latchp latchn trim0 trim1 trim2 trim3 trim4 trim_half vdd vss trim_bank
 
 * STROBE BUFFER
 * two stages from the minimum driver into the 10 um of latch clock gates

@@ -1,6 +1,8 @@
-.subckt trim_bank latchp latchn trim0 trim1 trim2 trim3 trim4 vdd vss
+.subckt trim_bank latchp latchn trim0 trim1 trim2 trim3 trim4 trim_half vdd vss
 * The two sides take complementary bits, so the imbalance is (2 code - 31) units and
-* never zero. That is the half-step bias, which puts zero offset between codes 15 and 16.
+* one code step is two units. The search runs with trim_half low and keeps a bit on
+* comp = 1, so it ends just below zero. trim_half then adds one unit on the input side,
+* half a step, which centres the residual on zero.
 
 * COMPLEMENTS
 xmin0 trimb0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -40,4 +42,9 @@ xcp3 platep3 latchp platep3 vss sg13_lv_nmos w=2.4u l=0.3u ng=8 as=0.546p ad=0.4
 xsp3 platep3 trimb3 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
 xcp4 platep4 latchp platep4 vss sg13_lv_nmos w=4.8u l=0.3u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
 xsp4 platep4 trimb4 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
+
+* HALF STEP
+* one unit on the input side, switched in once the search has finished
+xch platehalf latchn platehalf vss sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsh platehalf trim_half vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends
