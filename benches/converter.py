@@ -21,7 +21,7 @@ RAMP = 200e-9                   # supply ramp at power-up
 SETTLE = 1e-6                   # the input must be still over the last part of tracking
 LIBRARY = ROOT / "build" / "rtl" / "sar_sequencer.so"
 
-SIGNALS = ["clk", "rst_n", "done", "cal_done", "sample", "vinp", "vinn", "vdd", "idd", "vref", "iref"] + \
+SIGNALS = ["clk", "rst_n", "done", "cal_done", "sample", "vinp", "vinn", "vdd", "idd", "vref", "vref_pin", "iref"] + \
     [f"code{bit}" for bit in range(converter.BITS)] + [f"trim{bit}" for bit in range(5)]
 
 SPICEINIT = """set num_threads=1
@@ -112,7 +112,7 @@ ccaldone cal_done 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(rst_n) v(done) v(cal_done) v(xadc.sample) v(vinp_source) v(vinn_source) v(vdd) v(vref_source) i(vsupply) i(vreference) {' '.join(f'v(code{b})' for b in range(10))} {' '.join(f'v(xadc.trim{b})' for b in range(5))}
+save v(clk) v(rst_n) v(done) v(cal_done) v(xadc.sample) v(vinp_source) v(vinn_source) v(vdd) v(vref_source) v(vref) i(vsupply) i(vreference) {' '.join(f'v(code{b})' for b in range(10))} {' '.join(f'v(xadc.trim{b})' for b in range(5))}
 tran 2n {stop:.9g} 0 20n uic
 let clk = v(clk)
 let rst_n = v(rst_n)
@@ -123,6 +123,8 @@ let vinp = v(vinp_source)
 let vinn = v(vinn_source)
 let vdd = v(vdd)
 let idd = -i(vsupply)
+let vref_pin = v(vref)
+* the node vector vref is only read before this line, which reuses its name
 let vref = v(vref_source)
 let iref = -i(vreference)
 {chr(10).join(f'let code{b} = v(code{b})' for b in range(10))}
@@ -160,24 +162,29 @@ def measure(folder, vdd):
     table = read_table(folder / "waves.txt", SIGNALS)
     cycles, cal_done = converter.calibration_cycles(table, half)
     early = converter.early_outputs(table, half, cal_done)
-    trim = sum(1 << bit for bit in range(5) if converter.value_at(table["time"], table[f"trim{bit}"], cal_done) > half)
+    # the edge that raises cal_done also writes trim bit 0, so the code is read a cycle later
+    trim = converter.trim_code(table, cal_done + PERIOD, half)
     windows = [window for window in converter.track_windows(table, half) if window[1] > cal_done]
     inputs = converter.frame_inputs(table, windows, SETTLE)
     results = [(when, code) for when, code in converter.conversions(table, half) if when > cal_done]
     if len(results) < len(TARGETS) or len(inputs) < len(TARGETS):
         raise RecordError(f"{len(results)} conversions and {len(inputs)} tracking phases after cal_done, "
                           f"expected {len(TARGETS)}")
+    # The converter is ratiometric, so the ideal code takes the reference at the macro pin.
     expected, measured = [], []
     for (stop, differential, spread), (when, code) in zip(inputs, results):
         if spread > converter.LSB / 4:
             raise RecordError(f"input moved by {spread * 1e3:.3f} mV while tracking before {stop:g} s")
-        expected.append(int(converter.ideal_code(differential)))
+        reference = converter.value_at(table["time"], table["vref_pin"], stop)
+        expected.append(int(converter.ideal_code(differential, reference)))
         measured.append(code)
-        print(f"input {differential * 1e3:+.2f} mV: code {code}, ideal {expected[-1]}")
+        print(f"input {differential * 1e3:+.2f} mV: code {code}, ideal {expected[-1]} at vref {reference:.5f} V")
     starts = [start for start, _ in windows[:len(TARGETS)]] + [results[len(TARGETS) - 1][0]]
     power = converter.frame_power(table, starts)
+    gain_error = converter.reference_gain_error(table, starts[0], starts[-1])
     return {"cal_cycles": cycles, "early_outputs": early, "trim_code": trim,
-            "code_error_lsb": converter.code_errors(expected, measured), "power_uw": power * 1e6}
+            "code_error_lsb": converter.code_errors(expected, measured), "power_uw": power * 1e6,
+            "reference_gain_error_pct": gain_error * 100}
 
 
 def main():

@@ -2,6 +2,9 @@ noise of the DAC path at the comparator input, estimate from .noise
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
+* Fixed control lines are tied to high. A net named vdd late in a long instance
+* line is read as the parameter and left floating near mid-supply.
+vhigh high 0 {vdd}
 vground vss 0 0
 vreference vref_source 0 {vref}
 rreference vref_source vref_in 50
@@ -39,10 +42,10 @@ xmux_pos vdd vss
 + lp145 lp146 lp147 lp148 lp149 lp150 lp151 lp152 lp153 lp154 lp155 lp156 lp157 lp158 lp159
 + lp160 lp161 lp162 lp163 lp164 lp165 lp166 lp167 lp168 lp169 lp170 lp171 lp172 lp173 lp174
 + lp175 lp176 lp177 lp178 lp179 lp180 lp181 lp182 lp183 lp184 lp185 lp186 lp187 lp188 lp189
-+ lp190 lp191 lp192 lp193 vdd vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd
-+ vss vss vss vss vdd vss vss vss vss vdd vdd vdd vdd vss vdd vdd vdd vdd vdd vss vss vss
-+ vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vdd vss vss vss vss vdd
-+ vdd vdd vdd vss vdd vdd vdd vdd even_pos odd_pos tap_mux
++ lp190 lp191 lp192 lp193 high vss vss vss vss vss vss vss vss high high high high high high high
++ vss vss vss vss high vss vss vss vss high high high high vss high high high high high vss vss vss
++ vss vss vss vss vss high high high high high high high vss vss vss vss high vss vss vss vss high
++ high high high vss high high high high even_pos odd_pos tap_mux
 xmux_neg vdd vss
 + ln192 ln191 ln190 ln189 ln188 ln187 ln186 ln185 ln184 ln183 ln182 ln181 ln180 ln179 ln178
 + ln177 ln176 ln175 ln174 ln173 ln172 ln171 ln170 ln169 ln168 ln167 ln166 ln165 ln164 ln163
@@ -52,10 +55,10 @@ xmux_neg vdd vss
 + ln117 ln116 ln115 ln114 ln113 ln112 ln111 ln110 ln109 ln108 ln107 ln106 ln105 ln104 ln103
 + ln102 ln101 ln100 ln99 ln98 ln97 ln96 ln95 ln94 ln93 ln92 ln91 ln90 ln89 ln88 ln87 ln86
 + ln85 ln84 ln83 ln82 ln81 ln80 ln79 ln78 ln77 ln76 ln75 ln74 ln73 ln72 ln71 ln70 ln69 ln68
-+ ln67 ln66 ln65 ln64 ln63 vdd vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd
-+ vss vss vss vss vdd vss vss vss vss vdd vdd vdd vdd vss vdd vdd vdd vdd vdd vss vss vss
-+ vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vdd vss vss vss vss vdd
-+ vdd vdd vdd vss vdd vdd vdd vdd even_neg odd_neg tap_mux
++ ln67 ln66 ln65 ln64 ln63 high vss vss vss vss vss vss vss vss high high high high high high high
++ vss vss vss vss high vss vss vss vss high high high high vss high high high high high vss vss vss
++ vss vss vss vss vss high high high high high high high vss vss vss vss high vss vss vss vss high
++ high high high vss high high high high even_neg odd_neg tap_mux
 
 * ARRAYS
 * held after sampling, every group on the even bus, top plates open

@@ -1,6 +1,6 @@
 comparator offset, trim search and residual
 .include spice/comparator.sp
-.param vdiff=0 code0=0 code1=0 code2=0 code3=0 code4=0
+.param vdiff=0 code0=0 code1=0 code2=0 code3=0 code4=0 half=0
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -31,9 +31,11 @@ rcode1 codesrc1 trim1 100
 rcode2 codesrc2 trim2 100
 rcode3 codesrc3 trim3 100
 rcode4 codesrc4 trim4 100
+vhalf halfsrc 0 {half*vdd}
+rhalf halfsrc trim_half 100
 
 * COMPARATOR AND ITS LOAD
-xdut inp inn strobe trim0 trim1 trim2 trim3 trim4 vss comp vdd vss comparator
+xdut inp inn strobe trim0 trim1 trim2 trim3 trim4 trim_half comp vdd vss comparator
 xload comp load loadb vdd vss switch_driver
 
 .control
@@ -41,15 +43,16 @@ set num_threads=1
 option method=gear reltol=1e-4
 save v(comp) v(vdd)
 
-* TRIP POINTS AT CODES 15, 16, 0 AND 31, THEN THE SEARCH, THEN THE RESIDUAL
+* TRIP POINTS AT CODES 0, 15, 16 AND 31, THEN THE SEARCH, THEN THE RESIDUAL
 * Each decision is one strobe from a fresh operating point at a fixed input,
-* so the preamp needs no settling between steps.
+* so the preamp needs no settling between steps. Code 99 stands for the search.
 set trimcode = 0
-set codes = ( 15 16 0 31 99 )
+set codes = ( 0 15 16 31 99 )
 foreach code $codes
   set use = $code
+  alterparam half = 0
   if $code = 99
-    * code 99 stands for the trim search as the sequencer runs it, MSB first, at zero input
+    * search as the sequencer runs it, trim_half low, MSB first, keep on comp = 1
     alterparam vdiff = 0
     set found = 0
     foreach bit 4 3 2 1 0
@@ -75,6 +78,8 @@ foreach code $codes
     end
     set trimcode = $found
     set use = $found
+    * half step switched in after the search, as from cal_done on
+    alterparam half = 1
   end
   let b0 = floor($use/1)%2
   let b1 = floor($use/2)%2
@@ -105,14 +110,14 @@ foreach code $codes
   end
   let trip = 1000*($low + $high)/2
   set trip$code = $&trip
-  if $code = 99
-    set tripfinal = $&trip
-  end
 end
 
 * FIGURES IN MV
+* The step is the mean over the whole code range. The MSB transition, code 15 to 16,
+* is where unit mismatch shows first, and must stay positive and within two steps.
 let untrimmed = ($trip15 + $trip16)/2
-let step = $trip16 - $trip15
+let step = ($trip31 - $trip0)/31
+let msb = $trip16 - $trip15
 let below = untrimmed - $trip0
 let above = $trip31 - untrimmed
 let range = below
@@ -120,10 +125,13 @@ if above < below
   let range = above
 end
 let untrimmed_abs = abs(untrimmed)
-let residual_abs = abs($tripfinal)
+let residual_signed = $trip99
+let residual_abs = abs(residual_signed)
 echo "untrimmed_mv = $&untrimmed_abs"
 echo "residual_mv = $&residual_abs"
+echo "residual_signed_mv = $&residual_signed"
 echo "trim_step_mv = $&step"
+echo "trim_msb_mv = $&msb"
 echo "trim_range_mv = $&range"
 echo "trim_code = $trimcode"
 .endc

@@ -1,16 +1,19 @@
-bit-2 settling of the positive DAC through ladder, multiplexer and array into the preamp
+bit-2 settling of both DACs through ladder, multiplexer and array into the preamp
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
+* Fixed control lines are tied to high. A net named vdd late in a long instance
+* line is read as the parameter and left floating near mid-supply.
+vhigh high 0 {vdd}
 vground vss 0 0
 vreference vref_source 0 {vref}
 rreference vref_source vref_in 50
 
 * INPUTS
-* 150 mV apart, so code 768 brings the top plates level
-vinput_pos vinp_source 0 0.675
+* 300 mV apart, so code 768 brings the top plates level
+vinput_pos vinp_source 0 0.75
 rinput_pos vinp_source vinp 1k
-vinput_neg vinn_source 0 0.525
+vinput_neg vinn_source 0 0.45
 rinput_neg vinn_source vinn 1k
 
 * LADDERS
@@ -36,34 +39,31 @@ xladder_neg
 + ln186 ln187 ln188 ln189 ln190 ln191 ln192 ln193 ref_ladder
 
 * MULTIPLEXERS
-* positive side moves from segment 4 to segment 6 of both sets, negative side rests on segment 4
-xmux_pos vdd vss
-+ lp64 lp65 lp66 lp67 lp68 lp69 lp70 lp71 lp72 lp73 lp74 lp75 lp76 lp77 lp78 lp79 lp80 lp81
-+ lp82 lp83 lp84 lp85 lp86 lp87 lp88 lp89 lp90 lp91 lp92 lp93 lp94 lp95 lp96 lp97 lp98 lp99
-+ lp100 lp101 lp102 lp103 lp104 lp105 lp106 lp107 lp108 lp109 lp110 lp111 lp112 lp113 lp114
-+ lp115 lp116 lp117 lp118 lp119 lp120 lp121 lp122 lp123 lp124 lp125 lp126 lp127 lp128 lp129
-+ lp130 lp131 lp132 lp133 lp134 lp135 lp136 lp137 lp138 lp139 lp140 lp141 lp142 lp143 lp144
-+ lp145 lp146 lp147 lp148 lp149 lp150 lp151 lp152 lp153 lp154 lp155 lp156 lp157 lp158 lp159
-+ lp160 lp161 lp162 lp163 lp164 lp165 lp166 lp167 lp168 lp169 lp170 lp171 lp172 lp173 lp174
-+ lp175 lp176 lp177 lp178 lp179 lp180 lp181 lp182 lp183 lp184 lp185 lp186 lp187 lp188 lp189
-+ lp190 lp191 lp192 lp193 vdd vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd
-+ vss vss vss vss even_segment4 vss even_segment6 vss vss vdd vdd vdd vdd even_segment4_b
-+ vdd even_segment6_b vdd vdd vdd vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd
-+ vdd vss vss vss vss odd_segment4 vss odd_segment6 vss vss vdd vdd vdd vdd odd_segment4_b
-+ vdd odd_segment6_b vdd vdd even_pos odd_pos tap_mux
-xmux_neg vdd vss
-+ ln192 ln191 ln190 ln189 ln188 ln187 ln186 ln185 ln184 ln183 ln182 ln181 ln180 ln179 ln178
-+ ln177 ln176 ln175 ln174 ln173 ln172 ln171 ln170 ln169 ln168 ln167 ln166 ln165 ln164 ln163
-+ ln162 ln161 ln160 ln159 ln158 ln157 ln156 ln155 ln154 ln153 ln152 ln151 ln150 ln149 ln148
-+ ln147 ln146 ln145 ln144 ln143 ln142 ln141 ln140 ln139 ln138 ln137 ln136 ln135 ln134 ln133
-+ ln132 ln131 ln130 ln129 ln128 ln127 ln126 ln125 ln124 ln123 ln122 ln121 ln120 ln119 ln118
-+ ln117 ln116 ln115 ln114 ln113 ln112 ln111 ln110 ln109 ln108 ln107 ln106 ln105 ln104 ln103
-+ ln102 ln101 ln100 ln99 ln98 ln97 ln96 ln95 ln94 ln93 ln92 ln91 ln90 ln89 ln88 ln87 ln86
-+ ln85 ln84 ln83 ln82 ln81 ln80 ln79 ln78 ln77 ln76 ln75 ln74 ln73 ln72 ln71 ln70 ln69 ln68
-+ ln67 ln66 ln65 ln64 ln63 vdd vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd
-+ vss vss vss vss vdd vss vss vss vss vdd vdd vdd vdd vss vdd vdd vdd vdd vdd vss vss vss
-+ vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vdd vss vss vss vss vdd
-+ vdd vdd vdd vss vdd vdd vdd vdd even_neg odd_neg tap_mux
+* both sides move from segment 4 to segment 6 of both sets, tap index 64 to 96
+xmux_pos vdd vss lp64 lp65 lp66 lp67 lp68 lp69 lp70 lp71 lp72 lp73 lp74 lp75 lp76 lp77 lp78 lp79
++ lp80 lp81 lp82 lp83 lp84 lp85 lp86 lp87 lp88 lp89 lp90 lp91 lp92 lp93 lp94 lp95 lp96 lp97 lp98
++ lp99 lp100 lp101 lp102 lp103 lp104 lp105 lp106 lp107 lp108 lp109 lp110 lp111 lp112 lp113 lp114
++ lp115 lp116 lp117 lp118 lp119 lp120 lp121 lp122 lp123 lp124 lp125 lp126 lp127 lp128 lp129 lp130
++ lp131 lp132 lp133 lp134 lp135 lp136 lp137 lp138 lp139 lp140 lp141 lp142 lp143 lp144 lp145 lp146
++ lp147 lp148 lp149 lp150 lp151 lp152 lp153 lp154 lp155 lp156 lp157 lp158 lp159 lp160 lp161 lp162
++ lp163 lp164 lp165 lp166 lp167 lp168 lp169 lp170 lp171 lp172 lp173 lp174 lp175 lp176 lp177 lp178
++ lp179 lp180 lp181 lp182 lp183 lp184 lp185 lp186 lp187 lp188 lp189 lp190 lp191 lp192 lp193 high vss
++ vss vss vss vss vss vss vss high high high high high high high vss vss vss vss even_hold_pos vss
++ even_step_pos vss vss high high high high even_hold_pos_b high even_step_pos_b high high high vss vss vss
++ vss vss vss vss vss high high high high high high high vss vss vss vss odd_hold_pos vss odd_step_pos vss
++ vss high high high high odd_hold_pos_b high odd_step_pos_b high high even_pos odd_pos tap_mux
+xmux_neg vdd vss ln192 ln191 ln190 ln189 ln188 ln187 ln186 ln185 ln184 ln183 ln182 ln181 ln180 ln179
++ ln178 ln177 ln176 ln175 ln174 ln173 ln172 ln171 ln170 ln169 ln168 ln167 ln166 ln165 ln164 ln163
++ ln162 ln161 ln160 ln159 ln158 ln157 ln156 ln155 ln154 ln153 ln152 ln151 ln150 ln149 ln148 ln147
++ ln146 ln145 ln144 ln143 ln142 ln141 ln140 ln139 ln138 ln137 ln136 ln135 ln134 ln133 ln132 ln131
++ ln130 ln129 ln128 ln127 ln126 ln125 ln124 ln123 ln122 ln121 ln120 ln119 ln118 ln117 ln116 ln115
++ ln114 ln113 ln112 ln111 ln110 ln109 ln108 ln107 ln106 ln105 ln104 ln103 ln102 ln101 ln100 ln99
++ ln98 ln97 ln96 ln95 ln94 ln93 ln92 ln91 ln90 ln89 ln88 ln87 ln86 ln85 ln84 ln83 ln82 ln81 ln80
++ ln79 ln78 ln77 ln76 ln75 ln74 ln73 ln72 ln71 ln70 ln69 ln68 ln67 ln66 ln65 ln64 ln63 high vss vss
++ vss vss vss vss vss vss high high high high high high high vss vss vss vss even_hold_neg vss
++ even_step_neg vss vss high high high high even_hold_neg_b high even_step_neg_b high high high vss vss vss
++ vss vss vss vss vss high high high high high high high vss vss vss vss odd_hold_neg vss odd_step_neg vss
++ vss high high high high odd_hold_neg_b high odd_step_neg_b high high even_neg odd_neg tap_mux
 
 * ARRAYS
 xdac_pos vinp even_pos odd_pos lp160 top_pos sample sample_b reset reset_b
@@ -107,10 +107,14 @@ xdrive_group_neg0 logic_group group_neg0 group_neg0_b vdd vss switch_driver
 xdrive_group_neg1 logic_group group_neg1 group_neg1_b vdd vss switch_driver
 xdrive_group_neg2 logic_group group_neg2 group_neg2_b vdd vss switch_driver
 xdrive_group_neg3 logic_group group_neg3 group_neg3_b vdd vss switch_driver
-xdrive_even4 logic_hold even_segment4 even_segment4_b vdd vss switch_driver
-xdrive_odd4 logic_hold odd_segment4 odd_segment4_b vdd vss switch_driver
-xdrive_even6 logic_step even_segment6 even_segment6_b vdd vss switch_driver
-xdrive_odd6 logic_step odd_segment6 odd_segment6_b vdd vss switch_driver
+xdrive_even_hold_pos logic_hold even_hold_pos even_hold_pos_b vdd vss switch_driver
+xdrive_even_step_pos logic_step even_step_pos even_step_pos_b vdd vss switch_driver
+xdrive_odd_hold_pos logic_hold odd_hold_pos odd_hold_pos_b vdd vss switch_driver
+xdrive_odd_step_pos logic_step odd_step_pos odd_step_pos_b vdd vss switch_driver
+xdrive_even_hold_neg logic_hold even_hold_neg even_hold_neg_b vdd vss switch_driver
+xdrive_even_step_neg logic_step even_step_neg even_step_neg_b vdd vss switch_driver
+xdrive_odd_hold_neg logic_hold odd_hold_neg odd_hold_neg_b vdd vss switch_driver
+xdrive_odd_step_neg logic_step odd_step_neg odd_step_neg_b vdd vss switch_driver
 
 * GAIN REPLICA
 * a second preamp, set after the transient to the settled common mode, gives the gain

@@ -7,18 +7,36 @@ FULL_SCALE = 1.2
 LSB = FULL_SCALE / 2**BITS
 
 
-def ideal_code(differential):
-    """Code of an ideal converter: full scale 1.2 V differential, code 0 at -0.6 V."""
-    code = np.floor((np.asarray(differential) + FULL_SCALE / 2) / LSB)
+def ideal_code(differential, full_scale=FULL_SCALE):
+    """Code of an ideal converter whose differential full scale is the reference, code 0 at -full_scale/2."""
+    code = np.floor((np.asarray(differential) + full_scale / 2) / (full_scale / 2**BITS))
     return np.clip(code, 0, 2**BITS - 1).astype(int)
 
 
+def logic_level(table, name, when, threshold):
+    """0 or 1 of a logic output, read against half the supply.
+
+    A level between a quarter and three quarters of the supply is no logic level,
+    for example a bridge driving its undefined state, and fails the record.
+    """
+    value = value_at(table["time"], table[name], when)
+    if abs(value - threshold) < threshold / 2:
+        raise RecordError(f"{name} is at {value:.3f} V at {when:g} s, no logic level")
+    return int(value > threshold)
+
+
 def code_word(table, when, threshold):
-    word = 0
-    for bit in range(BITS):
-        if value_at(table["time"], table[f"code{bit}"], when) > threshold:
-            word |= 1 << bit
-    return word
+    return sum(logic_level(table, f"code{bit}", when, threshold) << bit for bit in range(BITS))
+
+
+def trim_code(table, when, threshold):
+    return sum(logic_level(table, f"trim{bit}", when, threshold) << bit for bit in range(5))
+
+
+def reference_gain_error(table, start, stop):
+    """Mean of v(reference pin)/v(reference source) - 1 over a window, the gain error the source impedance makes."""
+    ratio = table["vref_pin"] / table["vref"]
+    return average(table["time"], ratio, start, stop) - 1.0
 
 
 def clock_edges(table, threshold):
@@ -103,8 +121,8 @@ def code_errors(expected, measured):
 
 
 def frame_power(table, frame_starts):
-    """Mean power from VDD and VREF over the whole frames between the first and last start."""
+    """Mean power into the VDD and VREF pins over the whole frames between the first and last start."""
     if len(frame_starts) < 2:
         raise RecordError("power needs at least one whole frame")
-    supply = table["vdd"] * table["idd"] + table["vref"] * table["iref"]
+    supply = table["vdd"] * table["idd"] + table["vref_pin"] * table["iref"]
     return average(table["time"], supply, frame_starts[0], frame_starts[-1])

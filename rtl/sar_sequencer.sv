@@ -8,6 +8,7 @@ module sar_sequencer (
   output logic       reset,
   output logic       strobe,
   output logic [4:0] trim,
+  output logic       trim_half,
   output logic [7:0] pos_even_tap,
   output logic [8:0] pos_even_seg,
   output logic [7:0] pos_odd_tap,
@@ -81,7 +82,7 @@ module sar_sequencer (
   logic [9:0] result;           // bits kept so far
   logic [9:0] trial_bit;
 
-  logic       track;            // sample before its falling-edge release
+  logic       track;            // sample, half a cycle early
   logic       track_negedge;
   logic       strobe_armed;     // strobe in the low half of this cycle
   logic       strobe_posedge;
@@ -275,10 +276,17 @@ module sar_sequencer (
       neg_group_odd  <= next_groups_on ? ~even_groups(next_negative[0], negative_high) : 4'b0000;
     end
 
+  // HALF TRIM STEP
+  // The search keeps a bit on comp = 1 and so ends just below zero. One more
+  // trim unit from cal_done on moves the residual by half a step, onto zero.
+  assign trim_half = cal_done;
+
   // DUAL-EDGE OUTPUTS
-  // sample rises at a rising edge and falls at a falling edge, strobe the
-  // other way round. Each is built from one flop per edge, and only one of the
-  // two flops changes at any edge, so neither output can glitch.
+  // sample rises and falls at falling edges, half a cycle after track. The
+  // groups leave the buses at the rising edge that starts tracking, so the
+  // input never meets a ladder bus. strobe rises at a falling edge and falls
+  // at a rising one, built from one flop per edge, and only one of the two
+  // flops changes at any edge, so it cannot glitch.
 
   always_ff @(posedge clk or negedge core_rst_n)
     if (!core_rst_n) strobe_posedge <= 1'b0;
@@ -293,7 +301,7 @@ module sar_sequencer (
       strobe_negedge <= strobe_posedge ^ strobe_armed;
     end
 
-  assign sample = track | track_negedge;
+  assign sample = track_negedge;
   assign strobe = strobe_posedge ^ strobe_negedge;
 
 endmodule

@@ -123,9 +123,10 @@ def test_early_outputs_counted():
     clean = record()
     _, finish = converter.calibration_cycles(clean, HALF)
     assert converter.early_outputs(clean, HALF, finish) == 0
+    # one done pulse and two code bits rising
     early = record(early_done=(5e-6, 3))
     _, finish = converter.calibration_cycles(early, HALF)
-    assert converter.early_outputs(early, HALF, finish) >= 3
+    assert converter.early_outputs(early, HALF, finish) == 3
 
 
 def test_code_error_worst_in_both_orders():
@@ -141,11 +142,41 @@ def test_code_error_worst_in_both_orders():
 def test_frame_power_known_value():
     time = np.linspace(0, 1e-5, 1001)
     table = {"time": time, "vdd": np.full_like(time, 1.2), "idd": np.full_like(time, 20e-6),
-             "vref": np.full_like(time, 1.2), "iref": np.where(time < 5e-6, 10e-6, 30e-6)}
-    power = converter.frame_power(table, [0.0, 1e-5])
-    assert power == pytest.approx(1.2 * 20e-6 + 1.2 * 20e-6, rel=1e-3)
+             "vref": np.full_like(time, 1.2), "vref_pin": np.full_like(time, 1.1),
+             "iref": np.where(time < 5e-6, 10e-6, 30e-6)}
+    # the window runs from the first start to the last, whatever lies between
+    power = converter.frame_power(table, [0.0, 2.5e-6, 1e-5])
+    assert power == pytest.approx(1.2 * 20e-6 + 1.1 * 20e-6, rel=1e-3)
+    power = converter.frame_power(table, [0.0, 2.5e-6, 5e-6])
+    assert power == pytest.approx(1.2 * 20e-6 + 1.1 * 10e-6, rel=1e-3)
     with pytest.raises(RecordError):
         converter.frame_power(table, [0.0])
+
+
+def test_ideal_code_follows_reference():
+    assert converter.ideal_code(0.3, 1.2) == 768
+    assert converter.ideal_code(0.3, 1.0) == 819
+    assert converter.ideal_code(-0.3, 1.0) == 204
+    assert converter.ideal_code(0.0, 1.0) == 512
+
+
+def test_reference_gain_error_sign_and_size():
+    time = np.linspace(0, 1e-5, 101)
+    table = {"time": time, "vref": np.full_like(time, 1.2), "vref_pin": np.full_like(time, 1.2 * 0.998)}
+    assert converter.reference_gain_error(table, 0.0, 1e-5) == pytest.approx(-0.002)
+    table["vref_pin"] = np.full_like(time, 1.2 * 1.001)
+    assert converter.reference_gain_error(table, 0.0, 1e-5) == pytest.approx(0.001)
+
+
+def test_mid_supply_output_fails():
+    table = record(frames=((2.0e-5, 5),))
+    assert converter.code_word(table, 2.5e-5, HALF) == 5
+    table["code3"][table["time"] >= 2.4e-5] = 0.5 * VDD
+    with pytest.raises(RecordError, match="code3"):
+        converter.code_word(table, 2.5e-5, HALF)
+    table["code3"][table["time"] >= 2.4e-5] = 0.3 * VDD
+    with pytest.raises(RecordError, match="no logic level"):
+        converter.code_word(table, 2.5e-5, HALF)
 
 
 def test_frame_inputs_and_windows():

@@ -100,6 +100,8 @@ def check(waves):
         if 2 * sum(group) > len(group):
             trim |= 1 << bit
     expect(waves.word("trim", 5, high(cal_edge)) == trim, f"trim is not {trim}")
+    expect(waves.value("trim_half", low(cal_edge - 1)) == 0 and waves.value("trim_half", high(cal_edge)) == 1,
+           "trim_half does not rise with cal_done")
     for k in range(cal_edge):
         expect(not waves.value("sample", high(k)) and not waves.value("sample", low(k)),
                f"sample on during calibration at edge {k}")
@@ -113,7 +115,7 @@ def check(waves):
     for phase in range(FRAME):
         k = start + phase
         tracking = phase < 10
-        expect(waves.value("sample", high(k)) == 1 if phase <= 9 else not waves.value("sample", high(k)),
+        expect(waves.value("sample", high(k)) == (1 if 0 < phase <= 9 else 0),
                f"sample wrong after edge {phase}")
         expect(waves.value("sample", low(k)) == (1 if phase < 9 else 0),
                f"sample wrong after falling edge {phase}")
@@ -122,6 +124,8 @@ def check(waves):
         expect(waves.value("strobe", low(k)) == (0 if tracking else 1), f"strobe wrong at edge {phase}")
         if tracking:
             expect(groups_off(waves, high(k)), f"groups on in track at edge {phase}")
+            expect(groups_off(waves, edges[k] + 20e-9) or not waves.value("sample", edges[k] + 20e-9),
+                   f"sample and groups on together after edge {phase}")
         else:
             bit = 1 << (19 - phase)
             if phase > 10 and not waves.value("comp", edges[k] - 5e-9):

@@ -8,7 +8,7 @@ from netlist import wrap  # noqa: E402
 # CONTROL LINES
 # Order of the sequencer's output vector, least significant bit first.
 def control_lines():
-    lines = ["sample", "reset", "strobe"] + [f"trim{k}" for k in range(5)]
+    lines = ["sample", "reset", "strobe"] + [f"trim{k}" for k in range(5)] + ["trim_half"]
     for side in ("pos", "neg"):
         for bus in ("even", "odd"):
             lines += [f"{side}_{bus}_tap{k}" for k in range(8)]
@@ -20,6 +20,7 @@ def control_lines():
 
 
 OUTPUTS = [f"code{k}" for k in range(10)] + ["done", "cal_done"]
+SPARES = [f"spare{k}" for k in range(3)]
 
 # Parallel drivers on lines with a heavy load, and the wire load of each line.
 DRIVERS = {"sample": 4, "reset": 2}
@@ -79,7 +80,7 @@ def netlist():
     out.append("")
 
     out.append("* COMPARATOR")
-    out.append("xcomparator top_pos top_neg strobe trim0 trim1 trim2 trim3 trim4 comp vdd vss comparator")
+    out.append("xcomparator top_pos top_neg strobe trim0 trim1 trim2 trim3 trim4 trim_half comp vdd vss comparator")
     out.append(f"cwire_top_pos top_pos vss {TOP_WIRE_FF}f $ wire load estimate")
     out.append(f"cwire_top_neg top_neg vss {TOP_WIRE_FF}f $ wire load estimate")
     out.append("")
@@ -94,12 +95,15 @@ def netlist():
 
     out.append("* SEQUENCER")
     out.append("* The Verilator library is linked into the run folder by the bench. d_cosim")
-    out.append("* takes each vector most significant bit first, so comp and cal_done lead.")
+    out.append("* takes each vector most significant bit first, so comp leads the inputs and the")
+    out.append("* spare bits the outputs.")
+    out.append("* The spare bits are held low inside the wrapper and go nowhere.")
     out.append("abridge_in [comp en rst_n clk] [digital_comp digital_en digital_rst_n digital_clk] to_logic")
     order = list(reversed(lines + OUTPUTS))
     inputs = "digital_comp digital_en digital_rst_n digital_clk"
+    spares = " ".join(f"digital_{name}" for name in reversed(SPARES))
     outputs = " ".join(f"digital_{name}" for name in order)
-    out.append(f"asequencer [{inputs}] [{outputs}] sequencer")
+    out.append(f"asequencer [{inputs}] [{spares} {outputs}] sequencer")
     analog = " ".join(name if name in OUTPUTS else f"logic_{name}" for name in order)
     out.append(f"abridge_out [{outputs}] [{analog}] to_analog")
     out.append('.model sequencer d_cosim simulation="./sar_sequencer.so"')
@@ -111,6 +115,6 @@ def netlist():
 
 
 if __name__ == "__main__":
-    assert len(control_lines()) + len(OUTPUTS) == 104
+    assert len(control_lines()) + len(OUTPUTS) + len(SPARES) == 108
     root = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT
     (root / "spice" / "sar_adc.sp").write_text(netlist())

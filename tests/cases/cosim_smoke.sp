@@ -21,11 +21,12 @@ ainput [clk rst_n en comp] [clk_logic rst_n_logic en_logic comp_logic] logic_inp
 
 * SEQUENCER
 * d_cosim lists every port most significant bit first, so din[3] (comp) leads
-* the inputs and dout[103] (cal_done) the outputs. The deck runs from the
+* the inputs and the three spare bits the outputs. The deck runs from the
 * project root, where the library path and the data file are found.
 .model sequencer d_cosim simulation="build/rtl/sar_sequencer.so"
 asequencer [comp_logic en_logic rst_n_logic clk_logic]
 + [
++ spare2_logic spare1_logic spare0_logic
 + cal_done_logic
 + done_logic
 + code9_logic code8_logic code7_logic code6_logic code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic
@@ -41,6 +42,7 @@ asequencer [comp_logic en_logic rst_n_logic clk_logic]
 + pos_odd_tap7_logic pos_odd_tap6_logic pos_odd_tap5_logic pos_odd_tap4_logic pos_odd_tap3_logic pos_odd_tap2_logic pos_odd_tap1_logic pos_odd_tap0_logic
 + pos_even_seg8_logic pos_even_seg7_logic pos_even_seg6_logic pos_even_seg5_logic pos_even_seg4_logic pos_even_seg3_logic pos_even_seg2_logic pos_even_seg1_logic pos_even_seg0_logic
 + pos_even_tap7_logic pos_even_tap6_logic pos_even_tap5_logic pos_even_tap4_logic pos_even_tap3_logic pos_even_tap2_logic pos_even_tap1_logic pos_even_tap0_logic
++ trim_half_logic
 + trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic
 + strobe_logic
 + reset_logic
@@ -64,6 +66,7 @@ aoutput [
 + pos_odd_tap7_logic pos_odd_tap6_logic pos_odd_tap5_logic pos_odd_tap4_logic pos_odd_tap3_logic pos_odd_tap2_logic pos_odd_tap1_logic pos_odd_tap0_logic
 + pos_even_seg8_logic pos_even_seg7_logic pos_even_seg6_logic pos_even_seg5_logic pos_even_seg4_logic pos_even_seg3_logic pos_even_seg2_logic pos_even_seg1_logic pos_even_seg0_logic
 + pos_even_tap7_logic pos_even_tap6_logic pos_even_tap5_logic pos_even_tap4_logic pos_even_tap3_logic pos_even_tap2_logic pos_even_tap1_logic pos_even_tap0_logic
++ trim_half_logic
 + trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic
 + strobe_logic
 + reset_logic
@@ -84,6 +87,7 @@ aoutput [
 + pos_odd_tap7 pos_odd_tap6 pos_odd_tap5 pos_odd_tap4 pos_odd_tap3 pos_odd_tap2 pos_odd_tap1 pos_odd_tap0
 + pos_even_seg8 pos_even_seg7 pos_even_seg6 pos_even_seg5 pos_even_seg4 pos_even_seg3 pos_even_seg2 pos_even_seg1 pos_even_seg0
 + pos_even_tap7 pos_even_tap6 pos_even_tap5 pos_even_tap4 pos_even_tap3 pos_even_tap2 pos_even_tap1 pos_even_tap0
++ trim_half
 + trim4 trim3 trim2 trim1 trim0
 + strobe
 + reset
@@ -99,7 +103,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=6
 wrdata build/rtl/cosim_smoke.txt clk rst_n en comp sample reset strobe
-+ trim0 trim1 trim2 trim3 trim4
++ trim0 trim1 trim2 trim3 trim4 trim_half
 + pos_even_tap0 pos_even_tap1 pos_even_tap2 pos_even_tap3 pos_even_tap4 pos_even_tap5 pos_even_tap6 pos_even_tap7
 + pos_even_seg0 pos_even_seg1 pos_even_seg2 pos_even_seg3 pos_even_seg4 pos_even_seg5 pos_even_seg6 pos_even_seg7 pos_even_seg8
 + pos_odd_tap0 pos_odd_tap1 pos_odd_tap2 pos_odd_tap3 pos_odd_tap4 pos_odd_tap5 pos_odd_tap6 pos_odd_tap7

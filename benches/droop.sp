@@ -1,0 +1,131 @@
+top-plate droop over one conversion at full-scale input
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+* Fixed control lines are tied to high. A net named vdd late in a long instance
+* line is read as the parameter and left floating near mid-supply.
+vhigh high 0 {vdd}
+vground vss 0 0
+vreference vref_source 0 {vref}
+rreference vref_source vref_in 50
+
+* INPUTS
+* positive full scale, 1.2 V differential
+vinput_pos vinp_source 0 0.9
+rinput_pos vinp_source vinp 1k
+vinput_neg vinn_source 0 0.3
+rinput_neg vinn_source vinn 1k
+
+* LADDERS
+xladder_pos
++ vref_in vss lp63 lp64 lp65 lp66 lp67 lp68 lp69 lp70 lp71 lp72 lp73 lp74 lp75 lp76 lp77
++ lp78 lp79 lp80 lp81 lp82 lp83 lp84 lp85 lp86 lp87 lp88 lp89 lp90 lp91 lp92 lp93 lp94 lp95
++ lp96 lp97 lp98 lp99 lp100 lp101 lp102 lp103 lp104 lp105 lp106 lp107 lp108 lp109 lp110
++ lp111 lp112 lp113 lp114 lp115 lp116 lp117 lp118 lp119 lp120 lp121 lp122 lp123 lp124 lp125
++ lp126 lp127 lp128 lp129 lp130 lp131 lp132 lp133 lp134 lp135 lp136 lp137 lp138 lp139 lp140
++ lp141 lp142 lp143 lp144 lp145 lp146 lp147 lp148 lp149 lp150 lp151 lp152 lp153 lp154 lp155
++ lp156 lp157 lp158 lp159 lp160 lp161 lp162 lp163 lp164 lp165 lp166 lp167 lp168 lp169 lp170
++ lp171 lp172 lp173 lp174 lp175 lp176 lp177 lp178 lp179 lp180 lp181 lp182 lp183 lp184 lp185
++ lp186 lp187 lp188 lp189 lp190 lp191 lp192 lp193 ref_ladder
+xladder_neg
++ vref_in vss ln63 ln64 ln65 ln66 ln67 ln68 ln69 ln70 ln71 ln72 ln73 ln74 ln75 ln76 ln77
++ ln78 ln79 ln80 ln81 ln82 ln83 ln84 ln85 ln86 ln87 ln88 ln89 ln90 ln91 ln92 ln93 ln94 ln95
++ ln96 ln97 ln98 ln99 ln100 ln101 ln102 ln103 ln104 ln105 ln106 ln107 ln108 ln109 ln110
++ ln111 ln112 ln113 ln114 ln115 ln116 ln117 ln118 ln119 ln120 ln121 ln122 ln123 ln124 ln125
++ ln126 ln127 ln128 ln129 ln130 ln131 ln132 ln133 ln134 ln135 ln136 ln137 ln138 ln139 ln140
++ ln141 ln142 ln143 ln144 ln145 ln146 ln147 ln148 ln149 ln150 ln151 ln152 ln153 ln154 ln155
++ ln156 ln157 ln158 ln159 ln160 ln161 ln162 ln163 ln164 ln165 ln166 ln167 ln168 ln169 ln170
++ ln171 ln172 ln173 ln174 ln175 ln176 ln177 ln178 ln179 ln180 ln181 ln182 ln183 ln184 ln185
++ ln186 ln187 ln188 ln189 ln190 ln191 ln192 ln193 ref_ladder
+
+* MULTIPLEXERS
+* both sides on tap index 64, ladder node 128, trial code 512
+xmux_pos vdd vss
++ lp64 lp65 lp66 lp67 lp68 lp69 lp70 lp71 lp72 lp73 lp74 lp75 lp76 lp77 lp78 lp79 lp80 lp81
++ lp82 lp83 lp84 lp85 lp86 lp87 lp88 lp89 lp90 lp91 lp92 lp93 lp94 lp95 lp96 lp97 lp98 lp99
++ lp100 lp101 lp102 lp103 lp104 lp105 lp106 lp107 lp108 lp109 lp110 lp111 lp112 lp113 lp114
++ lp115 lp116 lp117 lp118 lp119 lp120 lp121 lp122 lp123 lp124 lp125 lp126 lp127 lp128 lp129
++ lp130 lp131 lp132 lp133 lp134 lp135 lp136 lp137 lp138 lp139 lp140 lp141 lp142 lp143 lp144
++ lp145 lp146 lp147 lp148 lp149 lp150 lp151 lp152 lp153 lp154 lp155 lp156 lp157 lp158 lp159
++ lp160 lp161 lp162 lp163 lp164 lp165 lp166 lp167 lp168 lp169 lp170 lp171 lp172 lp173 lp174
++ lp175 lp176 lp177 lp178 lp179 lp180 lp181 lp182 lp183 lp184 lp185 lp186 lp187 lp188 lp189
++ lp190 lp191 lp192 lp193 high vss vss vss vss vss vss vss vss high high high high high high high
++ vss vss vss vss high vss vss vss vss high high high high vss high high high high high vss vss vss
++ vss vss vss vss vss high high high high high high high vss vss vss vss high vss vss vss vss high
++ high high high vss high high high high even_pos odd_pos tap_mux
+xmux_neg vdd vss
++ ln192 ln191 ln190 ln189 ln188 ln187 ln186 ln185 ln184 ln183 ln182 ln181 ln180 ln179 ln178
++ ln177 ln176 ln175 ln174 ln173 ln172 ln171 ln170 ln169 ln168 ln167 ln166 ln165 ln164 ln163
++ ln162 ln161 ln160 ln159 ln158 ln157 ln156 ln155 ln154 ln153 ln152 ln151 ln150 ln149 ln148
++ ln147 ln146 ln145 ln144 ln143 ln142 ln141 ln140 ln139 ln138 ln137 ln136 ln135 ln134 ln133
++ ln132 ln131 ln130 ln129 ln128 ln127 ln126 ln125 ln124 ln123 ln122 ln121 ln120 ln119 ln118
++ ln117 ln116 ln115 ln114 ln113 ln112 ln111 ln110 ln109 ln108 ln107 ln106 ln105 ln104 ln103
++ ln102 ln101 ln100 ln99 ln98 ln97 ln96 ln95 ln94 ln93 ln92 ln91 ln90 ln89 ln88 ln87 ln86
++ ln85 ln84 ln83 ln82 ln81 ln80 ln79 ln78 ln77 ln76 ln75 ln74 ln73 ln72 ln71 ln70 ln69 ln68
++ ln67 ln66 ln65 ln64 ln63 high vss vss vss vss vss vss vss vss high high high high high high high
++ vss vss vss vss high vss vss vss vss high high high high vss high high high high high vss vss vss
++ vss vss vss vss vss high high high high high high high vss vss vss vss high vss vss vss vss high
++ high high high vss high high high high even_neg odd_neg tap_mux
+
+* ARRAYS
+xdac_pos vinp even_pos odd_pos lp160 top_pos sample sample_b reset reset_b
++ group_pos0 group_pos0_b group_pos1 group_pos1_b group_pos2 group_pos2_b group_pos3 group_pos3_b
++ vss vdd vss vdd vss vdd vss vdd vdd vss cap_dac
+xdac_neg vinn even_neg odd_neg ln160 top_neg sample sample_b reset reset_b
++ group_neg0 group_neg0_b group_neg1 group_neg1_b group_neg2 group_neg2_b group_neg3 group_neg3_b
++ vss vdd vss vdd vss vdd vss vdd vdd vss cap_dac
+ctop_pos top_pos vss 15f ; wire load estimate
+ctop_neg top_neg vss 15f ; wire load estimate
+
+* PREAMP AND ITS LATCH LOAD
+xbias vdd vss nbias bias
+xpreamp top_pos top_neg outp outn nbias vdd vss preamp
+xlatch outp outn vss latch_outp latch_outn latchp latchn vdd vss strongarm
+
+* CONTROL SEQUENCE
+* reset opens at 1.5 us, sample at 1.75 us, groups close on code 512 at 2 us.
+* The trial code stays at 512, which holds the negative plate near 1.0 V for the
+* whole conversion, the worst case of this input.
+vlogic_reset logic_reset_source 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
+rlogic_reset logic_reset_source logic_reset 100
+vlogic_sample logic_sample_source 0 pwl(0 {vdd} 1.75u {vdd} 1.751u 0)
+rlogic_sample logic_sample_source logic_sample 100
+vlogic_group logic_group_source 0 pwl(0 0 2u 0 2.001u {vdd})
+rlogic_group logic_group_source logic_group 100
+
+* SWITCH DRIVERS
+* as many drivers per line as the converter uses
+xdrive_reset0 logic_reset reset reset_b vdd vss switch_driver
+xdrive_reset1 logic_reset reset reset_b vdd vss switch_driver
+xdrive_sample0 logic_sample sample sample_b vdd vss switch_driver
+xdrive_sample1 logic_sample sample sample_b vdd vss switch_driver
+xdrive_sample2 logic_sample sample sample_b vdd vss switch_driver
+xdrive_sample3 logic_sample sample sample_b vdd vss switch_driver
+xdrive_group_pos0 logic_group group_pos0 group_pos0_b vdd vss switch_driver
+xdrive_group_pos1 logic_group group_pos1 group_pos1_b vdd vss switch_driver
+xdrive_group_pos2 logic_group group_pos2 group_pos2_b vdd vss switch_driver
+xdrive_group_pos3 logic_group group_pos3 group_pos3_b vdd vss switch_driver
+xdrive_group_neg0 logic_group group_neg0 group_neg0_b vdd vss switch_driver
+xdrive_group_neg1 logic_group group_neg1 group_neg1_b vdd vss switch_driver
+xdrive_group_neg2 logic_group group_neg2 group_neg2_b vdd vss switch_driver
+xdrive_group_neg3 logic_group group_neg3 group_neg3_b vdd vss switch_driver
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(top_pos) v(top_neg)
+tran 2n 8u
+
+* DRIFT OVER 5.5 US OF HOLD
+* from 0.5 us after the groups close, when the DAC has settled
+meas tran pos_start avg v(top_pos) from=2.45u to=2.55u
+meas tran pos_end avg v(top_pos) from=7.9u to=8u
+meas tran neg_start avg v(top_neg) from=2.45u to=2.55u
+meas tran neg_end avg v(top_neg) from=7.9u to=8u
+let pos_mv = 1e3 * (pos_end - pos_start)
+let neg_mv = 1e3 * (neg_end - neg_start)
+let top_mv = max(abs(pos_mv), abs(neg_mv))
+echo "positive plate at $&pos_start V drifts $&pos_mv mV, negative plate at $&neg_start V drifts $&neg_mv mV"
+echo "top_mv = $&top_mv"
+.endc
+.end

@@ -1,0 +1,117 @@
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
+TIE_LIMIT = 20.0
+
+# WIDE-LINE SPACING
+# layer, width above which a line is wide, run above which the space applies, space (um)
+WIDE_RULES = [
+    ("Metal1", (8, 0), 0.3, 1.0, 0.22),
+    ("Metal1", (8, 0), 10.0, 10.0, 0.6),
+] + [
+    (f"Metal{n}", (layer, 0), width, run, space)
+    for n, layer in ((2, 10), (3, 30), (4, 50), (5, 67))
+    for width, run, space in ((0.39, 1.0, 0.24), (10.0, 10.0, 0.6))
+] + [
+    ("TopMetal2", (134, 0), 5.0, 50.0, 5.0),
+]
+
+
+def flat(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def tie_distance(layout, cell):
+    """Largest distance (um) from N+ active outside NWell to a P+ substrate tie."""
+    activ, implant, well = (flat(layout, cell, layer) for layer in (ACTIV, PSD, NWELL))
+    nplus = activ - implant - well
+    ties = (activ & implant) - well
+    if nplus.is_empty():
+        return 0.0
+    if ties.is_empty():
+        return math.inf
+
+    # Grow the ties by a disc until they cover every N+ shape; the 64-gon lies inside
+    # the disc, so the figure errs high by at most 0.12%.
+    def covered(distance):
+        radius = distance / layout.dbu
+        disc = db.Polygon([db.Point(radius * math.cos(2 * math.pi * k / 64), radius * math.sin(2 * math.pi * k / 64))
+                           for k in range(64)])
+        return (nplus - ties.minkowski_sum(disc)).is_empty()
+
+    low, high = 0.0, 1.0
+    while not covered(high):
+        low, high = high, 2 * high
+        if high > 1e4:
+            return math.inf
+    while high - low > 0.005:
+        middle = (low + high) / 2
+        low, high = (low, middle) if covered(middle) else (middle, high)
+    return high
+
+
+def wide_space_violations(layout, cell):
+    """Spaces below the wide-line rules, as (rule, place) pairs."""
+    found = []
+    dbu = layout.dbu
+    for name, layer, width, run, space in WIDE_RULES:
+        metal = flat(layout, cell, layer)
+        if metal.is_empty():
+            continue
+        half = int(round(width / 2 / dbu)) + 1
+        wide = metal.sized(-half).sized(half) & metal
+        if wide.is_empty():
+            continue
+        near = wide.sized(2)
+        pairs = metal.space_check(int(round(space / dbu)), False, db.Metrics.Projection, None,
+                                  int(round(run / dbu)) + 1, None)
+        for pair in pairs.each():
+            # An edge that only touches a wide line at its end is not beside it.
+            edges = db.Edges([pair.first, pair.second])
+            if edges.inside_part(near).length() * dbu > 0.01:
+                box = pair.bbox()
+                found.append((f"{name} {space:g} um beside lines over {width:g} um",
+                              f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f})"))
+    return found
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: rules.py LAYOUT.gds")
+    path = Path(sys.argv[1])
+    if not path.is_file():
+        sys.exit(f"no layout at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        sys.exit(f"unreadable layout {path}: {error}")
+    tops = layout.top_cells()
+    if len(tops) != 1 or tops[0].bbox().empty():
+        sys.exit(f"{path} has no single, non-empty top cell")
+    cell = tops[0]
+
+    # LATCH-UP TIES
+    distance = tie_distance(layout, cell)
+    if math.isinf(distance):
+        sys.exit("N+ active with no substrate tie within reach")
+    print(f"tie_distance_um = {distance:.3f}")
+    if distance > TIE_LIMIT:
+        print(f"flag: N+ active lies {distance:.2f} um from a substrate tie")
+
+    # WIDE LINES
+    violations = wide_space_violations(layout, cell)
+    for rule, place in violations:
+        print(f"flag: {rule} at {place}")
+    print(f"wide_space_violations = {len(violations)}")
+
+
+if __name__ == "__main__":
+    main()
