@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import subprocess
 import sys
@@ -29,6 +30,8 @@ MOS = {
     "xlatch.xm8": ("pmos", 1.0, 0.13, 1, "outp", "clock", "vdd"),
     "xlatch.xm9": ("pmos", 1.0, 0.13, 1, "latchn", "clock", "vdd"),
     "xlatch.xm10": ("pmos", 1.0, 0.13, 1, "latchp", "clock", "vdd"),
+    "xlatch.xmln": ("nmos", 2.0, 2.0, 1, "vss", "latchn", "vss"),
+    "xlatch.xmlp": ("nmos", 2.0, 2.0, 1, "vss", "latchp", "vss"),
     "xmsn1": ("nmos", 0.5, 0.13, 1, "clockb", "strobe", "vss"),
     "xmsp1": ("pmos", 1.0, 0.13, 1, "clockb", "strobe", "vdd"),
     "xmsn2": ("nmos", 2.0, 0.13, 2, "clock", "clockb", "vss"),
@@ -47,25 +50,34 @@ MOS = {
     "xmdp2": ("pmos", 2.0, 0.13, 1, "held", "hold", "dstack"),
     "xmon": ("nmos", 0.5, 0.13, 1, "comp", "held", "vss"),
     "xmop": ("pmos", 1.0, 0.13, 1, "comp", "held", "vdd"),
-    "xtrim.xch": ("nmos", 0.3, 0.3, 1, "platehalf", "latchn", "platehalf"),
-    "xtrim.xsh": ("nmos", 0.3, 0.13, 1, "platehalf", "trim_half", "vss"),
     # dummies, every terminal on vss, so LVS drops them as shorted
     "dummy.pair_left": ("nmos", 16.0, 1.0, 2, "vss", "vss", "vss"),
     "dummy.pair_right": ("nmos", 16.0, 1.0, 2, "vss", "vss", "vss"),
-    "dummy.cap": ("nmos", 0.3, 0.3, 1, "vss", "vss", "vss"),
-    "dummy.switch": ("nmos", 0.3, 0.13, 1, "vss", "vss", "vss"),
 }
+
+# TRIM UNITS
+# Bit k has 2^k unit fingers in its capacitor, switch and pull-up. The half step has one.
 TRIM_FINGERS = [1, 2, 4, 8, 16]
 TRIM_FINGER_WIDTH = 0.3
-TRIM_CAP_LENGTH = 0.3
+TRIM_CAP_LENGTH = 0.4
+TRIM_SWITCH_LENGTH = 0.13
+unit, cap, switch = TRIM_FINGER_WIDTH, TRIM_CAP_LENGTH, TRIM_SWITCH_LENGTH
+MOS["xtrim.xch"] = ("nmos", unit, cap, 1, "platehalf", "latchn", "platehalf")
+MOS["xtrim.xsh"] = ("nmos", unit, switch, 1, "platehalf", "trim_half", "vss")
+MOS["xtrim.xuh"] = ("pmos", unit, switch, 1, "platehalf", "trim_half", "vdd")
+MOS["dummy.cap"] = ("nmos", unit, cap, 1, "vss", "vss", "vss")
+MOS["dummy.switch"] = ("nmos", unit, switch, 1, "vss", "vss", "vss")
+MOS["dummy.pullup"] = ("pmos", unit, switch, 1, "vdd", "vdd", "vdd")
 for bit, fingers in enumerate(TRIM_FINGERS):
-    width = TRIM_FINGER_WIDTH * fingers
+    width = unit * fingers
     MOS[f"xtrim.xmin{bit}"] = ("nmos", 0.3, 0.13, 1, f"trimb{bit}", f"trim{bit}", "vss")
     MOS[f"xtrim.xmip{bit}"] = ("pmos", 0.6, 0.13, 1, f"trimb{bit}", f"trim{bit}", "vdd")
-    MOS[f"xtrim.xcn{bit}"] = ("nmos", width, TRIM_CAP_LENGTH, fingers, f"platen{bit}", "latchn", f"platen{bit}")
-    MOS[f"xtrim.xsn{bit}"] = ("nmos", width, 0.13, fingers, f"platen{bit}", f"trim{bit}", "vss")
-    MOS[f"xtrim.xcp{bit}"] = ("nmos", width, TRIM_CAP_LENGTH, fingers, f"platep{bit}", "latchp", f"platep{bit}")
-    MOS[f"xtrim.xsp{bit}"] = ("nmos", width, 0.13, fingers, f"platep{bit}", f"trimb{bit}", "vss")
+    MOS[f"xtrim.xcn{bit}"] = ("nmos", width, cap, fingers, f"platen{bit}", "latchn", f"platen{bit}")
+    MOS[f"xtrim.xsn{bit}"] = ("nmos", width, switch, fingers, f"platen{bit}", f"trim{bit}", "vss")
+    MOS[f"xtrim.xun{bit}"] = ("pmos", width, switch, fingers, f"platen{bit}", f"trim{bit}", "vdd")
+    MOS[f"xtrim.xcp{bit}"] = ("nmos", width, cap, fingers, f"platep{bit}", "latchp", f"platep{bit}")
+    MOS[f"xtrim.xsp{bit}"] = ("nmos", width, switch, fingers, f"platep{bit}", f"trimb{bit}", "vss")
+    MOS[f"xtrim.xup{bit}"] = ("pmos", width, switch, fingers, f"platep{bit}", f"trimb{bit}", "vdd")
 
 # rppd: width, length, net at the lower end, net at the upper end
 RPPD = {
@@ -92,6 +104,7 @@ CMIM = {
 
 PORTS = ["inp", "inn", "strobe", "trim0", "trim1", "trim2", "trim3", "trim4", "trim_half", "comp", "vdd", "vss"]
 PROBES = ["setp", "setn"]
+PAIRS = [("inp", "inn"), ("pren", "prep"), ("latchn", "latchp"), ("outn", "outp"), ("setn", "setp")]
 
 # FLOORPLAN
 # Rows from the bottom: kind, flipped (gates and drains face down), mirrored about the axis, devices.
@@ -100,8 +113,11 @@ ROWS = [
     ("nmos", True, True, ["tap", "dummy.pair_left", "xpreamp.xm1", "xpreamp.xm2",
                           "xpreamp.xm2", "xpreamp.xm1", "dummy.pair_right", "tap"]),
     ("nmos", True, False, ["tap", "xpreamp.xmt1", "xpreamp.xmt2", "xbias.xmr", "xpreamp.xmt3", "xpreamp.xmt4", "tap"]),
-    ("nmos", False, True, ["tap", "xlatch.xm3", "xlatch.xm1", "xlatch.xmt", "xlatch.xm2", "xlatch.xm4", "tap"]),
+    ("nmos", False, True, ["tap", "xlatch.xmln", "xlatch.xm3", "xlatch.xm1", "xlatch.xmt", "xlatch.xm2", "xlatch.xm4",
+                           "xlatch.xmlp", "tap"]),
     ("pmos", False, True, ["tap", "xlatch.xm9", "xlatch.xm7", "xlatch.xm5", "xlatch.xm6", "xlatch.xm8", "xlatch.xm10", "tap"]),
+    ("pmos", False, True, ["tap", "xtrim.xuh"] + [f"xtrim.xun{bit}" for bit in (4, 3, 2, 1, 0)] + ["tap"]
+     + [f"xtrim.xup{bit}" for bit in (0, 1, 2, 3, 4)] + ["dummy.pullup", "tap"]),
     ("nmos", False, True, ["tap", "xtrim.xsh"] + [f"xtrim.xsn{bit}" for bit in (4, 3, 2, 1, 0)] + ["tap"]
      + [f"xtrim.xsp{bit}" for bit in (0, 1, 2, 3, 4)] + ["dummy.switch", "tap"]),
     ("nmos", False, True, ["tap", "xtrim.xch"] + [f"xtrim.xcn{bit}" for bit in (4, 3, 2, 1, 0)] + ["tap"]
@@ -166,7 +182,7 @@ def draw_kit_cells(requests, folder):
 # Local frame of the kit's cell: strips of contacts every l + 0.38 um, gates between them.
 # Gates join in a poly bar above the active, sources in a Metal1 bar below it,
 # drains in a Metal2 bar across it. Each bar has one via where its riser starts.
-def mos_frame(kind, width, length, fingers, drain, gate, source):
+def mos_frame(width, length, fingers, drain, gate, source):
     finger = width / fingers
     pitch = length + 0.38
     strips = [0.15 + i * pitch for i in range(fingers + 1)]
@@ -212,7 +228,7 @@ class Placement:
 
     def reference(self, cell):
         origin = self.point(0.0, 0.0)
-        rotation = 3.141592653589793 if self.mirrored else 0.0
+        rotation = math.pi if self.mirrored else 0.0
         return gdstk.Reference(cell, origin, rotation=rotation, x_reflection=self.flipped != self.mirrored)
 
 
@@ -233,10 +249,20 @@ def row_devices(rows):
                 continue
             device_kind, width, length, fingers, drain, gate, source = MOS[entry]
             count = units(entry, rows)
-            frame = mos_frame(device_kind, width / count, length, fingers // count, drain, gate, source)
+            frame = mos_frame(width / count, length, fingers // count, drain, gate, source)
             pcell, parameters = mos_parameters(device_kind, width / count, length, fingers // count)
             placed.append((entry, pcell, parameters, frame))
         yield kind, flipped, mirrored, placed
+
+
+def apart(net):
+    """Track order in a channel: the two nets of a pair go to opposite ends, so they never run side by side."""
+    for first, second in PAIRS:
+        if net == first:
+            return 0, net
+        if net == second:
+            return 2, net
+    return 1, net
 
 
 def tap_centre(cell):
@@ -308,10 +334,9 @@ def main():
             row.append(item)
         laid.append(row)
 
-    resistor_cell = cells[cell_name("rppd", {"w": "0.5u", "l": "88u", "b": 0})]
     for position, name in enumerate(RESISTOR_ORDER):
-        _, _, lower, upper = RPPD[name]
-        x = position * RESISTOR_PITCH + 0.25
+        width, _, lower, upper = RPPD[name]
+        x = position * RESISTOR_PITCH + width / 2
         risers[0].append((lower, x, False))
         risers[len(rows)].append((upper, x, True))
 
@@ -342,8 +367,8 @@ def main():
             if cycle is None:
                 break
             shared.remove(cycle)
-        lower = sorted(below - set(shared))
-        upper = sorted(above - set(shared))
+        lower = sorted(below - set(shared), key=apart)
+        upper = sorted(above - set(shared), key=apart)
         tracks[channel] = [(net, "below") for net in lower] + [(net, "both") for net in order] \
             + [(net, "above") for net in upper]
 
@@ -359,20 +384,19 @@ def main():
                 low, high = min(low, -0.46), max(high, finger + 0.46)
         return low, high
 
-    channel_bottom, row_y = {}, {}
+    channel_bottom, channel_top, row_y = {}, {}, {}
     y = 0.0
-    for index in range(len(rows) + 1):
+    for index in range(len(rows)):
         channel_bottom[index] = y
-        if index == len(rows):
-            break
-        channel_top = y + 0.9 + (max(len(tracks[index]), 1) - 1) * TRACK_PITCH
+        channel_top[index] = y + 0.9 + (max(len(tracks[index]), 1) - 1) * TRACK_PITCH
         low, high = row_extent(laid[index])
-        row_y[index] = channel_top + 0.35 - low
+        row_y[index] = channel_top[index] + 0.35 - low
         y = row_y[index] + high + 0.35
-    first_channel_top = 0.9 + (max(len(tracks[0]), 1) - 1) * TRACK_PITCH
-    resistor_y = first_channel_top + 0.8
-    cap_y = y + 1.5
-    channel_bottom[len(rows)] = max(y, resistor_y + 88.43 + 0.5, cap_y + 2 * 9.8 + 0.5)
+
+    # The resistors stand on the first channel and reach the last one.
+    resistor_y = channel_top[0] + 0.8
+    longest = max(length for _, length, _, _ in RPPD.values())
+    channel_bottom[len(rows)] = max(y, resistor_y + longest + 0.93)
 
     def track_y(channel, net, side):
         for i, (name, where) in enumerate(tracks[channel]):
@@ -433,71 +457,80 @@ def main():
     for position, name in enumerate(RESISTOR_ORDER):
         width, length, lower, upper = RPPD[name]
         x = position * RESISTOR_PITCH
-        top.add(gdstk.Reference(resistor_cell, (x, resistor_y)))
-        riser(lower, x + 0.25, resistor_y - 0.28, 0, False)
-        riser(upper, x + 0.25, resistor_y + length + 0.28, len(rows), True)
+        parameters = {"w": f"{width:g}u", "l": f"{length:g}u", "b": 0}
+        top.add(gdstk.Reference(cells[cell_name("rppd", parameters)], (x, resistor_y)))
+        riser(lower, x + width / 2, resistor_y - 0.28, 0, False)
+        riser(upper, x + width / 2, resistor_y + length + 0.28, len(rows), True)
 
     # SPINES
     # Metal4 is free over the whole block, so a net on more than one track, or a port,
-    # gets a vertical spine near the middle of its risers.
+    # gets a vertical spine near the middle of its risers. vss has one more under each capacitor.
     by_net = {}
     for (channel, y_track, net), xs in ends.items():
         by_net.setdefault(net, []).append((channel, y_track, xs))
     needs = sorted(net for net, found in by_net.items() if len(found) > 1 or net in PORTS)
-    slots = [rows_left + i * SPINE_PITCH for i in range(int((rows_width + 4.0) / SPINE_PITCH))]
-    taken = {}
-    cap_x = rows_left + rows_width - 12.0
-    cap_nets = [CMIM[name][2] for name in sorted(CMIM)]
+    slots = [rows_left + i * SPINE_PITCH for i in range(int(rows_width / SPINE_PITCH))]
+    spines = {}
 
-    def nearest(x):
-        free = [s for s in slots if all(abs(s - t) > 0.3 for t in taken.values())]
+    partner = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
+
+    def nearest(x, net=None):
+        """Free slot nearest x, at least 2.4 um from the spine of the net's partner."""
+        away = spines.get(partner.get(net), [])
+        free = [s for s in slots if all(abs(s - t) > 0.3 for taken in spines.values() for t in taken)
+                and all(abs(s - t) > 2.4 for t in away)]
         return min(free, key=lambda s: abs(s - x))
 
-    taken["vss"] = nearest(cap_x + 4.1)
-    for i, net in enumerate(cap_nets):
-        taken[net] = nearest(cap_x + 9.5 + i * SPINE_PITCH)
+    # The two capacitors sit left and right of the input pair, each island on the far side,
+    # so the two preamp outputs never run side by side.
+    (left, left_net), (right, right_net) = [(name, CMIM[name][2]) for name in sorted(CMIM)]
+    spines[left_net] = [slots[1]]
+    spines[right_net] = [slots[-2]]
+    cap_places = {left: (slots[1] + 1.2, spines[left_net][0]), right: (slots[-2] - 9.4, spines[right_net][0])}
+    spines["vss"] = [nearest(x + CMIM[name][0] / 2) for name, (x, _) in sorted(cap_places.items())]
     for net in sorted(needs, key=lambda n: -sum(len(xs) for _, _, xs in by_net[n])):
-        if net not in taken:
-            xs = [x for _, _, found in by_net[net] for x in found]
-            taken[net] = nearest(sum(xs) / len(xs))
+        xs = [x for _, _, found in by_net[net] for x in found]
+        spines.setdefault(net, []).append(nearest(sum(xs) / len(xs), net))
 
     spine_low, spine_high = {}, {}
-    for net, x in taken.items():
+    for net, xs in spines.items():
         ys = [y_track for _, y_track, _ in by_net[net]]
-        for y_track in ys:
-            cut(3, x, y_track)
+        for x in xs:
+            for y_track in ys:
+                cut(3, x, y_track)
         spine_low[net], spine_high[net] = min(ys), max(ys)
 
     for (channel, y_track, net), xs in ends.items():
-        span = xs + ([taken[net]] if net in taken else [])
+        span = xs + spines.get(net, [])
         middle, half = (min(span) + max(span)) / 2, max((max(span) - min(span)) / 2 + 0.15, 0.4)
         rect(METAL[3], middle - half, y_track - 0.11, middle + half, y_track + 0.11)
 
     # PREAMP OUTPUT CAPACITORS
-    # Stacked over the vss spine; each top plate goes on TopMetal1 to a Metal5 island on its own spine.
-    for i, name in enumerate(sorted(CMIM)):
+    # Each top plate goes on TopMetal1 to a Metal5 island on its own spine; the bottom plate sits on a vss spine.
+    for name, (cx, xi) in sorted(cap_places.items()):
         width, length, net = CMIM[name]
-        cx, cy = cap_x, cap_y + i * 9.8
+        cy = channel_bottom[0] + 0.6
         top.add(gdstk.Reference(cells[cell_name("cmim", {"w": f"{width:g}u", "l": f"{length:g}u"})], (cx, cy)))
         middle = cy + length / 2
-        xi = taken[net]
-        rect(TOPMETAL1, cx + width / 2, middle - 0.82, xi + 0.63, middle + 0.82)
+        rect(TOPMETAL1, cx + width / 2, middle - 0.82, xi + (0.63 if xi > cx else -0.63), middle + 0.82)
         rect(TOPVIA1, xi - 0.21, middle - 0.21, xi + 0.21, middle + 0.21)
         rect(METAL[5], xi - 0.31, middle - 0.31, xi + 0.31, middle + 0.31)
         cut(4, xi, middle)
         spine_low[net], spine_high[net] = min(spine_low[net], middle), max(spine_high[net], middle)
+        ground = min(spines["vss"], key=lambda x: abs(x - cx - width / 2))
         for k in range(5):
-            cut(4, taken["vss"], cy + 1.5 + k * 1.3)
-        spine_high["vss"] = max(spine_high["vss"], cy + 1.5 + 4 * 1.3)
+            cut(4, ground, cy + 1.5 + k * 1.3)
+        spine_low["vss"] = min(spine_low["vss"], cy + 1.5)
 
-    for net, x in taken.items():
+    for net, xs in spines.items():
         middle = (spine_low[net] + spine_high[net]) / 2
         half = max((spine_high[net] - spine_low[net]) / 2 + 0.15, 0.5)
-        rect(METAL[4], x - 0.11, middle - half, x + 0.11, middle + half)
+        for x in xs:
+            rect(METAL[4], x - 0.11, middle - half, x + 0.11, middle + half)
 
     # LABELS
     for net in PORTS:
-        x, y_label = taken[net], (spine_low[net] + spine_high[net]) / 2
+        x, y_label = spines[net][-1], (spine_low[net] + spine_high[net]) / 2
         rect((METAL[4][0], PIN), x - 0.11, y_label - 0.3, x + 0.11, y_label + 0.3)
         top.add(gdstk.Label(net, (x, y_label), layer=METAL[4][0], texttype=PIN))
     for net in PROBES:
@@ -508,7 +541,7 @@ def main():
     library.add(top, *top.dependencies(True))
     library.write_gds(str(output / "comparator.gds"))
     (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"comparator: {x1 - x0:.2f} um by {y1 - y0:.2f} um, {len(taken)} spines")
+    print(f"comparator: {x1 - x0:.2f} um by {y1 - y0:.2f} um, {sum(map(len, spines.values()))} spines")
 
 
 if __name__ == "__main__":

@@ -82,9 +82,18 @@ def wide_space_violations(layout, cell):
     return found
 
 
+def subcircuit(netlist):
+    """Name of the first subcircuit in an extracted netlist."""
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            return words[1]
+    sys.exit(f"{netlist} defines no subcircuit")
+
+
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: rules.py LAYOUT.gds")
+    if len(sys.argv) not in (2, 3):
+        sys.exit("usage: rules.py LAYOUT.gds [EXTRACTED.spice]")
     path = Path(sys.argv[1])
     if not path.is_file():
         sys.exit(f"no layout at {path}")
@@ -93,10 +102,21 @@ def main():
         layout.read(str(path))
     except RuntimeError as error:
         sys.exit(f"unreadable layout {path}: {error}")
-    tops = layout.top_cells()
-    if len(tops) != 1 or tops[0].bbox().empty():
-        sys.exit(f"{path} has no single, non-empty top cell")
-    cell = tops[0]
+
+    # CELL
+    # Given the netlist that the benches simulate, we measure the cell that it was extracted from.
+    if len(sys.argv) == 3:
+        name = subcircuit(sys.argv[2])
+        cell = layout.cell(name)
+        if cell is None:
+            sys.exit(f"{path} has no cell {name}")
+    else:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            sys.exit(f"{path} has no single top cell")
+        cell = tops[0]
+    if cell.bbox().empty():
+        sys.exit(f"cell {cell.name} in {path} is empty")
 
     # LATCH-UP TIES
     distance = tie_distance(layout, cell)

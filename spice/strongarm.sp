@@ -19,6 +19,12 @@ xm8 outp strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 xm9 latchn strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm10 latchp strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* LATCH NODE LOAD
+* A 2 um by 2 um gate on each integration node. Fixed capacitance there makes the
+* trim units larger for the same step, so their mismatch is a smaller share of a step.
+xmln vss latchn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlp vss latchp vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 cwon outn vss 2f  $ wire load estimate
 cwop outp vss 2f  $ wire load estimate
 cwln latchn vss 2f  $ wire load estimate

@@ -20,11 +20,11 @@ def write(path, shapes):
     return path
 
 
-def measure(path):
+def measure(path, *netlist):
     python = os.environ.get("PYTHON_EXE")
     if not python:
         pytest.fail("PYTHON_EXE is not set, so the rules script can't run")
-    result = subprocess.run([python, str(RULES), str(path)], capture_output=True, text=True)
+    result = subprocess.run([python, str(RULES), str(path), *map(str, netlist)], capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
         name, _, value = line.partition(" = ")
@@ -92,6 +92,17 @@ def test_unreadable_layout_fails(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 10)
     code, figures, _ = measure(path)
+    assert code != 0 and not figures
+
+
+def test_cell_named_by_netlist(tmp_path):
+    layout = write(tmp_path / "clean.gds", [(ACTIV, 0, 0, 1, 1)] + tie(5))
+    netlist = tmp_path / "top.spice"
+    netlist.write_text("* extracted\n.subckt top a b\n.ends\n")
+    code, figures, _ = measure(layout, netlist)
+    assert code == 0 and figures["tie_distance_um"] == pytest.approx(5.0, abs=0.05)
+    netlist.write_text("* extracted\n.subckt other a b\n.ends\n")
+    code, figures, _ = measure(layout, netlist)
     assert code != 0 and not figures
 
 

@@ -1,0 +1,12 @@
+# Fixed control lines in the DAC benches floated
+
+## What we saw
+With both sides stepping, the settling bench left the negative bottom plates 8.3 mV above their ladder node at ss_hot, and the positive ones 0.8 mV above theirs (the untraced DC error of the first-cut review). About 170 nA flowed from each bus back into its ladder node, and the operating point held a node named `{vdd}` at 0.61 V.
+
+## Cause
+The settling and DAC-noise benches tied the multiplexer's fixed tap and segment lines to `vdd` in an instance line of about 200 nodes. ngspice reads a net named like a global parameter late in a long instance line as the parameter, as it did with the port in the note on the tap multiplexer's supply port, so all those lines met on one floating node. The tap NMOS then stayed off (a 46 kohm tap at 0.45 V), and the PMOS of every off tap and segment switch sat at 0.61 V, half on, carrying current from idle segments at up to 0.9 V onto the bus.
+
+No leakage path of the circuit was involved. The converter netlist names every control line and is not affected.
+
+## Fix
+The DAC benches tie fixed lines to a net named `high`. With the tie mended the bottom plates sit within 20 uV of their ladder node at ss_hot, and the settling bench gave 246 ns in place of 324 ns for the first-cut multiplexer (both sides stepping, `signoff sim signoff/sar_adc.toml settling --corner ss_hot`). The DAC-noise figure of the first cut came from the same floating ties and was measured again.
