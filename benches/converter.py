@@ -64,7 +64,6 @@ def deck(header, netlist, vdd, vref):
     return f"""* sar_adc converter bench
 .include {header}
 .include {netlist}
-.include {ROOT}/spice/comparator.sp
 .include {ROOT}/spice/sar_adc.sp
 * The top plates float through the conversion, so their charge is only as good
 * as the solver's current tolerance. At reltol 1e-3 the error reached 1 fC, about

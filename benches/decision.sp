@@ -1,5 +1,4 @@
 comparator decision time at 1 mV overdrive
-.include spice/comparator.sp
 .param vdiff=0 code0=0 code1=0 code2=0 code3=0 code4=1
 
 * SUPPLIES

@@ -1,5 +1,4 @@
 comparator input-referred noise, estimate from .noise
-.include spice/comparator.sp
 .param cm=0.75
 
 * SUPPLIES

@@ -1,5 +1,4 @@
 comparator offset, trim search and residual
-.include spice/comparator.sp
 .param vdiff=0 code0=0 code1=0 code2=0 code3=0 code4=0 half=0
 
 * SUPPLIES

@@ -11,7 +11,6 @@ xmsn1 clockb strobe vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 xmsp1 clockb strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsn2 clock clockb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=4.68u pd=2.38u
 xmsp2 clock clockb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-cwclock clock vss 5f  $ wire load estimate
 
 * OUTPUT BUFFERS
 * equal loads on both latch outputs

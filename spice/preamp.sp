@@ -23,6 +23,4 @@ xrl4 loadp outp vss rppd w=0.5u l=88u b=0
 * 100 fF each keeps kT/C at the output small against the gain
 xcn outn vss cap_cmim w=8.2u l=8.2u
 xcp outp vss cap_cmim w=8.2u l=8.2u
-cwn outn vss 5f  $ wire load estimate
-cwp outp vss 5f  $ wire load estimate
 .ends

@@ -25,8 +25,4 @@ xm10 latchp strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xmln vss latchn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmlp vss latchp vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-cwon outn vss 2f  $ wire load estimate
-cwop outp vss 2f  $ wire load estimate
-cwln latchn vss 2f  $ wire load estimate
-cwlp latchp vss 2f  $ wire load estimate
 .ends

@@ -7,4 +7,4 @@ The first `signoff run signoff/comparator.toml` failed lvs with "the schematic h
 These seven capacitors are the estimated wire loads of the schematic. The layout has no such element, and its wiring comes back as extracted capacitance instead.
 
 ## Fix
-The seven lines marked `wire load estimate` must leave spice/comparator.sp, preamp.sp and strongarm.sp, together with the change that simulates the comparator from its layout in signoff/sar_adc.toml. Until then we ran the configuration on a copy of the netlists without those lines, in build/check (not committed). There lvs, the decision row and the fault all passed.
+The seven lines marked `wire load estimate` left spice/comparator.sp, preamp.sp and strongarm.sp in the same change that made the comparator a drawn cell of signoff/sar_adc.toml, with its layout and parasitics "c". Every bench now simulates the extracted netlist, which carries the wiring as extracted capacitance.
