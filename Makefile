@@ -1,4 +1,5 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(abspath $(VENV))/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := spice/ref_ladder.sp spice/tap_mux.sp spice/sar_adc.sp
 
@@ -8,13 +9,19 @@ all: sequencer netlists-current
 
 include rtl/sequencer.mk
 
+# PYTHON PACKAGES
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
 # GENERATED NETLISTS
-netlists:
+netlists: $(VENV)/installed
 	$(PYTHON) design/dac/generate.py .
 	$(PYTHON) design/top/generate.py .
 
 # The committed netlists must equal what their generators type out now
-netlists-current:
+netlists-current: $(VENV)/installed
 	rm -rf build/netlists && mkdir -p build/netlists/spice
 	$(PYTHON) design/dac/generate.py build/netlists
 	$(PYTHON) design/top/generate.py build/netlists
@@ -22,17 +29,17 @@ netlists-current:
 
 # DEVICE TABLES
 # gm/ID, rppd unit and switch sweeps on the kit; minutes, so not part of check
-tables:
+tables: $(VENV)/installed
 	$(PYTHON) design/gmid/gmid.py
 	cd design/dac && $(PYTHON) rppd_sweep.py rppd_unit.csv && $(PYTHON) switch_sweep.py
 
 # TESTS
-test: sequencer
+test: sequencer $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
 # signoff prints its verdict as its last line; only SIGNOFF PASS is signed off.
-signoff: sequencer
+signoff: sequencer layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: netlists-current sequencer test signoff
@@ -42,7 +49,7 @@ check: netlists-current sequencer test signoff
 # model's agreement), so the job passes on the bench's own log: four codes and
 # the code error must be there.
 CONVERTER_LOG := build/signoff/sar_adc.sim.converter/spec/converter/tt/command.log
-converter: sequencer
+converter: sequencer layout
 	rm -f $(CONVERTER_LOG)
 	signoff sim signoff/sar_adc.toml converter --corner tt || true
 	@test -f $(CONVERTER_LOG) || { echo "no converter log at $(CONVERTER_LOG)"; exit 1; }
@@ -53,7 +60,7 @@ converter: sequencer
 # ONE BENCH WHILE DESIGNING
 # make sim BENCH=decision CORNER=ss_cold
 CORNER ?= tt
-sim: sequencer
+sim: sequencer layout
 	signoff sim signoff/sar_adc.toml $(BENCH) --corner $(CORNER)
 
 clean:
@@ -62,7 +69,7 @@ clean:
 # LAYOUT
 # The comparator's GDS from its gdstk script; the kit's PCells are drawn in $(PYTHON_EXE).
 .PHONY: layout layout-picture
-layout:
+layout: $(VENV)/installed
 	$(PYTHON) layout/comparator.py build/layout
 
 layout-picture: layout
