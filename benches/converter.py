@@ -181,9 +181,11 @@ def measure(folder, vdd):
     starts = [start for start, _ in windows[:len(TARGETS)]] + [results[len(TARGETS) - 1][0]]
     power = converter.frame_power(table, starts)
     gain_error = converter.reference_gain_error(table, starts[0], starts[-1])
+    current, resistance = converter.reference_input(table, starts[0], starts[-1])
     return {"cal_cycles": cycles, "early_outputs": early, "trim_code": trim,
             "code_error_lsb": converter.code_errors(expected, measured), "power_uw": power * 1e6,
-            "reference_gain_error_pct": gain_error * 100}
+            "reference_gain_error_pct": gain_error * 100, "reference_current_ua": current * 1e6,
+            "reference_input_kohm": resistance * 1e-3}
 
 
 def main():

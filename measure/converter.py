@@ -39,6 +39,14 @@ def reference_gain_error(table, start, stop):
     return average(table["time"], ratio, start, stop) - 1.0
 
 
+def reference_input(table, start, stop):
+    """Mean current into the reference pin over a window, and the pin's mean voltage over it."""
+    current = average(table["time"], table["iref"], start, stop)
+    if current <= 0:
+        raise RecordError(f"reference current {current:g} A flows out of the pin")
+    return current, average(table["time"], table["vref_pin"], start, stop) / current
+
+
 def clock_edges(table, threshold):
     return crossings(table["time"], table["clk"], threshold)
 

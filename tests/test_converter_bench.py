@@ -91,6 +91,8 @@ def test_measure_on_known_record(tmp_path):
     assert figures["code_error_lsb"] == 2
     assert figures["power_uw"] == pytest.approx((VDD * 30e-6 + REFERENCE * 46e-6) * 1e6, rel=1e-6)
     assert figures["reference_gain_error_pct"] == pytest.approx(-1.0, rel=1e-6)
+    assert figures["reference_current_ua"] == pytest.approx(46.0, rel=1e-6)
+    assert figures["reference_input_kohm"] == pytest.approx(REFERENCE / 46e-6 * 1e-3, rel=1e-6)
 
 
 def test_measure_fails_on_mid_supply_code(tmp_path):

@@ -168,6 +168,17 @@ def test_reference_gain_error_sign_and_size():
     assert converter.reference_gain_error(table, 0.0, 1e-5) == pytest.approx(0.001)
 
 
+def test_reference_input_resistance():
+    time = np.linspace(0, 1e-5, 1001)
+    table = {"time": time, "vref_pin": np.full_like(time, 1.1), "iref": np.where(time < 5e-6, 40e-6, 60e-6)}
+    current, resistance = converter.reference_input(table, 0.0, 1e-5)
+    assert current == pytest.approx(50e-6, rel=1e-3)
+    assert resistance == pytest.approx(22e3, rel=1e-3)
+    table["iref"] = -table["iref"]
+    with pytest.raises(RecordError):
+        converter.reference_input(table, 0.0, 1e-5)
+
+
 def test_mid_supply_output_fails():
     table = record(frames=((2.0e-5, 5),))
     assert converter.code_word(table, 2.5e-5, HALF) == 5
