@@ -256,13 +256,14 @@ def row_devices(rows):
 
 
 def apart(net):
-    """Track order in a channel: the two nets of a pair go to opposite ends, so they never run side by side."""
-    for first, second in PAIRS:
+    """Track order in a channel: the two nets of a pair go to opposite ends in mirrored order,
+    with vss and vdd next to them, so they never run side by side or beside a switching net."""
+    for index, (first, second) in enumerate(PAIRS):
         if net == first:
-            return 0, net
+            return 0, index, net
         if net == second:
-            return 2, net
-    return 1, net
+            return 4, -index, net
+    return {"vss": 1, "vdd": 3}.get(net, 2), 0, net
 
 
 def tap_centre(cell):
@@ -469,17 +470,33 @@ def main():
     for (channel, y_track, net), xs in ends.items():
         by_net.setdefault(net, []).append((channel, y_track, xs))
     needs = sorted(net for net, found in by_net.items() if len(found) > 1 or net in PORTS)
-    slots = [rows_left + i * SPINE_PITCH for i in range(int(rows_width / SPINE_PITCH))]
+    # Slots lie symmetric about the axis, so each pair can take mirrored spines.
+    reach = int(rows_width / 2 / SPINE_PITCH)
+    slots = [axis + k * SPINE_PITCH for k in range(-reach, reach + 1)]
     spines = {}
 
     partner = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
 
+    def taken(slot):
+        return any(abs(slot - t) < 0.3 for xs in spines.values() for t in xs)
+
     def nearest(x, net=None):
         """Free slot nearest x, at least 2.4 um from the spine of the net's partner."""
         away = spines.get(partner.get(net), [])
-        free = [s for s in slots if all(abs(s - t) > 0.3 for taken in spines.values() for t in taken)
-                and all(abs(s - t) > 2.4 for t in away)]
+        free = [s for s in slots if not taken(s) and all(abs(s - t) > 2.4 for t in away)]
         return min(free, key=lambda s: abs(s - x))
+
+    def shield(slot):
+        """vss spines on both sides of a pair's spine, so that no signal runs beside it."""
+        for side in (slot - SPINE_PITCH, slot + SPINE_PITCH):
+            if slots[0] - 0.01 < side < slots[-1] + 0.01 and not taken(side):
+                spines["vss"].append(side)
+
+    def quiet(slot):
+        """A slot whose neighbours are free or vss."""
+        sides = [slot - SPINE_PITCH, slot, slot + SPINE_PITCH]
+        return all(not any(abs(side - t) < 0.3 for net, xs in spines.items() if net != "vss" for t in xs)
+                   for side in sides) and not taken(slot)
 
     # The two capacitors sit left and right of the input pair, each island on the far side,
     # so the two preamp outputs never run side by side.
@@ -488,9 +505,30 @@ def main():
     spines[right_net] = [slots[-2]]
     cap_places = {left: (slots[1] + 1.2, spines[left_net][0]), right: (slots[-2] - 9.4, spines[right_net][0])}
     spines["vss"] = [nearest(x + CMIM[name][0] / 2) for name, (x, _) in sorted(cap_places.items())]
-    for net in sorted(needs, key=lambda n: -sum(len(xs) for _, _, xs in by_net[n])):
+    shield(slots[1])
+    shield(slots[-2])
+
+    # PAIR SPINES
+    # The two nets of a pair get spines mirrored about the axis, each between vss shields,
+    # so that both see the same wiring load and neither couples to the clock or a trim line.
+    def middle_of(net):
         xs = [x for _, _, found in by_net[net] for x in found]
-        spines.setdefault(net, []).append(nearest(sum(xs) / len(xs), net))
+        return sum(xs) / len(xs)
+
+    for first, second in PAIRS:
+        if first in spines or second in spines or not {first, second} & set(needs):
+            continue
+        x_first, x_second = middle_of(first), middle_of(second)
+        choices = [s for s in slots if abs(s - axis) > 1.2 and quiet(s) and quiet(2 * axis - s)]
+        slot = min(choices, key=lambda s: abs(s - x_first) + abs(2 * axis - s - x_second))
+        spines[first], spines[second] = [slot], [2 * axis - slot]
+        shield(slot)
+        shield(2 * axis - slot)
+
+    for net in sorted(needs, key=lambda n: -sum(len(xs) for _, _, xs in by_net[n])):
+        if net in partner and net in spines:
+            continue
+        spines.setdefault(net, []).append(nearest(middle_of(net), net))
 
     spine_low, spine_high = {}, {}
     for net, xs in spines.items():

@@ -65,17 +65,17 @@ def wide_space_violations(layout, cell):
         metal = flat(layout, cell, layer)
         if metal.is_empty():
             continue
-        half = int(round(width / 2 / dbu)) + 1
+        half = int(round(width / 2 / dbu))
         wide = metal.sized(-half).sized(half) & metal
         if wide.is_empty():
             continue
-        near = wide.sized(2)
-        pairs = metal.space_check(int(round(space / dbu)), False, db.Metrics.Projection, None,
-                                  int(round(run / dbu)) + 1, None)
+        sides = wide.edges()
+        longest = int(round(run / dbu))
+        pairs = metal.space_check(int(round(space / dbu)), False, db.Metrics.Projection, None, longest + 1, None)
         for pair in pairs.each():
-            # An edge that only touches a wide line at its end is not beside it.
-            edges = db.Edges([pair.first, pair.second])
-            if edges.inside_part(near).length() * dbu > 0.01:
+            # The run counts only where the facing edge belongs to the wide part of its line.
+            beside = max((db.Edges([edge]) & sides).length() for edge in (pair.first, pair.second))
+            if beside > longest:
                 box = pair.bbox()
                 found.append((f"{name} {space:g} um beside lines over {width:g} um",
                               f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f})"))
