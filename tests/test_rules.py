@@ -112,6 +112,10 @@ def test_run_counts_only_beside_the_wide_part(tmp_path):
     long = [(METAL1, 0, 0, 0.5, 1.5), (METAL1, 0, 0, 0.2, 5), (METAL1, -0.41, 0, -0.21, 5)]
     code, figures, _ = measure(write(tmp_path / "long.gds", long))
     assert code == 0 and figures["wide_space_violations"] == 1
+    # the same neighbour facing only the narrow part
+    past = [(METAL1, 0, 0, 0.5, 1.5), (METAL1, 0, 0, 0.2, 5), (METAL1, -0.41, 3, -0.21, 5)]
+    code, figures, _ = measure(write(tmp_path / "past.gds", past))
+    assert code == 0 and figures["wide_space_violations"] == 0
 
 
 def test_notch_in_a_wide_line_flags(tmp_path):
