@@ -140,6 +140,16 @@ def check(waves):
     code = waves.word("code", 10, high(end))
     expect(code == result, f"code {code}, expected {result}")
 
+    # BREAK BEFORE MAKE
+    # Every recorded point, so the end of each frame and the return from en low are seen too.
+    groups = [waves.columns[f"{side}_group_{parity}{k}"] for side in SIDES
+              for parity in ("even", "odd") for k in range(4)]
+    sample = waves.columns["sample"]
+    overlaps = [waves.time[k] for k in range(len(waves.time))
+                if sample[k] > waves.high and any(group[k] > waves.high for group in groups)]
+    expect(not overlaps, f"sample and groups on together at {len(overlaps)} points, first at "
+           f"{overlaps[0] if overlaps else 0:g} s")
+
     # ENABLE LOW
     done = waves.rising("done")
     expect(len(done) == 2, f"{len(done)} done pulses, expected 2")
