@@ -102,3 +102,128 @@ is not built yet, the row names the open item in signoff/pending that waits for 
        temperature, and signal-dependent droop from the droop bench. Its noise total is
        tested against the budget's terms.
      - Waits in signoff/pending (model).
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole converter was reviewed against its own runs. Each finding below
+has its fix and the run or test that covers it now. Figures are from the CI run that the
+README's results table names, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The trim search keeps a bit when comp is 1, so it always ends just below zero, the
+       half-step bias is absorbed and codes read low by up to a step. The offset bench's
+       abs() hid the sign. Some searches left more offset than they started with.
+     - serious
+     - A half-step unit on its own line, trim_half, switched in by the sequencer when
+       calibration ends. Every trim plate is driven in both states (PMOS pull-ups), so the
+       trim is monotonic. The bench prints residual_signed_mv and the ratio of the MSB
+       transition to a step.
+     - Row offset_residual, 16 samples at all five corners on the extracted comparator,
+       with offset_untrimmed beside it. @OFFSET@
+   * - 13
+     - The function rows sat at exactly 2 LSB. About 0.8 LSB was the reference current in
+       the bench's 50 ohm source.
+     - serious
+     - Ideal codes from v(vref) at the macro pin. The bench prints the gain error against
+       the source and the reference input resistance. Own row function_mismatch runs the
+       converter at tt on two fixed mismatch samples.
+     - Rows function_tt, function and function_mismatch, and the figures
+       reference_gain_error_pct and reference_input_kohm of the converter bench.
+       @FUNCTION@
+   * - 14
+     - The settling bench stepped one side only, and idle segment nodes hung about 1.5 pF
+       on the ladder through the shared tap lines. The preamp gain fell to 1.82 with the
+       top plates near 0.82 V.
+     - serious
+     - Both sides step, wire loads sit on the ladder nodes, and segment gates sit next to
+       the ladder so an idle segment hangs nothing on it. The noise bench prints the
+       preamp gain at top-plate common modes of 0.70 to 0.85 V.
+     - Row settling at all five corners. The noise bench's preamp_gain figures. @SETTLING@
+   * - 15
+     - The latch noise referral counted only the reset kT/C of 10 fF and left out the
+       input pair's noise over the integration window.
+     - serious
+     - The noise bench reads the latch node capacitance from the extracted netlist with
+       AC probes and refers both terms. The figure stays labelled an estimate.
+     - Row noise at all five corners. @NOISE@
+   * - 16
+     - At ss_hot a bottom plate sat 0.77 mV above ladder node 160 for 4.6 us, from no
+       known path.
+     - serious
+     - Traced to the DAC benches, whose fixed control lines met on one floating node
+       (failure note on fixed control lines). The benches tie them to a net named high.
+       The settling bench prints the DC error of the bottom plates over four codes.
+     - The settling bench's dc_error figure at all five corners. @DCERROR@
+   * - 17
+     - The last edge of a frame turned sample on and the groups off together, which tied
+       vin to the ladder bus for a moment.
+     - minor
+     - Sample now opens and closes on falling edges, half a cycle after the groups open and
+       before they close. Reading 24 has the reviewer's view of this change.
+     - tests/test_sequencer_cosim.py looks for sample and any group line on together at
+       every recorded point, and finds none.
+   * - 18
+     - The converter bench read the trim code on the edge that writes trim bit 0, and an
+       output near mid-supply read as 0.
+     - minor
+     - The trim code is read a cycle after cal_done. A bit between 20% and 80% of VDD
+       fails the run.
+     - tests/test_converter_bench.py (test_measure_fails_on_mid_supply_code) and
+       tests/test_measure.py (test_mid_supply_output_fails).
+   * - 19
+     - The planted comparator fault drew the latch tail with W and L swapped, fingers below
+       the kit's minimum width, which no designer would draw.
+     - minor
+     - @FAULT@
+     - The [[fault]] of signoff/sar_adc.toml on the decision row, in every CI run.
+   * - 20
+     - The measurement tests passed a doubled count and a power window with two starts,
+       and measure() of the converter bench had no test on a recorded case.
+     - minor
+     - Counts are checked for equality, the power window runs from the first start to the
+       last, and measure() runs on a synthetic record of known answer.
+     - tests/test_measure.py (test_calibration_cycles_counts_edges,
+       test_frame_power_known_value) and tests/test_converter_bench.py
+       (test_measure_on_known_record).
+   * - 21
+     - `make converter` ran 11 minutes and exited 2 before printing the codes, because
+       signoff sim fails on the unmeasured model_agreement row.
+     - serious
+     - The target reads the bench's own log for the four codes and the code error and
+       exits 0 when they are there. make installs the Python packages and builds the
+       layout itself.
+     - @CONVERTER@
+   * - 22
+     - The README's power figure left out the sequencer, which runs in d_cosim.
+     - minor
+     - The README says so. The logic's estimate comes with the flow.
+     - The README's results table. The flow waits in signoff/pending (flow).
+
+Readings of architecture changes
+--------------------------------
+
+Three changes alter the plan's architecture. One reviewer read each change against the plan,
+the specification and the files. The changes had been built in an earlier session before
+the reading, so the reading came after the build, not before it. The reviewer read the files
+at commit 75af0f6 and ran nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+@READINGS@
