@@ -62,10 +62,10 @@ xmux_neg vdd vss
 
 * ARRAYS
 * held after sampling, every group on the even bus, top plates open
-xdac_pos vinp even_pos odd_pos lp160 top_pos vss vdd vss vdd
-+ vdd vss vdd vss vdd vss vdd vss vss vdd vss vdd vss vdd vss vdd vdd vss cap_dac
-xdac_neg vinn even_neg odd_neg ln160 top_neg vss vdd vss vdd
-+ vdd vss vdd vss vdd vss vdd vss vss vdd vss vdd vss vdd vss vdd vdd vss cap_dac
+xdac_pos vinp even_pos odd_pos lp160 top_pos vss high vss high high vss high vss high vss high vss
++ vss high vss high vss high vss high vdd vss cap_dac
+xdac_neg vinn even_neg odd_neg ln160 top_neg vss high vss high high vss high vss high vss high vss
++ vss high vss high vss high vss high vdd vss cap_dac
 vinput_pos vinp 0 0.6
 vinput_neg vinn 0 0.6
 
@@ -77,13 +77,14 @@ rhold_pos hold top_pos 1e9
 rhold_neg hold top_neg 1e9
 .nodeset v(top_pos)=0.75 v(top_neg)=0.75 v(clean_pos)=0.75 v(clean_neg)=0.75
 
-* PREAMP AND ITS LATCH LOAD
-xbias vdd vss nbias bias
-xpreamp top_pos top_neg outp outn nbias vdd vss preamp
-xlatch outp outn vss latch_outp latch_outn latchp latchn vdd vss strongarm
+* COMPARATOR
+* strobe low and trim at mid code
+xcomparator top_pos top_neg vss vss vss vss vss high vss comp vdd vss comparator
+ctop_pos top_pos vss 15f ; wire load estimate
+ctop_neg top_neg vss 15f ; wire load estimate
 
-* REFERENCE PREAMP
-* The same preamp fed from noiseless array capacitance alone. Its output noise is
+* REFERENCE COMPARATOR
+* The same comparator fed from noiseless array capacitance alone. Its output noise is
 * taken from the first, which leaves the DAC path's share.
 xcap_pos_a clean_pos clean_bottom_pos cap_cmim w=7u l=7u
 xcap_pos_b clean_pos clean_bottom_pos cap_cmim w=7u l=7u
@@ -105,9 +106,9 @@ vclean_pos clean_bottom_pos 0 dc 0 ac 0.5
 vclean_neg clean_bottom_neg 0 dc 0 ac 0.5 180
 rclean_pos hold clean_pos 1e9
 rclean_neg hold clean_neg 1e9
-xbias_clean vdd vss nbias_clean bias
-xpreamp_clean clean_pos clean_neg clean_outp clean_outn nbias_clean vdd vss preamp
-xlatch_clean clean_outp clean_outn vss clean_latch_outp clean_latch_outn clean_latchp clean_latchn vdd vss strongarm
+xcomparator_clean clean_pos clean_neg vss vss vss vss vss high vss clean_comp vdd vss comparator
+ctop_clean_pos clean_pos vss 15f ; the same wire load
+ctop_clean_neg clean_neg vss 15f ; the same wire load
 
 .control
 set num_threads=1
@@ -124,17 +125,17 @@ end
 
 * PREAMP GAIN AND TOP-PLATE ATTENUATION
 ac lin 1 1k 1k
-let gain = real(mag(v(clean_outp) - v(clean_outn)) / mag(v(clean_pos) - v(clean_neg)))
+let gain = real(mag(v(xcomparator_clean.prep) - v(xcomparator_clean.pren)) / mag(v(clean_pos) - v(clean_neg)))
 let attenuation = real(mag(v(clean_pos) - v(clean_neg)))
 set gain = "$&gain"
 set attenuation = "$&attenuation"
 
 * OUTPUT NOISE WITH AND WITHOUT THE DAC PATH
-noise v(outp, outn) vclean_pos dec 20 1k 10g
+noise v(xcomparator.prep, xcomparator.pren) vclean_pos dec 20 1k 10g
 setplot noise2
 let total = onoise_total
 set total = "$&total"
-noise v(clean_outp, clean_outn) vclean_pos dec 20 1k 10g
+noise v(xcomparator_clean.prep, xcomparator_clean.pren) vclean_pos dec 20 1k 10g
 setplot noise4
 let preamp_only = onoise_total
 set preamp_only = "$&preamp_only"

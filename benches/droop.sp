@@ -68,19 +68,18 @@ xmux_neg vdd vss
 + high high high vss high high high high even_neg odd_neg tap_mux
 
 * ARRAYS
-xdac_pos vinp even_pos odd_pos lp160 top_pos sample sample_b reset reset_b
-+ group_pos0 group_pos0_b group_pos1 group_pos1_b group_pos2 group_pos2_b group_pos3 group_pos3_b
-+ vss vdd vss vdd vss vdd vss vdd vdd vss cap_dac
-xdac_neg vinn even_neg odd_neg ln160 top_neg sample sample_b reset reset_b
-+ group_neg0 group_neg0_b group_neg1 group_neg1_b group_neg2 group_neg2_b group_neg3 group_neg3_b
-+ vss vdd vss vdd vss vdd vss vdd vdd vss cap_dac
+xdac_pos vinp even_pos odd_pos lp160 top_pos sample sample_b reset reset_b group_pos0 group_pos0_b
++ group_pos1 group_pos1_b group_pos2 group_pos2_b group_pos3 group_pos3_b vss high vss high vss high
++ vss high vdd vss cap_dac
+xdac_neg vinn even_neg odd_neg ln160 top_neg sample sample_b reset reset_b group_neg0 group_neg0_b
++ group_neg1 group_neg1_b group_neg2 group_neg2_b group_neg3 group_neg3_b vss high vss high vss high
++ vss high vdd vss cap_dac
 ctop_pos top_pos vss 15f ; wire load estimate
 ctop_neg top_neg vss 15f ; wire load estimate
 
-* PREAMP AND ITS LATCH LOAD
-xbias vdd vss nbias bias
-xpreamp top_pos top_neg outp outn nbias vdd vss preamp
-xlatch outp outn vss latch_outp latch_outn latchp latchn vdd vss strongarm
+* COMPARATOR
+* strobe low and trim at mid code
+xcomparator top_pos top_neg vss vss vss vss vss high vss comp vdd vss comparator
 
 * CONTROL SEQUENCE
 * reset opens at 1.5 us, sample at 1.75 us, groups close on code 512 at 2 us.

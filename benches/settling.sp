@@ -18,78 +18,89 @@ rinput_neg vinn_source vinn 1k
 
 * LADDERS
 xladder_pos
-+ vref_in vss lp63 lp64 lp65 lp66 lp67 lp68 lp69 lp70 lp71 lp72 lp73 lp74 lp75 lp76 lp77
-+ lp78 lp79 lp80 lp81 lp82 lp83 lp84 lp85 lp86 lp87 lp88 lp89 lp90 lp91 lp92 lp93 lp94 lp95
-+ lp96 lp97 lp98 lp99 lp100 lp101 lp102 lp103 lp104 lp105 lp106 lp107 lp108 lp109 lp110
-+ lp111 lp112 lp113 lp114 lp115 lp116 lp117 lp118 lp119 lp120 lp121 lp122 lp123 lp124 lp125
-+ lp126 lp127 lp128 lp129 lp130 lp131 lp132 lp133 lp134 lp135 lp136 lp137 lp138 lp139 lp140
-+ lp141 lp142 lp143 lp144 lp145 lp146 lp147 lp148 lp149 lp150 lp151 lp152 lp153 lp154 lp155
-+ lp156 lp157 lp158 lp159 lp160 lp161 lp162 lp163 lp164 lp165 lp166 lp167 lp168 lp169 lp170
-+ lp171 lp172 lp173 lp174 lp175 lp176 lp177 lp178 lp179 lp180 lp181 lp182 lp183 lp184 lp185
-+ lp186 lp187 lp188 lp189 lp190 lp191 lp192 lp193 ref_ladder
++ vref_in vss pos63 pos64 pos65 pos66 pos67 pos68 pos69 pos70 pos71 pos72 pos73 pos74 pos75 pos76 pos77
++ pos78 pos79 pos80 pos81 pos82 pos83 pos84 pos85 pos86 pos87 pos88 pos89 pos90 pos91 pos92 pos93 pos94 pos95
++ pos96 pos97 pos98 pos99 pos100 pos101 pos102 pos103 pos104 pos105 pos106 pos107 pos108 pos109 pos110
++ pos111 pos112 pos113 pos114 pos115 pos116 pos117 pos118 pos119 pos120 pos121 pos122 pos123 pos124 pos125
++ pos126 pos127 pos128 pos129 pos130 pos131 pos132 pos133 pos134 pos135 pos136 pos137 pos138 pos139 pos140
++ pos141 pos142 pos143 pos144 pos145 pos146 pos147 pos148 pos149 pos150 pos151 pos152 pos153 pos154 pos155
++ pos156 pos157 pos158 pos159 pos160 pos161 pos162 pos163 pos164 pos165 pos166 pos167 pos168 pos169 pos170
++ pos171 pos172 pos173 pos174 pos175 pos176 pos177 pos178 pos179 pos180 pos181 pos182 pos183 pos184 pos185
++ pos186 pos187 pos188 pos189 pos190 pos191 pos192 pos193 ref_ladder
 xladder_neg
-+ vref_in vss ln63 ln64 ln65 ln66 ln67 ln68 ln69 ln70 ln71 ln72 ln73 ln74 ln75 ln76 ln77
-+ ln78 ln79 ln80 ln81 ln82 ln83 ln84 ln85 ln86 ln87 ln88 ln89 ln90 ln91 ln92 ln93 ln94 ln95
-+ ln96 ln97 ln98 ln99 ln100 ln101 ln102 ln103 ln104 ln105 ln106 ln107 ln108 ln109 ln110
-+ ln111 ln112 ln113 ln114 ln115 ln116 ln117 ln118 ln119 ln120 ln121 ln122 ln123 ln124 ln125
-+ ln126 ln127 ln128 ln129 ln130 ln131 ln132 ln133 ln134 ln135 ln136 ln137 ln138 ln139 ln140
-+ ln141 ln142 ln143 ln144 ln145 ln146 ln147 ln148 ln149 ln150 ln151 ln152 ln153 ln154 ln155
-+ ln156 ln157 ln158 ln159 ln160 ln161 ln162 ln163 ln164 ln165 ln166 ln167 ln168 ln169 ln170
-+ ln171 ln172 ln173 ln174 ln175 ln176 ln177 ln178 ln179 ln180 ln181 ln182 ln183 ln184 ln185
-+ ln186 ln187 ln188 ln189 ln190 ln191 ln192 ln193 ref_ladder
++ vref_in vss neg63 neg64 neg65 neg66 neg67 neg68 neg69 neg70 neg71 neg72 neg73 neg74 neg75 neg76 neg77
++ neg78 neg79 neg80 neg81 neg82 neg83 neg84 neg85 neg86 neg87 neg88 neg89 neg90 neg91 neg92 neg93 neg94 neg95
++ neg96 neg97 neg98 neg99 neg100 neg101 neg102 neg103 neg104 neg105 neg106 neg107 neg108 neg109 neg110
++ neg111 neg112 neg113 neg114 neg115 neg116 neg117 neg118 neg119 neg120 neg121 neg122 neg123 neg124 neg125
++ neg126 neg127 neg128 neg129 neg130 neg131 neg132 neg133 neg134 neg135 neg136 neg137 neg138 neg139 neg140
++ neg141 neg142 neg143 neg144 neg145 neg146 neg147 neg148 neg149 neg150 neg151 neg152 neg153 neg154 neg155
++ neg156 neg157 neg158 neg159 neg160 neg161 neg162 neg163 neg164 neg165 neg166 neg167 neg168 neg169 neg170
++ neg171 neg172 neg173 neg174 neg175 neg176 neg177 neg178 neg179 neg180 neg181 neg182 neg183 neg184 neg185
++ neg186 neg187 neg188 neg189 neg190 neg191 neg192 neg193 ref_ladder
 
 * MULTIPLEXERS
-* both sides move from segment 4 to segment 6 of both sets, tap index 64 to 96
-xmux_pos vdd vss lp64 lp65 lp66 lp67 lp68 lp69 lp70 lp71 lp72 lp73 lp74 lp75 lp76 lp77 lp78 lp79
-+ lp80 lp81 lp82 lp83 lp84 lp85 lp86 lp87 lp88 lp89 lp90 lp91 lp92 lp93 lp94 lp95 lp96 lp97 lp98
-+ lp99 lp100 lp101 lp102 lp103 lp104 lp105 lp106 lp107 lp108 lp109 lp110 lp111 lp112 lp113 lp114
-+ lp115 lp116 lp117 lp118 lp119 lp120 lp121 lp122 lp123 lp124 lp125 lp126 lp127 lp128 lp129 lp130
-+ lp131 lp132 lp133 lp134 lp135 lp136 lp137 lp138 lp139 lp140 lp141 lp142 lp143 lp144 lp145 lp146
-+ lp147 lp148 lp149 lp150 lp151 lp152 lp153 lp154 lp155 lp156 lp157 lp158 lp159 lp160 lp161 lp162
-+ lp163 lp164 lp165 lp166 lp167 lp168 lp169 lp170 lp171 lp172 lp173 lp174 lp175 lp176 lp177 lp178
-+ lp179 lp180 lp181 lp182 lp183 lp184 lp185 lp186 lp187 lp188 lp189 lp190 lp191 lp192 lp193 high vss
-+ vss vss vss vss vss vss vss high high high high high high high vss vss vss vss even_hold_pos vss
-+ even_step_pos vss vss high high high high even_hold_pos_b high even_step_pos_b high high high vss vss vss
-+ vss vss vss vss vss high high high high high high high vss vss vss vss odd_hold_pos vss odd_step_pos vss
-+ vss high high high high odd_hold_pos_b high odd_step_pos_b high high even_pos odd_pos tap_mux
-xmux_neg vdd vss ln192 ln191 ln190 ln189 ln188 ln187 ln186 ln185 ln184 ln183 ln182 ln181 ln180 ln179
-+ ln178 ln177 ln176 ln175 ln174 ln173 ln172 ln171 ln170 ln169 ln168 ln167 ln166 ln165 ln164 ln163
-+ ln162 ln161 ln160 ln159 ln158 ln157 ln156 ln155 ln154 ln153 ln152 ln151 ln150 ln149 ln148 ln147
-+ ln146 ln145 ln144 ln143 ln142 ln141 ln140 ln139 ln138 ln137 ln136 ln135 ln134 ln133 ln132 ln131
-+ ln130 ln129 ln128 ln127 ln126 ln125 ln124 ln123 ln122 ln121 ln120 ln119 ln118 ln117 ln116 ln115
-+ ln114 ln113 ln112 ln111 ln110 ln109 ln108 ln107 ln106 ln105 ln104 ln103 ln102 ln101 ln100 ln99
-+ ln98 ln97 ln96 ln95 ln94 ln93 ln92 ln91 ln90 ln89 ln88 ln87 ln86 ln85 ln84 ln83 ln82 ln81 ln80
-+ ln79 ln78 ln77 ln76 ln75 ln74 ln73 ln72 ln71 ln70 ln69 ln68 ln67 ln66 ln65 ln64 ln63 high vss vss
-+ vss vss vss vss vss vss high high high high high high high vss vss vss vss even_hold_neg vss
-+ even_step_neg vss vss high high high high even_hold_neg_b high even_step_neg_b high high high vss vss vss
-+ vss vss vss vss vss high high high high high high high vss vss vss vss odd_hold_neg vss odd_step_neg vss
-+ vss high high high high odd_hold_neg_b high odd_step_neg_b high high even_neg odd_neg tap_mux
+* Tap position 0 of both sets stays on. Segments 0, 4, 6 and 8 of both sets are
+* driven, which gives tap index 0, 64, 96 and 128 as lo.
+xmux_pos vdd vss pos64 pos65 pos66 pos67 pos68 pos69 pos70 pos71 pos72 pos73 pos74 pos75 pos76 pos77 pos78 pos79
++ pos80 pos81 pos82 pos83 pos84 pos85 pos86 pos87 pos88 pos89 pos90 pos91 pos92 pos93 pos94 pos95 pos96 pos97 pos98
++ pos99 pos100 pos101 pos102 pos103 pos104 pos105 pos106 pos107 pos108 pos109 pos110 pos111 pos112 pos113 pos114
++ pos115 pos116 pos117 pos118 pos119 pos120 pos121 pos122 pos123 pos124 pos125 pos126 pos127 pos128 pos129 pos130
++ pos131 pos132 pos133 pos134 pos135 pos136 pos137 pos138 pos139 pos140 pos141 pos142 pos143 pos144 pos145 pos146
++ pos147 pos148 pos149 pos150 pos151 pos152 pos153 pos154 pos155 pos156 pos157 pos158 pos159 pos160 pos161 pos162
++ pos163 pos164 pos165 pos166 pos167 pos168 pos169 pos170 pos171 pos172 pos173 pos174 pos175 pos176 pos177 pos178
++ pos179 pos180 pos181 pos182 pos183 pos184 pos185 pos186 pos187 pos188 pos189 pos190 pos191 pos192 pos193 high vss
++ vss vss vss vss vss vss vss high high high high high high high pos_even_seg0 vss vss vss
++ pos_even_seg4 vss pos_even_seg6 vss pos_even_seg8 pos_even_seg0_b high high high pos_even_seg4_b
++ high pos_even_seg6_b high pos_even_seg8_b high vss vss vss vss vss vss vss vss high high high high
++ high high high pos_odd_seg0 vss vss vss pos_odd_seg4 vss pos_odd_seg6 vss pos_odd_seg8
++ pos_odd_seg0_b high high high pos_odd_seg4_b high pos_odd_seg6_b high pos_odd_seg8_b even_pos
++ odd_pos tap_mux
+xmux_neg vdd vss neg192 neg191 neg190 neg189 neg188 neg187 neg186 neg185 neg184 neg183 neg182 neg181 neg180 neg179
++ neg178 neg177 neg176 neg175 neg174 neg173 neg172 neg171 neg170 neg169 neg168 neg167 neg166 neg165 neg164 neg163
++ neg162 neg161 neg160 neg159 neg158 neg157 neg156 neg155 neg154 neg153 neg152 neg151 neg150 neg149 neg148 neg147
++ neg146 neg145 neg144 neg143 neg142 neg141 neg140 neg139 neg138 neg137 neg136 neg135 neg134 neg133 neg132 neg131
++ neg130 neg129 neg128 neg127 neg126 neg125 neg124 neg123 neg122 neg121 neg120 neg119 neg118 neg117 neg116 neg115
++ neg114 neg113 neg112 neg111 neg110 neg109 neg108 neg107 neg106 neg105 neg104 neg103 neg102 neg101 neg100 neg99
++ neg98 neg97 neg96 neg95 neg94 neg93 neg92 neg91 neg90 neg89 neg88 neg87 neg86 neg85 neg84 neg83 neg82 neg81 neg80
++ neg79 neg78 neg77 neg76 neg75 neg74 neg73 neg72 neg71 neg70 neg69 neg68 neg67 neg66 neg65 neg64 neg63 high vss vss
++ vss vss vss vss vss vss high high high high high high high neg_even_seg0 vss vss vss neg_even_seg4
++ vss neg_even_seg6 vss neg_even_seg8 neg_even_seg0_b high high high neg_even_seg4_b high
++ neg_even_seg6_b high neg_even_seg8_b high vss vss vss vss vss vss vss vss high high high high high
++ high high neg_odd_seg0 vss vss vss neg_odd_seg4 vss neg_odd_seg6 vss neg_odd_seg8 neg_odd_seg0_b
++ high high high neg_odd_seg4_b high neg_odd_seg6_b high neg_odd_seg8_b even_neg odd_neg tap_mux
 
 * ARRAYS
-xdac_pos vinp even_pos odd_pos lp160 top_pos sample sample_b reset reset_b
+xdac_pos vinp even_pos odd_pos pos160 top_pos sample sample_b reset reset_b
 + group_pos0 group_pos0_b group_pos1 group_pos1_b group_pos2 group_pos2_b group_pos3 group_pos3_b
-+ vss vdd vss vdd vss vdd vss vdd vdd vss cap_dac
-xdac_neg vinn even_neg odd_neg ln160 top_neg sample sample_b reset reset_b
++ vss high vss high vss high vss high vdd vss cap_dac
+xdac_neg vinn even_neg odd_neg neg160 top_neg sample sample_b reset reset_b
 + group_neg0 group_neg0_b group_neg1 group_neg1_b group_neg2 group_neg2_b group_neg3 group_neg3_b
-+ vss vdd vss vdd vss vdd vss vdd vdd vss cap_dac
++ vss high vss high vss high vss high vdd vss cap_dac
 
-* PREAMP AND ITS LATCH LOAD
-xbias vdd vss nbias bias
-xpreamp top_pos top_neg outp outn nbias vdd vss preamp
-xlatch outp outn vss latch_outp latch_outn latchp latchn vdd vss strongarm
+* COMPARATOR
+* strobe low and trim at mid code, as the latch sits while the DAC settles
+xcomparator top_pos top_neg vss vss vss vss vss high vss comp vdd vss comparator
+ctop_pos top_pos vss 15f ; wire load estimate
+ctop_neg top_neg vss 15f ; wire load estimate
 
 * CONTROL SEQUENCE
-* reset opens at 1.5 us, sample at 1.75 us, groups close at 2 us, the step comes at 2.5 us
+* reset opens at 1.5 us, sample at 1.75 us, groups close at 2 us on code 512 (tap index 64).
+* The bit-2 trial comes at 2.5 us (index 96). Index 0 at 3.5 us and index 128 at 4.5 us
+* give the DC error at the ends of the ladder.
 vlogic_reset logic_reset_source 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
 rlogic_reset logic_reset_source logic_reset 100
 vlogic_sample logic_sample_source 0 pwl(0 {vdd} 1.75u {vdd} 1.751u 0)
 rlogic_sample logic_sample_source logic_sample 100
 vlogic_group logic_group_source 0 pwl(0 0 2u 0 2.001u {vdd})
 rlogic_group logic_group_source logic_group 100
-vlogic_hold logic_hold_source 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0)
-rlogic_hold logic_hold_source logic_hold 100
-vlogic_step logic_step_source 0 pwl(0 0 2.5u 0 2.501u {vdd})
-rlogic_step logic_step_source logic_step 100
+vlogic_seg4 logic_seg4_source 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0)
+rlogic_seg4 logic_seg4_source logic_seg4 100
+vlogic_seg6 logic_seg6_source 0 pwl(0 0 2.5u 0 2.501u {vdd} 3.5u {vdd} 3.501u 0)
+rlogic_seg6 logic_seg6_source logic_seg6 100
+vlogic_seg0 logic_seg0_source 0 pwl(0 0 3.5u 0 3.501u {vdd} 4.5u {vdd} 4.501u 0)
+rlogic_seg0 logic_seg0_source logic_seg0 100
+vlogic_seg8 logic_seg8_source 0 pwl(0 0 4.5u 0 4.501u {vdd})
+rlogic_seg8 logic_seg8_source logic_seg8 100
 
 * SWITCH DRIVERS
 * as many drivers per line as the converter uses
@@ -107,32 +118,43 @@ xdrive_group_neg0 logic_group group_neg0 group_neg0_b vdd vss switch_driver
 xdrive_group_neg1 logic_group group_neg1 group_neg1_b vdd vss switch_driver
 xdrive_group_neg2 logic_group group_neg2 group_neg2_b vdd vss switch_driver
 xdrive_group_neg3 logic_group group_neg3 group_neg3_b vdd vss switch_driver
-xdrive_even_hold_pos logic_hold even_hold_pos even_hold_pos_b vdd vss switch_driver
-xdrive_even_step_pos logic_step even_step_pos even_step_pos_b vdd vss switch_driver
-xdrive_odd_hold_pos logic_hold odd_hold_pos odd_hold_pos_b vdd vss switch_driver
-xdrive_odd_step_pos logic_step odd_step_pos odd_step_pos_b vdd vss switch_driver
-xdrive_even_hold_neg logic_hold even_hold_neg even_hold_neg_b vdd vss switch_driver
-xdrive_even_step_neg logic_step even_step_neg even_step_neg_b vdd vss switch_driver
-xdrive_odd_hold_neg logic_hold odd_hold_neg odd_hold_neg_b vdd vss switch_driver
-xdrive_odd_step_neg logic_step odd_step_neg odd_step_neg_b vdd vss switch_driver
+xdrive_pos_even_seg0 logic_seg0 pos_even_seg0 pos_even_seg0_b vdd vss switch_driver
+xdrive_pos_even_seg4 logic_seg4 pos_even_seg4 pos_even_seg4_b vdd vss switch_driver
+xdrive_pos_even_seg6 logic_seg6 pos_even_seg6 pos_even_seg6_b vdd vss switch_driver
+xdrive_pos_even_seg8 logic_seg8 pos_even_seg8 pos_even_seg8_b vdd vss switch_driver
+xdrive_pos_odd_seg0 logic_seg0 pos_odd_seg0 pos_odd_seg0_b vdd vss switch_driver
+xdrive_pos_odd_seg4 logic_seg4 pos_odd_seg4 pos_odd_seg4_b vdd vss switch_driver
+xdrive_pos_odd_seg6 logic_seg6 pos_odd_seg6 pos_odd_seg6_b vdd vss switch_driver
+xdrive_pos_odd_seg8 logic_seg8 pos_odd_seg8 pos_odd_seg8_b vdd vss switch_driver
+xdrive_neg_even_seg0 logic_seg0 neg_even_seg0 neg_even_seg0_b vdd vss switch_driver
+xdrive_neg_even_seg4 logic_seg4 neg_even_seg4 neg_even_seg4_b vdd vss switch_driver
+xdrive_neg_even_seg6 logic_seg6 neg_even_seg6 neg_even_seg6_b vdd vss switch_driver
+xdrive_neg_even_seg8 logic_seg8 neg_even_seg8 neg_even_seg8_b vdd vss switch_driver
+xdrive_neg_odd_seg0 logic_seg0 neg_odd_seg0 neg_odd_seg0_b vdd vss switch_driver
+xdrive_neg_odd_seg4 logic_seg4 neg_odd_seg4 neg_odd_seg4_b vdd vss switch_driver
+xdrive_neg_odd_seg6 logic_seg6 neg_odd_seg6 neg_odd_seg6_b vdd vss switch_driver
+xdrive_neg_odd_seg8 logic_seg8 neg_odd_seg8 neg_odd_seg8_b vdd vss switch_driver
 
 * GAIN REPLICA
-* a second preamp, set after the transient to the settled common mode, gives the gain
+* a second comparator, set after the transient to the settled common mode, gives the preamp gain
 vgain_pos gain_pos_source 0 dc 0.75 ac 0.5
 rgain_pos gain_pos_source gain_inp 1k
 vgain_neg gain_neg_source 0 dc 0.75 ac 0.5 180
 rgain_neg gain_neg_source gain_inn 1k
-xbias_gain vdd vss nbias_gain bias
-xpreamp_gain gain_inp gain_inn gain_outp gain_outn nbias_gain vdd vss preamp
+xcomparator_gain gain_inp gain_inn vss vss vss vss vss high vss gain_comp vdd vss comparator
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(top_pos) v(top_neg) v(outp) v(outn) v(xdac_pos.bottom0) v(gain_outp) v(gain_outn)
-tran 1n 3.5u
+save v(vref_in) v(top_pos) v(top_neg) v(xcomparator.prep) v(xcomparator.pren)
++ v(xcomparator_gain.prep) v(xcomparator_gain.pren)
++ v(xdac_pos.bottom0) v(xdac_pos.bottom1) v(xdac_pos.bottom2) v(xdac_pos.bottom3)
++ v(xdac_neg.bottom0) v(xdac_neg.bottom1) v(xdac_neg.bottom2) v(xdac_neg.bottom3)
++ v(pos64) v(pos128) v(pos160) v(pos192) v(neg64) v(neg96) v(neg128) v(neg192)
+tran 1n 5.5u
 
 * FINAL VALUES AND ATTENUATION
-let difference = v(outp) - v(outn)
+let difference = v(xcomparator.prep) - v(xcomparator.pren)
 meas tran out_final avg difference from=3.4u to=3.5u
 meas tran top_before avg v(top_pos) from=2.45u to=2.5u
 meas tran top_after avg v(top_pos) from=3.4u to=3.5u
@@ -141,23 +163,67 @@ meas tran bottom_after avg v(xdac_pos.bottom0) from=3.4u to=3.5u
 meas tran top_neg_after avg v(top_neg) from=3.4u to=3.5u
 let attenuation = (top_after - top_before) / (bottom_after - bottom_before)
 let common_mode = (top_after + top_neg_after) / 2
+let error = abs(difference - out_final)
+
+* DC ERROR OF THE BOTTOM PLATES
+* Each plate at the end of each code's window, against node k of an ideal ladder
+* from the ladder's own pin and against the ladder node it is switched to.
+compose window_end values 2.5e-6 3.5e-6 4.5e-6 5.5e-6
+compose node_pos values 128 160 64 192
+compose node_neg values 128 96 192 64
+let dc_error = 0
+let path_error = 0
+let window = 0
+while window < 4
+  let stop = window_end[window]
+  let start = stop - 0.1e-6
+  meas tran dc_vref avg v(vref_in) from=$&start to=$&stop
+  let ideal_pos = dc_vref * node_pos[window] / 256
+  let ideal_neg = dc_vref * node_neg[window] / 256
+  let k = node_pos[window]
+  meas tran dc_tap_pos avg v(pos$&k) from=$&start to=$&stop
+  let k = node_neg[window]
+  meas tran dc_tap_neg avg v(neg$&k) from=$&start to=$&stop
+  let plate_number = 0
+  foreach plate xdac_pos.bottom0 xdac_pos.bottom1 xdac_pos.bottom2 xdac_pos.bottom3 xdac_neg.bottom0 xdac_neg.bottom1 xdac_neg.bottom2 xdac_neg.bottom3
+    meas tran dc_plate avg v($plate) from=$&start to=$&stop
+    if plate_number < 4
+      let ideal = ideal_pos
+      let tap = dc_tap_pos
+    else
+      let ideal = ideal_neg
+      let tap = dc_tap_neg
+    end
+    let dc_error = max(dc_error, abs(dc_plate - ideal))
+    let path_error = max(path_error, abs(dc_plate - tap))
+    let plate_number = plate_number + 1
+  end
+  let tap_pos_mv = 1e3 * (dc_tap_pos - ideal_pos)
+  let tap_neg_mv = 1e3 * (dc_tap_neg - ideal_neg)
+  let plate_neg_mv = 1e3 * (dc_plate - ideal_neg)
+  echo "window $&window: ladder taps $&tap_pos_mv mV and $&tap_neg_mv mV off the ideal, negative group 3 plate $&plate_neg_mv mV"
+  let window = window + 1
+end
+let dc_error_mv = 1e3 * dc_error
+let path_error_mv = 1e3 * path_error
 
 * PREAMP GAIN AT THE SETTLED COMMON MODE
-let error = abs(difference - out_final)
 setplot tran1
 alter vgain_pos dc = common_mode
 alter vgain_neg dc = common_mode
 ac lin 1 1k 1k
-let gain = mag(v(gain_outp) - v(gain_outn))
+let gain = mag(v(xcomparator_gain.prep) - v(xcomparator_gain.pren))
 let gain_real = real(gain)
 set gain_value = "$&gain_real"
 
 * SETTLING TO A QUARTER LSB AT THE PREAMP OUTPUT
 setplot tran1
 let limit = $gain_value * attenuation * 0.29297e-3
-meas tran settled when error = limit cross=last
+meas tran settled when error = limit cross=last from=2.5u to=3.5u
 let time_ns = (settled - 2.501e-6) * 1e9
 echo "attenuation a: $&attenuation, preamp gain: $gain_value, common mode: $&common_mode V"
+echo "worst bottom plate off its ladder node: $&path_error_mv mV"
 echo "time_ns = $&time_ns"
+echo "dc_error_mv = $&dc_error_mv"
 .endc
 .end

@@ -71,17 +71,16 @@ xmux_neg vdd vss
 
 * ARRAYS
 * in track, sample switches and top-plate reset on, groups open
-xdac_pos vinp even_pos odd_pos lp160 top_pos high vss high vss
-+ vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vdd vss cap_dac
-xdac_neg vinn even_neg odd_neg ln160 top_neg high vss high vss
-+ vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vdd vss cap_dac
+xdac_pos vinp even_pos odd_pos lp160 top_pos high vss high vss vss high vss high vss high vss high
++ vss high vss high vss high vss high vdd vss cap_dac
+xdac_neg vinn even_neg odd_neg ln160 top_neg high vss high vss vss high vss high vss high vss high
++ vss high vss high vss high vss high vdd vss cap_dac
 ctop_pos top_pos vss 15f ; wire load estimate
 ctop_neg top_neg vss 15f ; wire load estimate
 
-* PREAMP AND ITS LATCH LOAD
-xbias vdd vss nbias bias
-xpreamp top_pos top_neg outp outn nbias vdd vss preamp
-xlatch outp outn vss latch_outp latch_outn latchp latchn vdd vss strongarm
+* COMPARATOR
+* strobe low and trim at mid code
+xcomparator top_pos top_neg vss vss vss vss vss high vss comp vdd vss comparator
 
 .control
 set num_threads=1
@@ -97,7 +96,7 @@ let tau_high = 0
 foreach level 0.3 0.45 0.6 0.75 0.9
   alter vinput_pos dc = $level
   alter vinput_neg dc = 1.2 - $level
-  tran 0.1n 600n
+  tran 0.5n 600n
   let across_pos = v(xdac_pos.bottom0) - v(top_pos)
   let across_neg = v(xdac_neg.bottom0) - v(top_neg)
   let tau_pos = 0

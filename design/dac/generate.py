@@ -18,8 +18,11 @@ UNIT_OHM, UNIT_SIGMA = 168, 0.32
 # segment gates next to the ladder, switch_ron.csv row tg_h: 9.4 kohm worst at ss_cold.
 # Small on purpose, because the junctions that move with a segment change load the
 # ladder's Thevenin resistance, which outweighs the switch resistance.
+# Two fingers with the ladder node on the shared drain halve the junction on the ladder,
+# which took about 5 ns off the bit-2 settling at ss_hot.
 SEGMENT_NMOS = (2.0, 0.4)
 SEGMENT_PMOS = (2.0, 0.2)
+SEGMENT_FINGERS = 2
 
 # tap gates, one per group of three segments and position, switch_ron.csv row tg_b:
 # 4.4 kohm worst at ss_cold. Their junctions give each bus about 0.25 pF.
@@ -57,16 +60,24 @@ def ladder():
     return "\n".join(lines) + "\n"
 
 
-def junction(width):
+def junction(width, fingers=1):
+    # outer diffusions 0.34 um long, a shared drain between two fingers 0.38 um
     area = width * 0.34
     perimeter = 2 * (width + 0.34)
-    return f"as={area:.4g}p ad={area:.4g}p ps={perimeter:.4g}u pd={perimeter:.4g}u"
+    drain_area, drain_perimeter = area, perimeter
+    if fingers == 2:
+        perimeter = 2 * (width + 2 * 0.34)
+        drain_area = width / 2 * 0.38
+        drain_perimeter = width + 0.38
+    return (f"as={area:.4g}p ad={drain_area:.4g}p ps={perimeter:.4g}u pd={drain_perimeter:.4g}u")
 
 
-def gate(name, a, b, on, off, nmos, pmos):
-    """CMOS transmission gate, NMOS gate on, PMOS gate off."""
-    return [f"xn_{name} {a} {on} {b} vss sg13_lv_nmos w={nmos[0]}u l={nmos[1]}u ng=1 {junction(nmos[0])}",
-            f"xp_{name} {a} {off} {b} vdd sg13_lv_pmos w={pmos[0]}u l={pmos[1]}u ng=1 {junction(pmos[0])}"]
+def gate(name, a, b, on, off, nmos, pmos, fingers=1):
+    """CMOS transmission gate, NMOS gate on, PMOS gate off, drain on a."""
+    return [f"xn_{name} {a} {on} {b} vss sg13_lv_nmos w={nmos[0]}u l={nmos[1]}u ng={fingers} "
+            f"{junction(nmos[0], fingers)}",
+            f"xp_{name} {a} {off} {b} vdd sg13_lv_pmos w={pmos[0]}u l={pmos[1]}u ng={fingers} "
+            f"{junction(pmos[0], fingers)}"]
 
 
 def position_node(bus, segment, position):
@@ -90,7 +101,8 @@ def mux():
         for j in range(65):
             segment, position = divmod(j, SEGMENT)
             lines += gate(f"{bus}_ladder{j}", f"t{2 * j + parity}", position_node(bus, segment, position),
-                          f"{side}seg{segment}", f"{side}segb{segment}", SEGMENT_NMOS, SEGMENT_PMOS)
+                          f"{side}seg{segment}", f"{side}segb{segment}", SEGMENT_NMOS, SEGMENT_PMOS,
+                          SEGMENT_FINGERS)
         lines.append("* tap gates, one per group of segments and position")
         for group in range(GROUPS):
             for position in range(SEGMENT):

@@ -10,3 +10,16 @@ No leakage path of the circuit was involved. The converter netlist names every c
 
 ## Fix
 The DAC benches tie fixed lines to a net named `high`. With the tie mended the bottom plates sit within 20 uV of their ladder node at ss_hot, and the settling bench gave 246 ns in place of 324 ns for the first-cut multiplexer (both sides stepping, `signoff sim signoff/sar_adc.toml settling --corner ss_hot`). The DAC-noise figure of the first cut came from the same floating ties and was measured again.
+
+## DC error over codes
+The settling bench now also holds four codes after the bit-2 step, tap index 64, 96, 0 and 128, for 1 us each, and prints the worst bottom plate of both arrays against node k of an ideal ladder from the ladder's own pin, as `dc_error_mv`. It echoes the worst plate against the ladder node it is switched to beside it.
+
+| Corner | dc_error_mv | Plate against its ladder node |
+|---|---|---|
+| tt | 0.025 mV | 0.002 mV |
+| ss_cold | 0.002 mV | 0.001 mV |
+| ss_hot | 0.127 mV | 0.022 mV |
+| ff_hot | 0.434 mV | 0.039 mV |
+| ff_hot_low | 0.186 mV | 0.022 mV |
+
+The figures come from `signoff sim signoff/sar_adc.toml settling --corner CORNER` (schematic DAC, extracted comparator). The path from a ladder node to its plates adds at most 0.04 mV, so the 0.77 mV of the first cut does not come back. What remains at 105 C is the ladder itself, bent by the leakage of the multiplexer's PMOS junctions into its nodes. A DC run of one ladder at ff_hot put its middle 0.15 mV above the ideal with one multiplexer on it and 0.0005 mV without. The bend grows with VDD, 0.19 mV at ff_hot_low (1.08 V) and 0.43 mV at ff_hot (1.32 V), worst at node 64.
