@@ -83,7 +83,7 @@ xcomparator top_pos top_neg vss vss vss vss vss high vss comp vdd vss comparator
 
 * CONTROL SEQUENCE
 * reset opens at 1.5 us, sample at 1.75 us, groups close on code 512 at 2 us.
-* The trial code stays at 512, which holds the negative plate near 1.0 V for the
+* The trial code stays at 512, which holds the negative plate near 0.9 V for the
 * whole conversion, the worst case of this input.
 vlogic_reset logic_reset_source 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
 rlogic_reset logic_reset_source logic_reset 100
