@@ -123,6 +123,7 @@ let range = below
 if above < below
   let range = above
 end
+let msb_ratio = msb/step
 let untrimmed_abs = abs(untrimmed)
 let residual_signed = $trip99
 let residual_abs = abs(residual_signed)
@@ -131,6 +132,7 @@ echo "residual_mv = $&residual_abs"
 echo "residual_signed_mv = $&residual_signed"
 echo "trim_step_mv = $&step"
 echo "trim_msb_mv = $&msb"
+echo "trim_msb_ratio = $&msb_ratio"
 echo "trim_range_mv = $&range"
 echo "trim_code = $trimcode"
 .endc

@@ -105,6 +105,7 @@ CMIM = {
 PORTS = ["inp", "inn", "strobe", "trim0", "trim1", "trim2", "trim3", "trim4", "trim_half", "comp", "vdd", "vss"]
 PROBES = ["setp", "setn"]
 PAIRS = [("inp", "inn"), ("pren", "prep"), ("latchn", "latchp"), ("outn", "outp"), ("setn", "setp")]
+STROBED = ["strobe", "clockb", "clock", "ltail"]
 
 # FLOORPLAN
 # Rows from the bottom: kind, flipped (gates and drains face down), mirrored about the axis, devices.
@@ -257,12 +258,15 @@ def row_devices(rows):
 
 def apart(net):
     """Track order in a channel: the two nets of a pair go to opposite ends, so they never run side by side."""
-    for first, second in PAIRS:
+    # The second nets come in mirrored order, so that both nets of a pair have like
+    # neighbours. In sorted order outn ran beside clock and outp did not, which put
+    # 7 mV of offset on the extracted comparator.
+    for position, (first, second) in enumerate(PAIRS):
         if net == first:
-            return 0, net
+            return 0, position, net
         if net == second:
-            return 2, net
-    return 1, net
+            return 2, -position, net
+    return 1, 0, net
 
 
 def tap_centre(cell):
@@ -477,8 +481,16 @@ def main():
     def nearest(x, net=None):
         """Free slot nearest x, at least 2.4 um from the spine of the net's partner."""
         away = spines.get(partner.get(net), [])
+        # A spine of a pair keeps one slot clear of a strobe net, so the two nets of the pair
+        # see the same strobe coupling. Beside the clock spine, outn took 8 fF more than outp.
+        if net in partner:
+            loud = [t for other in STROBED for t in spines.get(other, [])]
+        elif net in STROBED:
+            loud = [t for other in partner for t in spines.get(other, [])]
+        else:
+            loud = []
         free = [s for s in slots if all(abs(s - t) > 0.3 for taken in spines.values() for t in taken)
-                and all(abs(s - t) > 2.4 for t in away)]
+                and all(abs(s - t) > 2.4 for t in away) and all(abs(s - t) > 1.0 for t in loud)]
         return min(free, key=lambda s: abs(s - x))
 
     # The two capacitors sit left and right of the input pair, each island on the far side,
