@@ -65,8 +65,12 @@ let trip = ($low + $high)/2
 
 * BOTH SIGNS OF OVERDRIVE
 * Strobe until the latch buffer outputs split by half the supply, slower sign kept.
-* Each run is a fresh plot, so a failed measure leaves no old value behind.
+* Each run is a fresh plot, and each measure starts from a zero it must overwrite,
+* so a failed measure leaves no old value behind. The split is looked for after the
+* strobe edge only. A latch that decides while the strobe is low has split before it,
+* which once read as a negative decision time.
 let worst = -1e9
+set decided = 1
 foreach sign 1 -1
   let drive = trip + $sign*1e-3
   alterparam vdiff = $&drive
@@ -74,17 +78,51 @@ foreach sign 1 -1
   tran 0.02n 230n
   let either = abs(v(xdut.setp) - v(xdut.setn))
   let half = 0.5*v(vdd)
+  let start = 0
+  let first = 0
   meas tran start when v(strobe)=half rise=1
-  meas tran first when either=half rise=1
-  let delay = (first - start)*1e9
-  echo "overdrive $sign mV: $&delay ns"
-  if delay > worst
-    let worst = delay
+  set after = "$&start"
+  meas tran first when either=half rise=1 td=$after
+  let last = length(time) - 1
+  * comp = 1 when the positive input wins
+  let right = 0
+  if v(comp)[last] > v(vdd)[last]/2
+    if $sign > 0
+      let right = 1
+    end
+  else
+    if $sign < 0
+      let right = 1
+    end
+  end
+  if start = 0
+    echo "overdrive $sign mV: no strobe edge"
+    set decided = 0
+  else
+    if first <= start
+      echo "overdrive $sign mV: no split after the strobe"
+      set decided = 0
+    else
+      if right = 0
+        echo "overdrive $sign mV: wrong decision"
+        set decided = 0
+      else
+        let delay = (first - start)*1e9
+        echo "overdrive $sign mV: $&delay ns"
+        if delay > worst
+          let worst = delay
+        end
+      end
+    end
   end
   destroy all
 end
 let trip_mv = 1000*trip
 echo "trip point at code 16: $&trip_mv mV"
-echo "time_ns = $&worst"
+if $decided = 1
+  echo "time_ns = $&worst"
+else
+  echo "no decision time, see above"
+end
 .endc
 .end
