@@ -18,4 +18,10 @@ benches/decision.sp looks for the split only after the strobe edge (`td` of the 
 
 The last two rows are `signoff sim signoff/sar_adc.toml decision --corner tt`, the first of them on a copy of the project with the patch applied. That slip is now the planted fault.
 
-A cross-coupled gate of the StrongARM on its own drain was tried first. With xm4 so drawn (patch and `make layout`) the decision took 1.13 ns at tt, and with xm6, xm5 or xm3 so wired in the extracted netlist 0.79 to 0.83 ns, since the other inverter of the pair still closes the loop. Such a slip moves the trip point but leaves the decision bench nothing to catch.
+Two slips in the cross-coupled pair were tried first, and neither is caught, since the other inverter of the pair still closes the loop.
+
+| Slip, tt, extracted | Decision time |
+|---|---|
+| gate of xm4 on its own drain, patch and `make layout`, signoff sim | 1.13 ns |
+| gate of xm6 on its own drain, in the extracted netlist, 9 bisection steps | 0.83 ns |
+| gate of xm5 on clock, in the extracted netlist, 9 bisection steps | 0.81 ns |
