@@ -3,6 +3,12 @@
 ## What we saw
 The droop bench at ff_hot_low gave 3.50 mV against the row's 0.3 mV (`signoff sim signoff/sar_adc.toml droop --corner ff_hot_low`, schematic DAC, extracted comparator). The negative plate held near 0.889 V fell by 3.50 mV over the 5.5 us hold, while the positive plate near 0.511 V moved by 0.12 mV.
 
+| Corner | tt | ss_cold | ss_hot | ff_hot | ff_hot_low |
+|---|---|---|---|---|---|
+| top_mv | 0.514 | 0.075 | 0.224 | 2.694 | 3.496 |
+
+The row misses at tt too. The figures come from `signoff sim signoff/sar_adc.toml droop --corner CORNER` (schematic DAC, extracted comparator). A rerun at this commit gave 3.510 mV at ff_hot_low and 2.707 mV at ff_hot. At ff_hot the positive plate misses on its own as well, rising by 0.36 mV while the negative plate falls by 2.71 mV. At the crossings (`signoff sim design/crossings/crossings.toml droop --corner CORNER`) it gave 0.052 mV at ss_cold_high, 1.744 mV at ff_cold_low, 1.265 mV at ff_cold_high, 3.760 mV at ff_hot_low_wcs and 0.071 mV at ss_cold_bcs. The fast corners miss even at -20 C, as gate tunnelling barely depends on temperature.
+
 ## Cause
 The current leaves the plate through the gates of the comparator's input pair. We put 0 V probes in a copy of the run folder (not committed) and read the hold from 3 to 8 us.
 
@@ -12,24 +18,64 @@ The current leaves the plate through the gates of the comparator's input pair. W
 | into the top-plate reset switch | 1.3 pA |
 | into the comparator's inn at the operating point, both plates at 0.748 V | 5.8 pA |
 
-With the plate at 0.889 V the inn half of the pair takes the whole tail current, its drain (prep) sits at 0.454 V and its source at 0.450 V, so all four 8 um by 1 um fingers are in triode with 0.44 V on the gate. A lone finger in the kit's ff model at 105 C draws 34 pA at a 0.75 V gate and 160 pA at 0.889 V with drain and source at 0.45 V, about three times per 100 mV. The same copy with the comparator replaced by 150 fF on each plate drifted 0.05 mV, which is the DAC's own share (reset switch and junctions).
+Two mechanisms in the kit's model drain the two plates.
 
-The 375 pA and the 3.50 mV give about 0.59 pF of array and wiring on the plate, so a 0.3 mV drift over 5.5 us allows about 35 pA from the comparator. No size in the DAC reaches that, since the array would have to grow about twelve times.
+- The winning half (inn high) takes the whole tail current, its load drops so far that its drain (prep, 0.454 V) reaches its source (0.450 V), and the whole channel of 32 um2 sits inverted with 0.44 V of gate to channel. This current scales with gate area.
+- The losing half has its gate near 0.51 V and its drain at the preamp output near VDD. The gate to drain overlap tunnels the other way and lifts the positive plate. This current scales with gate width, not area, and grows with VDD, which is why ff_hot misses on the positive plate too.
 
-| Corner | tt | ss_cold | ss_hot | ff_hot | ff_hot_low |
-|---|---|---|---|---|---|
-| top_mv | 0.514 | 0.075 | 0.224 | 2.694 | 3.496 |
+An operating-point deck of bias and preamp alone, the kit's ff model at 105 C, plates at 0.98 V and 0.52 V, shows both (deck in build/scratch, not committed).
 
-The row misses at tt too. The figures come from `signoff sim signoff/sar_adc.toml droop --corner CORNER` (schematic DAC, extracted comparator). At the crossings (`signoff sim design/crossings/crossings.toml droop --corner CORNER`) it gave 0.052 mV at ss_cold_high, 1.744 mV at ff_cold_low, 1.265 mV at ff_cold_high, 3.760 mV at ff_hot_low_wcs and 0.071 mV at ss_cold_bcs. The fast corners miss even at -20 C, as gate tunnelling barely depends on temperature.
+| Corner | winner, into inn | loser, out of inp | prep | pren |
+|---|---|---|---|---|
+| ff_hot | 1024 pA | 48 pA | 0.491 V | 1.280 V |
+| ff_hot_low | 1358 pA | 12 pA | 0.459 V | 0.999 V |
+
+The same deck with a lone 32 um by 1 um half, its gate at 0.889 V and a fixed 8 uA from its source, gives 628 pA with the drain at 0.454 V, 120 pA at 0.6 V, 29 pA at 0.7 V and 16 pA at 0.75 V. The winner leaks little only once its drain is within about 0.2 V of its gate.
+
+### The plate budget is 20 pA, not 35 pA
+Our first estimate took 0.59 pF on each plate from 375 pA and 3.50 mV. That figure holds the gate capacitance of the deep-triode winner. Once the winner leaves deep triode, the same probes give about 0.36 pF (10.3 pA out of inp and 0.156 mV of rise in attempt 7 below, 9.8 pA and 0.151 mV in attempt 6). A 0.3 mV drift over 5.5 us then allows about 20 pA.
+
+The triode winner also absorbs charge from the plate. With the pair kept out of deep triode the negative plate settles at 0.98 to 1.00 V in place of 0.889 V, which raises the gate voltage the winner leaks at. At 1.0 V the DAC's own share is no longer small. In attempt 7 the comparator took 14.0 pA from the negative plate, which accounts for 0.21 mV of the 0.323 mV, and the remaining 0.11 mV comes from the array and its reset switch.
 
 ## Attempts
-| Attempt | Change | top_mv, ff_hot_low |
-|---|---|---|
-| 1 | design as it stands | 3.496 mV |
-| 2 | comparator replaced by 150 fF on each plate | 0.05 mV |
-| 3 | top plates reset to ladder node 128 (0.6 V) in place of node 160 | 1.690 mV |
+Attempts 4 to 8 changed the preamp only, in a scratch configuration that lists the comparator by its schematic (`signoff sim build/scratch/schem_X.toml droop --corner CORNER`, schematic DAC, schematic comparator, not committed). The schematic baseline there gives 3.627 mV at ff_hot_low. The clamps are sg13_lv_nmos. A follower has its gate on its own side's input and its source on that side's output. A diode pair joins the two outputs, each device with gate and drain on one output.
 
-Attempts 2 and 3 were run on copies of the run folder and not kept. Attempt 2 only locates the leak. In attempt 3 the negative plate held at 0.768 V still fell by 1.69 mV and the positive plate at 0.365 V rose by 0.29 mV, and the comparator would lose its 0.75 V input common mode.
+| Attempt | Change | ff_hot_low | ff_hot |
+|---|---|---|---|
+| 1 | design as it stands, extracted | 3.496 mV | 2.694 mV |
+| 2 | comparator replaced by 150 fF on each plate | 0.05 mV | |
+| 3 | top plates reset to ladder node 128 (0.6 V) in place of node 160 | 1.690 mV | |
+| 4 | followers 8 um by 0.5 um, drains on vdd | 0.535 mV | |
+| 5 | followers 16 um by 1 um, drains on vdd | 0.435 mV | |
+| 6 | pair 16 um by 1 um, followers 16 um by 0.5 um with drains on the other side's load midpoint, diode pair 8 um by 1 um | 0.404 mV | 0.295 mV |
+| 7 | pair 24 um by 0.4 um, followers 12 um by 0.5 um on the other side's load midpoint, diode pair 16 um by 1 um | 0.323 mV | 0.292 mV |
+| 8 | pair 32 um by 0.5 um, followers 8 um by 0.5 um on the other side's load midpoint, diode pair 16 um by 1 um | 0.384 mV | 0.277 mV |
+
+Attempts 2 and 3 were run on copies of the run folder. In attempt 3 the negative plate held at 0.768 V still fell by 1.69 mV and the positive plate at 0.365 V rose by 0.29 mV, and the comparator would lose its 0.75 V input common mode.
+
+In attempts 4 and 5 the negative plate (at 0.981 V and 0.978 V) lost most of the drift, but the followers on the losing side, with gate near 0.52 V and drain on vdd, lifted the positive plate by 0.29 mV and 0.35 mV. Feeding the followers from the other side's load midpoint and adding the diode pair keeps the losing output near 0.98 V in place of VDD. Attempts 6 to 8 are limited by the negative plate at ff_hot_low and the positive plate at ff_hot.
+
+We sized more combinations on the operating-point deck before the transient runs. Each row gives the current into the winner and out of the loser, gate plus clamp, with the plates at 0.995 V and 0.506 V, and the preamp gain at 1 mV.
+
+| Preamp | ff_hot winner | ff_hot loser | ff_hot_low winner | ff_hot_low loser | gain ff_hot_low | gain ss_cold |
+|---|---|---|---|---|---|---|
+| as drawn | 1214 pA | 53 pA | 1639 pA | 14 pA | 4.87 | 7.06 |
+| diode pair 4 um by 1 um alone (plates at 0.889 V) | 29 pA | | 139 pA | | 4.76 | 7.06 |
+| attempt 7 | 8.1 pA | 23.8 pA | 13.7 pA | 11.6 pA | 3.38 | 6.82 |
+| attempt 8 | 13.9 pA | 22.7 pA | 27.2 pA | 11.6 pA | 3.60 | 6.96 |
+| attempt 8 with followers 16 um | 11.2 pA | 33.0 pA | 18.6 pA | 15.9 pA | 3.19 | 6.96 |
+| attempt 8 with pair 32 um by 1 um, followers 16 um, diode pair 8 um (plates at 0.98 V and 0.52 V) | 27.0 pA | 32.7 pA | 39.2 pA | 14.6 pA | 3.65 | |
+| pair 16 um by 0.4 um, followers 10 um, diode pair 16 um | 7.1 pA | 17.4 pA | 11.8 pA | 8.5 pA | 3.45 | |
+
+Even the 6.4 um2 pair of the last row, 2.2 times today's mismatch sigma, only reaches about 0.27 mV on the positive plate at ff_hot and about 0.29 mV on the negative plate at ff_hot_low, once the DAC's own 7 pA is added and 0.36 pF is taken for the plate. We did not run it as a transient.
+
+A wider follower helps the negative plate at ff_hot_low and costs the positive plate at ff_hot in the same measure, since both its strength and its overlap leakage grow with its width. The losing pair half alone leaks 12 to 16 pA at ff_hot for 24 to 32 um of width with its drain near 0.98 V. On the positive plate the losing half and its follower stay above 20 pA at ff_hot for any pair as wide as today's, and on the negative plate the DAC itself takes about 7 pA of the budget at a 1.0 V level.
 
 ## Status
-Not mended. The leak is in the comparator, a drawn cell outside the DAC block. Ways that remove it are a thick-oxide or PMOS input pair, or a top-plate level well below 0.75 V, and each of them moves the comparator's offset, noise and common-mode rows. The row stays open.
+Not mended, and the design is left as it was. The closest point, attempt 7, misses at 0.323 mV and already has three costs.
+
+- Its pair of 9.6 um2 has 1.8 times today's mismatch sigma. With the latch's share unchanged we estimate the untrimmed spread at ss_cold to grow from about 4.2 mV to about 6.5 mV, so the trim range would have to grow by about 1.6 times. With the lower gain at ff_hot_low the step there would reach about 1.3 mV, from 0.6 mV today (estimate, not simulated).
+- The preamp gain at ff_hot_low falls from 4.87 to 3.38.
+- The followers and the diode pair squeeze the differential output at full steer to about 0.08 V at ff_hot_low.
+
+Ways that remain are a narrower pair with a trim bank of larger range, a thick-oxide or PMOS input pair with a new tail and common mode, or a top-plate level well below 0.75 V together with such a pair. Each moves the offset, noise and common-mode rows. The row stays open, and with three attempts recorded it may be put to the lock owner for `out_of_reach`.
