@@ -169,7 +169,7 @@ README's results table names, unless a row names another run.
        vin to the ladder bus for a moment.
      - minor
      - Sample now opens and closes on falling edges, half a cycle after the groups open and
-       before they close. Reading 24 has the reviewer's view of this change.
+       before they close. Row 23 has the reviewer's reading of this change.
      - tests/test_sequencer_cosim.py looks for sample and any group line on together at
        every recorded point, and finds none.
    * - 18
@@ -226,4 +226,88 @@ at commit 75af0f6 and ran nothing.
      - Severity
      - Fix
      - Covered by
-@READINGS@
+   * - 23
+     - Sample edge. The groups open at rising edge 0 and sample closes half a cycle later.
+       The reset opens at edge 9, sample opens half a cycle later and the groups close at
+       edge 10. Both ends break before they make, by 250 ns.
+     - note
+     - None needed. Releasing the groups half a cycle early, as the first review asked,
+       would have met the rise of the bit-10 strobe. The sampling instant is still the
+       opening of the reset at edge 9. Tracking with sample and reset both on drops from
+       4.5 to 4.25 us, over 200 times the fixed time constant of about 20 ns.
+     - tests/test_sequencer_cosim.py.
+   * - 24
+     - The tracking bench holds both switches on and steps the input by 10 mV, so it cannot
+       see the large first step after sample closes, up to 0.6 V a side.
+     - minor
+     - The converter bench takes its inputs in the order 100, 900, 400, 650, so the second
+       frame samples the largest step the switch can meet.
+     - Rows function and function_tt at every corner, and function_mismatch.
+   * - 25
+     - The cosim test looked for sample and groups on together only 20 ns after rising
+       edges of the first frame, never at the end of a conversion or on the return from en
+       low.
+     - minor
+     - The test now looks at every recorded point of the whole record.
+     - tests/test_sequencer_cosim.py.
+   * - 26
+     - Trim half step. The residual is the larger of the half unit and the local step less
+       the half unit. The local step near the codes where searches stop varies more than
+       the half unit's own mismatch.
+     - note
+     - None needed while the step is small. On the extracted comparator the step is 0.27
+       to 0.60 mV, because the drawn latch nodes carry 35 to 37 fF of wiring.
+     - Row offset_residual over 16 samples at five corners, with residual_signed_mv and the
+       MSB step ratio printed for each sample.
+   * - 27
+     - The search cannot tell an out-of-range code 0 from a normal end there, and the half
+       step then adds to the residual. The printed range leaves the half step out.
+     - note
+     - None needed. The range still covers the untrimmed spread at every corner.
+     - Rows offset_untrimmed and offset_residual, and trim_range_mv of the offset bench.
+   * - 28
+     - The offset bench takes one strobe per bit where the sequencer takes the majority of
+       three on the last two bits, and it holds its inputs through 3 kOhm where the macro
+       strobes floating plates.
+     - minor
+     - None in the bench. The converter bench runs the sequencer's own search on the
+       floating plates.
+     - The converter bench's trim_code at every corner against the offset bench's
+       trim_code. @TRIMCOMPARE@
+   * - 29
+     - DAC decode order. Each tap has one segment gate next to the ladder into a node shared
+       by three segments, and that node has one tap gate to the bus. There are still three
+       switches in series, about 17 kOhm with 11 kOhm of ladder, under the 40 kOhm of the
+       noise budget. The RTL decode matches the netlist's line names.
+     - note
+     - None needed.
+     - tests/test_decode_netlist.py walks spice/sar_adc.sp from each of the 129 tap indexes
+       of both sides to its bus and its ladder node, through the lines that the sequencer
+       names.
+   * - 30
+     - The settling bench keeps the same tap position, and its floating nodes start at
+       their own taps. A change of position hangs other groups' nodes on the bus with stale
+       charge.
+     - minor
+     - @SETTLINGCASE@
+     - Row settling at all five corners.
+   * - 31
+     - The bus capacitance now comes from tap gate junctions, which vary with voltage and
+       corner, and the dacnoise bench looked at index 64 only.
+     - minor
+     - @DACNOISECASE@
+     - Row dacnoise at all five corners.
+   * - 32
+     - At 105 C each bus meets seven driven nodes through off tap gates, and ladder nodes up
+       to 0.6 V away through off segment gates.
+     - minor
+     - The settling bench holds index 0 and index 128 after its step and prints the DC
+       error of the bottom plates against the ideal tap.
+     - The settling bench's dc_error_mv at every corner. @DCERROR2@
+   * - 33
+     - The plan's Timing paragraph still gives 4.5 us of tracking, and its comparator port
+       list has no trim_half.
+     - note
+     - The plan is a shared document that we do not edit. The README's ports and blocks
+       carry the change.
+     - The README.
