@@ -32,7 +32,15 @@ xladder_neg
 + ln186 ln187 ln188 ln189 ln190 ln191 ln192 ln193 ref_ladder
 
 * MULTIPLEXERS
-* both sides on tap index 64, ladder node 128, the calibration level
+* Both sides on tap position 0. Segment 4 gives tap index 64, ladder node 128, the
+* calibration level. Segments 0 and 8 give the ends of the ladder, where the tap gate
+* junctions on the bus sit at other voltages.
+vsegment0 seg0 0 0
+vsegment0_b segb0 0 {vdd}
+vsegment4 seg4 0 {vdd}
+vsegment4_b segb4 0 0
+vsegment8 seg8 0 0
+vsegment8_b segb8 0 {vdd}
 xmux_pos vdd vss
 + lp64 lp65 lp66 lp67 lp68 lp69 lp70 lp71 lp72 lp73 lp74 lp75 lp76 lp77 lp78 lp79 lp80 lp81
 + lp82 lp83 lp84 lp85 lp86 lp87 lp88 lp89 lp90 lp91 lp92 lp93 lp94 lp95 lp96 lp97 lp98 lp99
@@ -43,9 +51,9 @@ xmux_pos vdd vss
 + lp160 lp161 lp162 lp163 lp164 lp165 lp166 lp167 lp168 lp169 lp170 lp171 lp172 lp173 lp174
 + lp175 lp176 lp177 lp178 lp179 lp180 lp181 lp182 lp183 lp184 lp185 lp186 lp187 lp188 lp189
 + lp190 lp191 lp192 lp193 high vss vss vss vss vss vss vss vss high high high high high high high
-+ vss vss vss vss high vss vss vss vss high high high high vss high high high high high vss vss vss
-+ vss vss vss vss vss high high high high high high high vss vss vss vss high vss vss vss vss high
-+ high high high vss high high high high even_pos odd_pos tap_mux
++ seg0 vss vss vss seg4 vss vss vss seg8 segb0 high high high segb4 high high high segb8 high vss vss vss
++ vss vss vss vss vss high high high high high high high seg0 vss vss vss seg4 vss vss vss seg8 segb0
++ high high high segb4 high high high segb8 even_pos odd_pos tap_mux
 xmux_neg vdd vss
 + ln192 ln191 ln190 ln189 ln188 ln187 ln186 ln185 ln184 ln183 ln182 ln181 ln180 ln179 ln178
 + ln177 ln176 ln175 ln174 ln173 ln172 ln171 ln170 ln169 ln168 ln167 ln166 ln165 ln164 ln163
@@ -56,9 +64,9 @@ xmux_neg vdd vss
 + ln102 ln101 ln100 ln99 ln98 ln97 ln96 ln95 ln94 ln93 ln92 ln91 ln90 ln89 ln88 ln87 ln86
 + ln85 ln84 ln83 ln82 ln81 ln80 ln79 ln78 ln77 ln76 ln75 ln74 ln73 ln72 ln71 ln70 ln69 ln68
 + ln67 ln66 ln65 ln64 ln63 high vss vss vss vss vss vss vss vss high high high high high high high
-+ vss vss vss vss high vss vss vss vss high high high high vss high high high high high vss vss vss
-+ vss vss vss vss vss high high high high high high high vss vss vss vss high vss vss vss vss high
-+ high high high vss high high high high even_neg odd_neg tap_mux
++ seg0 vss vss vss seg4 vss vss vss seg8 segb0 high high high segb4 high high high segb8 high vss vss vss
++ vss vss vss vss vss high high high high high high high seg0 vss vss vss seg4 vss vss vss seg8 segb0
++ high high high segb4 high high high segb8 even_neg odd_neg tap_mux
 
 * ARRAYS
 * held after sampling, every group on the even bus, top plates open
@@ -113,37 +121,69 @@ ctop_clean_neg clean_neg vss 15f ; the same wire load
 .control
 set num_threads=1
 
-* OPERATING POINT CHECK
-* A failed operating point falls back to a transient one, which leaves the held
-* plates wherever the ramp put them. No figure is printed then.
-op
-let held = abs(v(top_pos) - 0.75) + abs(v(top_neg) - 0.75) + abs(v(clean_pos) - 0.75) + abs(v(clean_neg) - 0.75)
-if held > 50e-3
-  echo "top plates off the reset level by $&held V"
-  quit 1
-end
-
 * PREAMP GAIN AND TOP-PLATE ATTENUATION
+op
+let supply = v(high)
+set supply = "$&supply"
 ac lin 1 1k 1k
 let gain = real(mag(v(xcomparator_clean.prep) - v(xcomparator_clean.pren)) / mag(v(clean_pos) - v(clean_neg)))
 let attenuation = real(mag(v(clean_pos) - v(clean_neg)))
 set gain = "$&gain"
 set attenuation = "$&attenuation"
+echo "preamp gain $gain, attenuation a $attenuation"
 
-* OUTPUT NOISE WITH AND WITHOUT THE DAC PATH
-noise v(xcomparator.prep, xcomparator.pren) vclean_pos dec 20 1k 10g
-setplot noise2
-let total = onoise_total
-set total = "$&total"
+* OUTPUT NOISE WITHOUT THE DAC PATH
 noise v(xcomparator_clean.prep, xcomparator_clean.pren) vclean_pos dec 20 1k 10g
-setplot noise4
 let preamp_only = onoise_total
 set preamp_only = "$&preamp_only"
 
+* OUTPUT NOISE WITH THE DAC PATH AT TAP INDEX 64, 0 AND 128
+set worst = 0
+foreach index 64 0 128
+  if $index = 0
+    alter vsegment4 dc = 0
+    alter vsegment4_b dc = $supply
+    alter vsegment0 dc = $supply
+    alter vsegment0_b dc = 0
+  end
+  if $index = 128
+    alter vsegment0 dc = 0
+    alter vsegment0_b dc = $supply
+    alter vsegment8 dc = $supply
+    alter vsegment8_b dc = 0
+  end
+  * A failed operating point falls back to a transient one, which leaves the held
+  * plates wherever the ramp put them. No figure is printed then.
+  op
+  let held = abs(v(top_pos) - 0.75) + abs(v(top_neg) - 0.75) + abs(v(clean_pos) - 0.75) + abs(v(clean_neg) - 0.75)
+  if held > 50e-3
+    echo "tap index $index: top plates off the reset level by $&held V"
+    quit 1
+  end
+  * both buses on their taps, which shows the segment lines took the new index
+  let k = 64 + $index
+  let tap_pos = v(lp$&k)
+  let k = 192 - $index
+  let tap_neg = v(ln$&k)
+  let bus_off = abs(v(even_pos) - tap_pos) + abs(v(even_neg) - tap_neg)
+  if bus_off > 1e-3
+    echo "tap index $index: buses off their taps by $&bus_off V"
+    quit 1
+  end
+  set tap_pos = "$&tap_pos"
+  set tap_neg = "$&tap_neg"
+  noise v(xcomparator.prep, xcomparator.pren) vclean_pos dec 20 1k 10g
+  let total = onoise_total
+  let index_uv = 1e6 * sqrt(total^2 - $preamp_only^2) / $gain / $attenuation
+  echo "tap index $index, buses at $tap_pos V and $tap_neg V: output noise $&total V with the DAC path and $preamp_only V without, $&index_uv uV at the input"
+  if index_uv > $worst
+    set worst = "$&index_uv"
+  end
+end
+
 * DIFFERENTIAL INPUT REFERRED
-let input_uv = 1e6 * sqrt($total^2 - $preamp_only^2) / $gain / $attenuation
-echo "preamp gain $gain, attenuation a $attenuation"
-echo "estimate, output noise $total V with the DAC path and $preamp_only V without"
+* worst of the three tap indexes, estimate from .noise
+let input_uv = $worst
 echo "input_uv = $&input_uv"
 .endc
 .end
