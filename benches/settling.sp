@@ -1,4 +1,4 @@
-bit-2 settling of both DACs through ladder, multiplexer and array into the preamp
+bit-2 and bit-4 settling of both DACs through ladder, multiplexer and array into the preamp
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -10,10 +10,11 @@ vreference vref_source 0 {vref}
 rreference vref_source vref_in 50
 
 * INPUTS
-* 300 mV apart, so code 768 brings the top plates level
-vinput_pos vinp_source 0 0.75
+* 300 mV apart, so code 768 brings the top plates level. The second frame takes
+* 525 mV the other way, where code 64 brings them level.
+vinput_pos vinp_source 0 pwl(0 0.75 12.5u 0.75 12.51u 0.3375)
 rinput_pos vinp_source vinp 1k
-vinput_neg vinn_source 0 0.45
+vinput_neg vinn_source 0 pwl(0 0.45 12.5u 0.45 12.51u 0.8625)
 rinput_neg vinn_source vinn 1k
 
 * LADDERS
@@ -39,35 +40,37 @@ xladder_neg
 + neg186 neg187 neg188 neg189 neg190 neg191 neg192 neg193 ref_ladder
 
 * MULTIPLEXERS
-* Tap position 0 of both sets stays on. Segments 0, 4, 6 and 8 of both sets are
-* driven, which gives tap index 0, 64, 96 and 128 as lo.
-xmux_pos vdd vss pos64 pos65 pos66 pos67 pos68 pos69 pos70 pos71 pos72 pos73 pos74 pos75 pos76 pos77 pos78 pos79
-+ pos80 pos81 pos82 pos83 pos84 pos85 pos86 pos87 pos88 pos89 pos90 pos91 pos92 pos93 pos94 pos95 pos96 pos97 pos98
-+ pos99 pos100 pos101 pos102 pos103 pos104 pos105 pos106 pos107 pos108 pos109 pos110 pos111 pos112 pos113 pos114
-+ pos115 pos116 pos117 pos118 pos119 pos120 pos121 pos122 pos123 pos124 pos125 pos126 pos127 pos128 pos129 pos130
-+ pos131 pos132 pos133 pos134 pos135 pos136 pos137 pos138 pos139 pos140 pos141 pos142 pos143 pos144 pos145 pos146
-+ pos147 pos148 pos149 pos150 pos151 pos152 pos153 pos154 pos155 pos156 pos157 pos158 pos159 pos160 pos161 pos162
-+ pos163 pos164 pos165 pos166 pos167 pos168 pos169 pos170 pos171 pos172 pos173 pos174 pos175 pos176 pos177 pos178
-+ pos179 pos180 pos181 pos182 pos183 pos184 pos185 pos186 pos187 pos188 pos189 pos190 pos191 pos192 pos193 high vss
-+ vss vss vss vss vss vss vss high high high high high high high pos_even_seg0 vss vss vss
-+ pos_even_seg4 vss pos_even_seg6 vss pos_even_seg8 pos_even_seg0_b high high high pos_even_seg4_b
-+ high pos_even_seg6_b high pos_even_seg8_b high vss vss vss vss vss vss vss vss high high high high
-+ high high high pos_odd_seg0 vss vss vss pos_odd_seg4 vss pos_odd_seg6 vss pos_odd_seg8
-+ pos_odd_seg0_b high high high pos_odd_seg4_b high pos_odd_seg6_b high pos_odd_seg8_b even_pos
-+ odd_pos tap_mux
+* Segments 0, 1, 2, 4, 6 and 8 and tap positions 0 and 4 of both sets are driven.
+* Tap position 0 gives tap index 0, 16, 32, 64, 96 and 128 as lo, and position 4 of
+* segment 0 gives index 8.
+xmux_pos vdd vss pos64 pos65 pos66 pos67 pos68 pos69 pos70 pos71 pos72 pos73 pos74 pos75 pos76 pos77 pos78 pos79 pos80
++ pos81 pos82 pos83 pos84 pos85 pos86 pos87 pos88 pos89 pos90 pos91 pos92 pos93 pos94 pos95 pos96 pos97 pos98 pos99
++ pos100 pos101 pos102 pos103 pos104 pos105 pos106 pos107 pos108 pos109 pos110 pos111 pos112 pos113 pos114 pos115
++ pos116 pos117 pos118 pos119 pos120 pos121 pos122 pos123 pos124 pos125 pos126 pos127 pos128 pos129 pos130 pos131
++ pos132 pos133 pos134 pos135 pos136 pos137 pos138 pos139 pos140 pos141 pos142 pos143 pos144 pos145 pos146 pos147
++ pos148 pos149 pos150 pos151 pos152 pos153 pos154 pos155 pos156 pos157 pos158 pos159 pos160 pos161 pos162 pos163
++ pos164 pos165 pos166 pos167 pos168 pos169 pos170 pos171 pos172 pos173 pos174 pos175 pos176 pos177 pos178 pos179
++ pos180 pos181 pos182 pos183 pos184 pos185 pos186 pos187 pos188 pos189 pos190 pos191 pos192 pos193 pos_even_tap0 vss
++ vss vss pos_even_tap4 vss vss vss pos_even_tap0_b high high high pos_even_tap4_b high high high pos_even_seg0
++ pos_even_seg1 pos_even_seg2 vss pos_even_seg4 vss pos_even_seg6 vss pos_even_seg8 pos_even_seg0_b pos_even_seg1_b
++ pos_even_seg2_b high pos_even_seg4_b high pos_even_seg6_b high pos_even_seg8_b pos_odd_tap0 vss vss vss pos_odd_tap4
++ vss vss vss pos_odd_tap0_b high high high pos_odd_tap4_b high high high pos_odd_seg0 pos_odd_seg1 pos_odd_seg2 vss
++ pos_odd_seg4 vss pos_odd_seg6 vss pos_odd_seg8 pos_odd_seg0_b pos_odd_seg1_b pos_odd_seg2_b high pos_odd_seg4_b high
++ pos_odd_seg6_b high pos_odd_seg8_b even_pos odd_pos tap_mux
 xmux_neg vdd vss neg192 neg191 neg190 neg189 neg188 neg187 neg186 neg185 neg184 neg183 neg182 neg181 neg180 neg179
 + neg178 neg177 neg176 neg175 neg174 neg173 neg172 neg171 neg170 neg169 neg168 neg167 neg166 neg165 neg164 neg163
 + neg162 neg161 neg160 neg159 neg158 neg157 neg156 neg155 neg154 neg153 neg152 neg151 neg150 neg149 neg148 neg147
 + neg146 neg145 neg144 neg143 neg142 neg141 neg140 neg139 neg138 neg137 neg136 neg135 neg134 neg133 neg132 neg131
 + neg130 neg129 neg128 neg127 neg126 neg125 neg124 neg123 neg122 neg121 neg120 neg119 neg118 neg117 neg116 neg115
-+ neg114 neg113 neg112 neg111 neg110 neg109 neg108 neg107 neg106 neg105 neg104 neg103 neg102 neg101 neg100 neg99
-+ neg98 neg97 neg96 neg95 neg94 neg93 neg92 neg91 neg90 neg89 neg88 neg87 neg86 neg85 neg84 neg83 neg82 neg81 neg80
-+ neg79 neg78 neg77 neg76 neg75 neg74 neg73 neg72 neg71 neg70 neg69 neg68 neg67 neg66 neg65 neg64 neg63 high vss vss
-+ vss vss vss vss vss vss high high high high high high high neg_even_seg0 vss vss vss neg_even_seg4
-+ vss neg_even_seg6 vss neg_even_seg8 neg_even_seg0_b high high high neg_even_seg4_b high
-+ neg_even_seg6_b high neg_even_seg8_b high vss vss vss vss vss vss vss vss high high high high high
-+ high high neg_odd_seg0 vss vss vss neg_odd_seg4 vss neg_odd_seg6 vss neg_odd_seg8 neg_odd_seg0_b
-+ high high high neg_odd_seg4_b high neg_odd_seg6_b high neg_odd_seg8_b even_neg odd_neg tap_mux
++ neg114 neg113 neg112 neg111 neg110 neg109 neg108 neg107 neg106 neg105 neg104 neg103 neg102 neg101 neg100 neg99 neg98
++ neg97 neg96 neg95 neg94 neg93 neg92 neg91 neg90 neg89 neg88 neg87 neg86 neg85 neg84 neg83 neg82 neg81 neg80 neg79
++ neg78 neg77 neg76 neg75 neg74 neg73 neg72 neg71 neg70 neg69 neg68 neg67 neg66 neg65 neg64 neg63 neg_even_tap0 vss
++ vss vss neg_even_tap4 vss vss vss neg_even_tap0_b high high high neg_even_tap4_b high high high neg_even_seg0
++ neg_even_seg1 neg_even_seg2 vss neg_even_seg4 vss neg_even_seg6 vss neg_even_seg8 neg_even_seg0_b neg_even_seg1_b
++ neg_even_seg2_b high neg_even_seg4_b high neg_even_seg6_b high neg_even_seg8_b neg_odd_tap0 vss vss vss neg_odd_tap4
++ vss vss vss neg_odd_tap0_b high high high neg_odd_tap4_b high high high neg_odd_seg0 neg_odd_seg1 neg_odd_seg2 vss
++ neg_odd_seg4 vss neg_odd_seg6 vss neg_odd_seg8 neg_odd_seg0_b neg_odd_seg1_b neg_odd_seg2_b high neg_odd_seg4_b high
++ neg_odd_seg6_b high neg_odd_seg8_b even_neg odd_neg tap_mux
 
 * ARRAYS
 xdac_pos vinp even_pos odd_pos pos160 top_pos sample sample_b reset reset_b
@@ -86,21 +89,36 @@ ctop_neg top_neg vss 15f ; wire load estimate
 * CONTROL SEQUENCE
 * reset opens at 1.5 us, sample at 1.75 us, groups close at 2 us on code 512 (tap index 64).
 * The bit-2 trial comes at 2.5 us (index 96). Index 0 at 3.5 us and index 128 at 4.5 us
-* give the DC error at the ends of the ladder.
-vlogic_reset logic_reset_source 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
+* give the DC error at the ends of the ladder. Index 128 is held 8 us, so that leakage
+* at the bus shows against its tap.
+* A second frame tracks from 12.5 us, as after the last decision, with the groups off
+* and the multiplexers on code 512. Its trials go down as the sequencer takes them for
+* code 64, index 64 at 14.25 us, 32 at 14.75 us, 16 at 15.25 us and the bit-4 trial at
+* 15.75 us (index 8). That trial leaves tap position 0 for 4, so the position-4 nodes of
+* groups 1 and 2 join the bus with stale charge, left at index 72 from tracking and at
+* index 104 from the first frame.
+vlogic_reset logic_reset_source 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0 12.5u 0 12.501u {vdd} 13.75u {vdd} 13.751u 0)
 rlogic_reset logic_reset_source logic_reset 100
-vlogic_sample logic_sample_source 0 pwl(0 {vdd} 1.75u {vdd} 1.751u 0)
+vlogic_sample logic_sample_source 0 pwl(0 {vdd} 1.75u {vdd} 1.751u 0 12.75u 0 12.751u {vdd} 14u {vdd} 14.001u 0)
 rlogic_sample logic_sample_source logic_sample 100
-vlogic_group logic_group_source 0 pwl(0 0 2u 0 2.001u {vdd})
+vlogic_group logic_group_source 0 pwl(0 0 2u 0 2.001u {vdd} 12.5u {vdd} 12.501u 0 14.25u 0 14.251u {vdd})
 rlogic_group logic_group_source logic_group 100
-vlogic_seg4 logic_seg4_source 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0)
+vlogic_seg4 logic_seg4_source 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0 12.5u 0 12.501u {vdd} 14.75u {vdd} 14.751u 0)
 rlogic_seg4 logic_seg4_source logic_seg4 100
 vlogic_seg6 logic_seg6_source 0 pwl(0 0 2.5u 0 2.501u {vdd} 3.5u {vdd} 3.501u 0)
 rlogic_seg6 logic_seg6_source logic_seg6 100
-vlogic_seg0 logic_seg0_source 0 pwl(0 0 3.5u 0 3.501u {vdd} 4.5u {vdd} 4.501u 0)
+vlogic_seg0 logic_seg0_source 0 pwl(0 0 3.5u 0 3.501u {vdd} 4.5u {vdd} 4.501u 0 15.75u 0 15.751u {vdd})
 rlogic_seg0 logic_seg0_source logic_seg0 100
-vlogic_seg8 logic_seg8_source 0 pwl(0 0 4.5u 0 4.501u {vdd})
+vlogic_seg8 logic_seg8_source 0 pwl(0 0 4.5u 0 4.501u {vdd} 12.5u {vdd} 12.501u 0)
 rlogic_seg8 logic_seg8_source logic_seg8 100
+vlogic_seg2 logic_seg2_source 0 pwl(0 0 14.75u 0 14.751u {vdd} 15.25u {vdd} 15.251u 0)
+rlogic_seg2 logic_seg2_source logic_seg2 100
+vlogic_seg1 logic_seg1_source 0 pwl(0 0 15.25u 0 15.251u {vdd} 15.75u {vdd} 15.751u 0)
+rlogic_seg1 logic_seg1_source logic_seg1 100
+vlogic_tap0 logic_tap0_source 0 pwl(0 {vdd} 15.75u {vdd} 15.751u 0)
+rlogic_tap0 logic_tap0_source logic_tap0 100
+vlogic_tap4 logic_tap4_source 0 pwl(0 0 15.75u 0 15.751u {vdd})
+rlogic_tap4 logic_tap4_source logic_tap4 100
 
 * SWITCH DRIVERS
 * as many drivers per line as the converter uses
@@ -119,21 +137,37 @@ xdrive_group_neg1 logic_group group_neg1 group_neg1_b vdd vss switch_driver
 xdrive_group_neg2 logic_group group_neg2 group_neg2_b vdd vss switch_driver
 xdrive_group_neg3 logic_group group_neg3 group_neg3_b vdd vss switch_driver
 xdrive_pos_even_seg0 logic_seg0 pos_even_seg0 pos_even_seg0_b vdd vss switch_driver
-xdrive_pos_even_seg4 logic_seg4 pos_even_seg4 pos_even_seg4_b vdd vss switch_driver
-xdrive_pos_even_seg6 logic_seg6 pos_even_seg6 pos_even_seg6_b vdd vss switch_driver
-xdrive_pos_even_seg8 logic_seg8 pos_even_seg8 pos_even_seg8_b vdd vss switch_driver
 xdrive_pos_odd_seg0 logic_seg0 pos_odd_seg0 pos_odd_seg0_b vdd vss switch_driver
-xdrive_pos_odd_seg4 logic_seg4 pos_odd_seg4 pos_odd_seg4_b vdd vss switch_driver
-xdrive_pos_odd_seg6 logic_seg6 pos_odd_seg6 pos_odd_seg6_b vdd vss switch_driver
-xdrive_pos_odd_seg8 logic_seg8 pos_odd_seg8 pos_odd_seg8_b vdd vss switch_driver
 xdrive_neg_even_seg0 logic_seg0 neg_even_seg0 neg_even_seg0_b vdd vss switch_driver
-xdrive_neg_even_seg4 logic_seg4 neg_even_seg4 neg_even_seg4_b vdd vss switch_driver
-xdrive_neg_even_seg6 logic_seg6 neg_even_seg6 neg_even_seg6_b vdd vss switch_driver
-xdrive_neg_even_seg8 logic_seg8 neg_even_seg8 neg_even_seg8_b vdd vss switch_driver
 xdrive_neg_odd_seg0 logic_seg0 neg_odd_seg0 neg_odd_seg0_b vdd vss switch_driver
+xdrive_pos_even_seg1 logic_seg1 pos_even_seg1 pos_even_seg1_b vdd vss switch_driver
+xdrive_pos_odd_seg1 logic_seg1 pos_odd_seg1 pos_odd_seg1_b vdd vss switch_driver
+xdrive_neg_even_seg1 logic_seg1 neg_even_seg1 neg_even_seg1_b vdd vss switch_driver
+xdrive_neg_odd_seg1 logic_seg1 neg_odd_seg1 neg_odd_seg1_b vdd vss switch_driver
+xdrive_pos_even_seg2 logic_seg2 pos_even_seg2 pos_even_seg2_b vdd vss switch_driver
+xdrive_pos_odd_seg2 logic_seg2 pos_odd_seg2 pos_odd_seg2_b vdd vss switch_driver
+xdrive_neg_even_seg2 logic_seg2 neg_even_seg2 neg_even_seg2_b vdd vss switch_driver
+xdrive_neg_odd_seg2 logic_seg2 neg_odd_seg2 neg_odd_seg2_b vdd vss switch_driver
+xdrive_pos_even_seg4 logic_seg4 pos_even_seg4 pos_even_seg4_b vdd vss switch_driver
+xdrive_pos_odd_seg4 logic_seg4 pos_odd_seg4 pos_odd_seg4_b vdd vss switch_driver
+xdrive_neg_even_seg4 logic_seg4 neg_even_seg4 neg_even_seg4_b vdd vss switch_driver
 xdrive_neg_odd_seg4 logic_seg4 neg_odd_seg4 neg_odd_seg4_b vdd vss switch_driver
+xdrive_pos_even_seg6 logic_seg6 pos_even_seg6 pos_even_seg6_b vdd vss switch_driver
+xdrive_pos_odd_seg6 logic_seg6 pos_odd_seg6 pos_odd_seg6_b vdd vss switch_driver
+xdrive_neg_even_seg6 logic_seg6 neg_even_seg6 neg_even_seg6_b vdd vss switch_driver
 xdrive_neg_odd_seg6 logic_seg6 neg_odd_seg6 neg_odd_seg6_b vdd vss switch_driver
+xdrive_pos_even_seg8 logic_seg8 pos_even_seg8 pos_even_seg8_b vdd vss switch_driver
+xdrive_pos_odd_seg8 logic_seg8 pos_odd_seg8 pos_odd_seg8_b vdd vss switch_driver
+xdrive_neg_even_seg8 logic_seg8 neg_even_seg8 neg_even_seg8_b vdd vss switch_driver
 xdrive_neg_odd_seg8 logic_seg8 neg_odd_seg8 neg_odd_seg8_b vdd vss switch_driver
+xdrive_pos_even_tap0 logic_tap0 pos_even_tap0 pos_even_tap0_b vdd vss switch_driver
+xdrive_pos_odd_tap0 logic_tap0 pos_odd_tap0 pos_odd_tap0_b vdd vss switch_driver
+xdrive_neg_even_tap0 logic_tap0 neg_even_tap0 neg_even_tap0_b vdd vss switch_driver
+xdrive_neg_odd_tap0 logic_tap0 neg_odd_tap0 neg_odd_tap0_b vdd vss switch_driver
+xdrive_pos_even_tap4 logic_tap4 pos_even_tap4 pos_even_tap4_b vdd vss switch_driver
+xdrive_pos_odd_tap4 logic_tap4 pos_odd_tap4 pos_odd_tap4_b vdd vss switch_driver
+xdrive_neg_even_tap4 logic_tap4 neg_even_tap4 neg_even_tap4_b vdd vss switch_driver
+xdrive_neg_odd_tap4 logic_tap4 neg_odd_tap4 neg_odd_tap4_b vdd vss switch_driver
 
 * GAIN REPLICA
 * a second comparator, set after the transient to the settled common mode, gives the preamp gain
@@ -150,8 +184,10 @@ save v(vref_in) v(top_pos) v(top_neg) v(xcomparator.prep) v(xcomparator.pren)
 + v(xcomparator_gain.prep) v(xcomparator_gain.pren)
 + v(xdac_pos.bottom0) v(xdac_pos.bottom1) v(xdac_pos.bottom2) v(xdac_pos.bottom3)
 + v(xdac_neg.bottom0) v(xdac_neg.bottom1) v(xdac_neg.bottom2) v(xdac_neg.bottom3)
-+ v(pos64) v(pos128) v(pos160) v(pos192) v(neg64) v(neg96) v(neg128) v(neg192)
-tran 1n 5.5u
++ v(pos64) v(pos128) v(pos160) v(pos192) v(neg64) v(neg96) v(neg128) v(neg192) v(pos72) v(neg184)
++ v(xmux_pos.even_group1_position4) v(xmux_pos.even_group2_position4)
++ v(xmux_neg.even_group1_position4) v(xmux_neg.even_group2_position4)
+tran 1n 16.75u
 
 * FINAL VALUES AND ATTENUATION
 let difference = v(xcomparator.prep) - v(xcomparator.pren)
@@ -168,7 +204,7 @@ let error = abs(difference - out_final)
 * DC ERROR OF THE BOTTOM PLATES
 * Each plate at the end of each code's window, against node k of an ideal ladder
 * from the ladder's own pin and against the ladder node it is switched to.
-compose window_end values 2.5e-6 3.5e-6 4.5e-6 5.5e-6
+compose window_end values 2.5e-6 3.5e-6 4.5e-6 12.5e-6
 compose node_pos values 128 160 64 192
 compose node_neg values 128 96 192 64
 let dc_error = 0
@@ -201,13 +237,31 @@ while window < 4
   let tap_pos_mv = 1e3 * (dc_tap_pos - ideal_pos)
   let tap_neg_mv = 1e3 * (dc_tap_neg - ideal_neg)
   let plate_neg_mv = 1e3 * (dc_plate - ideal_neg)
-  echo "window $&window: ladder taps $&tap_pos_mv mV and $&tap_neg_mv mV off the ideal, negative group 3 plate $&plate_neg_mv mV"
+  let bus_neg_mv = 1e3 * (dc_plate - dc_tap_neg)
+  echo "window $&window: ladder taps $&tap_pos_mv mV and $&tap_neg_mv mV off the ideal, negative group 3 plate $&plate_neg_mv mV, $&bus_neg_mv mV off its tap"
   let window = window + 1
 end
 let dc_error_mv = 1e3 * dc_error
 let path_error_mv = 1e3 * path_error
 
-* PREAMP GAIN AT THE SETTLED COMMON MODE
+* BIT-4 STEP OF THE SECOND FRAME
+meas tran out_final_second avg difference from=16.65u to=16.75u
+meas tran top_before_second avg v(top_pos) from=15.7u to=15.75u
+meas tran top_after_second avg v(top_pos) from=16.65u to=16.75u
+meas tran bottom_before_second avg v(xdac_pos.bottom0) from=15.7u to=15.75u
+meas tran bottom_after_second avg v(xdac_pos.bottom0) from=16.65u to=16.75u
+meas tran top_neg_after_second avg v(top_neg) from=16.65u to=16.75u
+meas tran stale_pos_group1 avg v(xmux_pos.even_group1_position4) from=15.7u to=15.75u
+meas tran stale_pos_group2 avg v(xmux_pos.even_group2_position4) from=15.7u to=15.75u
+meas tran stale_neg_group1 avg v(xmux_neg.even_group1_position4) from=15.7u to=15.75u
+meas tran stale_neg_group2 avg v(xmux_neg.even_group2_position4) from=15.7u to=15.75u
+meas tran target_pos avg v(pos72) from=16.65u to=16.75u
+meas tran target_neg avg v(neg184) from=16.65u to=16.75u
+let attenuation_second = (top_after_second - top_before_second) / (bottom_after_second - bottom_before_second)
+let common_mode_second = (top_after_second + top_neg_after_second) / 2
+let error_second = abs(difference - out_final_second)
+
+* PREAMP GAIN AT THE SETTLED COMMON MODES
 setplot tran1
 alter vgain_pos dc = common_mode
 alter vgain_neg dc = common_mode
@@ -215,14 +269,29 @@ ac lin 1 1k 1k
 let gain = mag(v(xcomparator_gain.prep) - v(xcomparator_gain.pren))
 let gain_real = real(gain)
 set gain_value = "$&gain_real"
+setplot tran1
+alter vgain_pos dc = common_mode_second
+alter vgain_neg dc = common_mode_second
+ac lin 1 1k 1k
+let gain = mag(v(xcomparator_gain.prep) - v(xcomparator_gain.pren))
+let gain_real = real(gain)
+set gain_second = "$&gain_real"
 
 * SETTLING TO A QUARTER LSB AT THE PREAMP OUTPUT
 setplot tran1
 let limit = $gain_value * attenuation * 0.29297e-3
 meas tran settled when error = limit cross=last from=2.5u to=3.5u
-let time_ns = (settled - 2.501e-6) * 1e9
-echo "attenuation a: $&attenuation, preamp gain: $gain_value, common mode: $&common_mode V"
+let bit2_ns = (settled - 2.501e-6) * 1e9
+let limit_second = $gain_second * attenuation_second * 0.29297e-3
+meas tran settled_second when error_second = limit_second cross=last from=15.75u to=16.75u
+let bit4_ns = (settled_second - 15.751e-6) * 1e9
+let time_ns = max(bit2_ns, bit4_ns)
+echo "bit 2: attenuation a: $&attenuation, preamp gain: $gain_value, common mode: $&common_mode V"
+echo "bit 4: attenuation a: $&attenuation_second, preamp gain: $gain_second, common mode: $&common_mode_second V"
+echo "bit 4: stale position-4 nodes at $&stale_pos_group1 V and $&stale_pos_group2 V against a tap at $&target_pos V (positive), at $&stale_neg_group1 V and $&stale_neg_group2 V against $&target_neg V (negative)"
 echo "worst bottom plate off its ladder node: $&path_error_mv mV"
+echo "bit2_ns = $&bit2_ns"
+echo "bit4_ns = $&bit4_ns"
 echo "time_ns = $&time_ns"
 echo "dc_error_mv = $&dc_error_mv"
 .endc
