@@ -20,8 +20,27 @@ Attempt 3 was run on a copy and not kept, because it gives up the bus and preamp
 ## Fix
 Attempt 5 is in the design. Each ladder node now carries only its own small segment gate (2 um wide), so an idle segment hangs nothing on the ladder. The segment's node joins the bus through a tap gate shared by three segments, so idle segments load the bus, not the ladder. Two fingers per segment gate put half the junction on the ladder node. The bench steps both sides from tap index 64 to 96, as bit 2 does, with 0.5 fF on every ladder unit and 1.5 fF on every tap line.
 
-| Corner | tt | ss_cold | ss_hot | ff_hot | ff_hot_low |
-|---|---|---|---|---|---|
-| time_ns | 164.9 | 182.3 | 188.4 | 148.8 | 150.2 |
+## Position change
+The bit-2 step keeps tap position 0, so no floating node joins the bus with charge of its own. A trial that moves the position hangs the nodes of that position in the two other groups on the bus, with charge left from an earlier trial or frame and with the injection of their unequal N and P gates. The largest trial that moves the position is bit 4 (8 tap indexes, position 0 to 4).
 
-The figures come from `signoff sim signoff/sar_adc.toml settling --corner CORNER`, with the DAC as schematic and the comparator extracted from its layout. The limit is 200 ns, so ss_hot keeps 12 ns.
+The bench now runs a second frame after the hold at index 128. It tracks with the groups off, samples 525 mV below zero, and takes the trials of code 64 as the sequencer gives them, tap index 64, 32, 16 and then 8 for bit 4. Both sides step together. At the bit-4 step the position-4 nodes of groups 1 and 2 still hold about index 72 from tracking and about index 104 from the first frame, which leakage and gate injection move by up to 0.11 V over the 12 us that node floats. Both lie on the far side of the old bus level, so their charge adds to the step.
+
+| Step | tt | ss_cold | ss_hot | ff_hot | ff_hot_low |
+|---|---|---|---|---|---|
+| bit 2, index 64 to 96 (ns) | 165.3 | 182.8 | 188.8 | 149.1 | 150.5 |
+| bit 4, index 16 to 8 (ns) | 129.8 | 143.7 | 146.7 | 117.9 | 117.4 |
+| stale nodes before bit 4, positive side (V) | 0.61, 0.80 | 0.64, 0.80 | 0.64, 0.84 | 0.58, 0.84 | 0.63, 0.85 |
+
+The positive bus steps from 0.374 V to its tap at 0.337 V. settling.time_ns is the worse of the two steps, and bit 4 settles 31 to 42 ns faster than bit 2 at every corner. Its step is a quarter of the bit-2 step, and the stale charge of two small nodes (a 5 fF wire estimate and the junctions of their gates) moves a bus that carries the whole array. The bench takes the attenuation of each step from its own plates, 0.63 to 0.73 for bit 4 against 0.75 to 0.80 for bit 2, which gives bit 4 the tighter limit.
+
+## Hold at index 128
+Index 128 was held 1 us, and is now held 8 us. The bus sits at most about 14 kohm from its ladder node with the array on it, so it reaches its leakage level within about 100 ns, and the longer hold changes nothing that the bench reads.
+
+| Corner | dc_error_mv, 1 us hold | dc_error_mv, 8 us hold | negative group 3 plate off its tap after 8 us |
+|---|---|---|---|
+| ff_hot | 0.434 mV | 0.434 mV | 0.038 mV |
+| ff_hot_low | 0.186 mV | 0.186 mV | 0.022 mV |
+
+The 1 us figures come from the bench of commit d03f8e2, run with `ngspice -b run.sp` behind the same header and cells that signoff wrote for the corner. The bench took 2.0 min at tt before this change and takes 7.4 min now. The 7 us added to the hold account for about 2.6 min of that, at the old bench's rate of 22 s per simulated microsecond.
+
+The figures come from `signoff sim signoff/sar_adc.toml settling --corner CORNER`, with the DAC as schematic and the comparator extracted from its layout. The limit is 200 ns.
