@@ -12,7 +12,7 @@ No leakage path of the circuit was involved. The converter netlist names every c
 The DAC benches tie fixed lines to a net named `high`. With the tie mended the bottom plates sit within 20 uV of their ladder node at ss_hot, and the settling bench gave 246 ns in place of 324 ns for the first-cut multiplexer (both sides stepping, `signoff sim signoff/sar_adc.toml settling --corner ss_hot`). The DAC-noise figure of the first cut came from the same floating ties and was measured again.
 
 ## DC error over codes
-The settling bench now also holds four codes after the bit-2 step, tap index 64, 96, 0 and 128, for 1 us each, and prints the worst bottom plate of both arrays against node k of an ideal ladder from the ladder's own pin, as `dc_error_mv`. It echoes the worst plate against the ladder node it is switched to beside it.
+The settling bench now also holds four codes after the bit-2 step, tap index 64, 96, 0 and 128, for 1 us each (index 128 for 8 us), and prints the worst bottom plate of both arrays against node k of an ideal ladder from the ladder's own pin, as `dc_error_mv`. It echoes the worst plate against the ladder node it is switched to beside it.
 
 | Corner | dc_error_mv | Plate against its ladder node |
 |---|---|---|
