@@ -59,7 +59,7 @@ MOS = {
 # Bit k has 2^k unit fingers in its capacitor, switch and pull-up. The half step has one.
 TRIM_FINGERS = [1, 2, 4, 8, 16]
 TRIM_FINGER_WIDTH = 0.3
-TRIM_CAP_LENGTH = 0.4
+TRIM_CAP_LENGTH = 0.8
 TRIM_SWITCH_LENGTH = 0.13
 unit, cap, switch = TRIM_FINGER_WIDTH, TRIM_CAP_LENGTH, TRIM_SWITCH_LENGTH
 MOS["xtrim.xch"] = ("nmos", unit, cap, 1, "platehalf", "latchn", "platehalf")
