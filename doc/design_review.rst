@@ -125,11 +125,11 @@ README's results table names, unless a row names another run.
        abs() hid the sign. Some searches left more offset than they started with.
      - serious
      - A half-step unit on its own line, trim_half, switched in by the sequencer when
-       calibration ends. Every trim plate is driven in both states (PMOS pull-ups), so the
-       trim is monotonic. The bench prints residual_signed_mv and the ratio of the MSB
-       transition to a step.
+       calibration ends. Every trim plate is driven in both states (PMOS pull-ups). The
+       bench prints residual_signed_mv and trim_msb_ratio, the MSB transition over the mean
+       step.
      - Row offset_residual, 16 samples at all five corners on the extracted comparator,
-       with offset_untrimmed beside it. @OFFSET@
+       with offset_untrimmed beside it. Worst residual 0.55 mV at ff_hot_low, signed -0.52 to 0.55 mV over all 80 samples, trim range 7.9 mV or more at ss_cold against 2.69 mV untrimmed there. trim_msb_ratio 0.79 to 1.07 over the 80 samples. Carry steps at codes 0 to 8 were all positive in 8 samples each at tt and ff_hot, run outside CI with the earlier 0.4 um capacitors. The trim capacitors grew to 0.8 um long, because the drawn latch nodes carry about 42 fF of wiring (failure note on the comparator trim range).
    * - 13
      - The function rows sat at exactly 2 LSB. About 0.8 LSB was the reference current in
        the bench's 50 ohm source.
@@ -139,7 +139,8 @@ README's results table names, unless a row names another run.
        converter at tt on two fixed mismatch samples.
      - Rows function_tt, function and function_mismatch, and the figures
        reference_gain_error_pct and reference_input_kohm of the converter bench.
-       @FUNCTION@
+       Worst code error 0 LSB at tt, 1 LSB at every corner and 1 LSB on both mismatch
+       samples. Gain error -0.21 to -0.25%, reference input 19.7 to 23.8 kOhm.
    * - 14
      - The settling bench stepped one side only, and idle segment nodes hung about 1.5 pF
        on the ladder through the shared tap lines. The preamp gain fell to 1.82 with the
@@ -148,14 +149,14 @@ README's results table names, unless a row names another run.
      - Both sides step, wire loads sit on the ladder nodes, and segment gates sit next to
        the ladder so an idle segment hangs nothing on it. The noise bench prints the
        preamp gain at top-plate common modes of 0.70 to 0.85 V.
-     - Row settling at all five corners. The noise bench's preamp_gain figures. @SETTLING@
+     - Row settling at all five corners. The noise bench's preamp_gain figures. Settling 189.2 ns at ss_hot. Preamp gain 4.9 at 0.75 V and 1.7 at 0.85 V at ff_hot_low, so the input common mode has about 50 mV of room there (README).
    * - 15
      - The latch noise referral counted only the reset kT/C of 10 fF and left out the
        input pair's noise over the integration window.
      - serious
      - The noise bench reads the latch node capacitance from the extracted netlist with
        AC probes and refers both terms. The figure stays labelled an estimate.
-     - Row noise at all five corners. @NOISE@
+     - Row noise at all five corners. 114 uV at ff_hot_low, with latch nodes of about 150 fF.
    * - 16
      - At ss_hot a bottom plate sat 0.77 mV above ladder node 160 for 4.6 us, from no
        known path.
@@ -163,7 +164,7 @@ README's results table names, unless a row names another run.
      - Traced to the DAC benches, whose fixed control lines met on one floating node
        (failure note on fixed control lines). The benches tie them to a net named high.
        The settling bench prints the DC error of the bottom plates over four codes.
-     - The settling bench's dc_error figure at all five corners. @DCERROR@
+     - The settling bench's dc_error figure at all five corners. Worst 0.43 mV at ff_hot, which is the ladder bent by junction leakage of the multiplexer, not a plate off its node (0.04 mV at most).
    * - 17
      - The last edge of a frame turned sample on and the groups off together, which tied
        vin to the ladder bus for a moment.
@@ -184,7 +185,11 @@ README's results table names, unless a row names another run.
      - The planted comparator fault drew the latch tail with W and L swapped, fingers below
        the kit's minimum width, which no designer would draw.
      - minor
-     - @FAULT@
+     - The new fault clocks the latch from clockb, the first stage of the strobe buffer, in
+       the schematic and in the drawn gates alike, so LVS still matches and the decision
+       bench must catch it. Three slips of one cross-coupled gate were tried first, and the
+       decision bench did not see them (1.13, 0.83 and 0.81 ns). The bench now counts a
+       decision only after the strobe edge and only when comp has the overdrive's sign.
      - The [[fault]] of signoff/sar_adc.toml on the decision row, in every CI run.
    * - 20
      - The measurement tests passed a doubled count and a power window with two starts,
@@ -202,7 +207,9 @@ README's results table names, unless a row names another run.
      - The target reads the bench's own log for the four codes and the code error and
        exits 0 when they are there. make installs the Python packages and builds the
        layout itself.
-     - @CONVERTER@
+     - `make converter` on a fresh clone of commit 241ccc4, which installed the Python
+       packages, built the sequencer and the layout, printed codes 99, 901, 400 and 650
+       with code error 0 LSB and exited 0 after 757 s.
    * - 22
      - The README's power figure left out the sequencer, which runs in d_cosim.
      - minor
@@ -273,7 +280,7 @@ at commit 75af0f6 and ran nothing.
      - None in the bench. The converter bench runs the sequencer's own search on the
        floating plates.
      - The converter bench's trim_code at every corner against the offset bench's
-       trim_code. @TRIMCOMPARE@
+       trim_code. Nominal offset runs outside CI ended on code 15 at tt, ss_hot and ff_hot, as the converter did at every corner.
    * - 29
      - DAC decode order. Each tap has one segment gate next to the ladder into a node shared
        by three segments, and that node has one tap gate to the bus. There are still three
@@ -289,13 +296,16 @@ at commit 75af0f6 and ran nothing.
        their own taps. A change of position hangs other groups' nodes on the bus with stale
        charge.
      - minor
-     - @SETTLINGCASE@
+     - The settling bench runs a second frame as the sequencer would, with the bit-4 trial
+       that moves the tap position onto nodes left from tracking and from the first frame.
+       settling.time_ns is the worse of the two steps. Bit 4 settled 31 to 42 ns sooner
+       than bit 2 at every corner, so bit 2 still sets the figure.
      - Row settling at all five corners.
    * - 31
      - The bus capacitance now comes from tap gate junctions, which vary with voltage and
        corner, and the dacnoise bench looked at index 64 only.
      - minor
-     - @DACNOISECASE@
+     - The dacnoise bench runs at tap indexes 0, 64 and 128 in one deck and takes the worst.
      - Row dacnoise at all five corners.
    * - 32
      - At 105 C each bus meets seven driven nodes through off tap gates, and ladder nodes up
@@ -303,7 +313,7 @@ at commit 75af0f6 and ran nothing.
      - minor
      - The settling bench holds index 0 and index 128 after its step and prints the DC
        error of the bottom plates against the ideal tap.
-     - The settling bench's dc_error_mv at every corner. @DCERROR2@
+     - The settling bench's dc_error_mv at every corner. The hold at index 128 lasts 8 us. The bus settles to its leakage level within about 100 ns, and a plate sat 0.04 mV off its tap at ff_hot.
    * - 33
      - The plan's Timing paragraph still gives 4.5 us of tracking, and its comparator port
        list has no trim_half.

@@ -21,7 +21,7 @@ The DAC is hybrid. A 256-unit rppd ladder on each side gives the coarse taps, an
 | Port | Direction | Description |
 |---|---|---|
 | vinp, vinn | in | differential input, 1.2 Vpp full scale around 0.6 V |
-| vref | in | 1.2 V reference, feeds both ladders (about 46 uA) |
+| vref | in | 1.2 V reference into both ladders, about 21.5 kOhm (56 uA at 1.2 V, tt) |
 | vdd, vss | supply | 1.08 to 1.32 V |
 | clk | in | 2 MHz, 20 cycles a conversion |
 | rst_n | in | asynchronous reset, synchronised inside; calibration starts at release |
@@ -35,69 +35,107 @@ The DAC is hybrid. A 256-unit rppd ladder on each side gives the coarse taps, an
 | Block | File | Contents |
 |---|---|---|
 | sar_adc | spice/sar_adc.sp | top level, typed out by design/top/generate.py |
-| ref_ladder | spice/ref_ladder.sp | 256 rppd units of 202 ohm, typed out by design/dac/generate.py |
-| tap_mux | spice/tap_mux.sp | even and odd tap sets, tap switch then segment switch, typed out by design/dac/generate.py |
+| ref_ladder | spice/ref_ladder.sp | 256 rppd units of 168 ohm, typed out by design/dac/generate.py |
+| tap_mux | spice/tap_mux.sp | even and odd tap sets, segment gate at the ladder then a tap gate per group of three segments, typed out by design/dac/generate.py |
 | cap_dac | spice/cap_dac.sp | groups 4 2 1 1, sample, group and top-plate reset switches |
-| comparator | spice/comparator.sp | bias, preamp, StrongARM, trim bank, strobe and output buffers, SR latch |
+| comparator | spice/comparator.sp | bias, preamp, StrongARM, trim bank, strobe and output buffers, SR latch, drawn by layout/comparator.py |
 | bias | spice/bias.sp | rppd from VDD into a latch pair replica, no loop |
 | preamp | spice/preamp.sp | NMOS pair, rppd loads, mirrored tail |
 | strongarm | spice/strongarm.sp | StrongARM latch |
-| trim_bank | spice/trim_bank.sp | 5-bit binary MOS capacitors on the latch nodes with a half-step bias |
+| trim_bank | spice/trim_bank.sp | 5-bit binary MOS capacitors on the latch nodes, every plate driven both ways, and a half-step unit on trim_half |
 | switch_driver | spice/switch_driver.sp | two inverters giving true and complement gate lines |
 | sar_sequencer | rtl/sar_sequencer.sv | calibration, SAR search, tap decode |
 
 Device sizes come from tables that our scripts make by running ngspice on the kit: design/gmid/gmid.py (gm/ID of sg13_lv devices), design/dac/rppd_sweep.py (ladder unit value and matching) and design/dac/switch_sweep.py (switch resistance at ss_cold and leakage at ff_hot_low). `make tables` runs them again.
 
+## Comparator layout
+
+![Comparator layout](doc/comparator_layout.png)
+
+The comparator is drawn by layout/comparator.py, a short gdstk script that places the kit's PCells one device at a time and wires them. `make layout` writes build/layout/comparator.gds. The input pair is common-centroid with dummies, the StrongARM and its wiring are mirrored about one axis with vss shields between the pair spines, the trim units are mirrored on the two latch nodes, and the preamp loads and bias resistors are interleaved in one row.
+
+signoff/comparator.toml judges the cell alone (DRC in the kit's deck, LVS, extraction, the decision row at tt, ss_cold and ff_hot_low, and two of the kit's rules measured by layout/rules.py). In signoff/sar_adc.toml the comparator is a drawn cell, so every bench there simulates its extracted netlist (parasitics "c"). The ladder, multiplexer, array and switch drivers are not drawn yet and are simulated from their schematics with estimated wire loads, so signoff labels those runs schematic.
+
+| Figure | Value | Source |
+|---|---|---|
+| Size | 113.24 um by 100.08 um, 11,333 um2 | `make layout` |
+| DRC, LVS, extraction | pass, 96 devices and 12 ports match | CI run of signoff/comparator.toml |
+| Extracted wiring capacitance | 670.8 fF | same run |
+| Largest distance to a substrate tie (LU.b, at most 20 um) | 16.31 um | same run, layout/rules.py |
+| Spaces below the wide-line rules (none allowed) | 0 | same run, layout/rules.py |
+| Decision time at tt, ss_cold, ff_hot_low (at most 20 ns) | 0.97 to 1.44 ns | same run |
+| Planted missing via on latchp | caught by LVS | same run |
+
 ## Results
 
-Figures are from the schematic with estimated wire loads, from the CI run (`.ci/run`, which calls `signoff run signoff/sar_adc.toml`) on a clean clone of commit d064f86, with logs in build/signoff/sar_adc. No figure here comes from the model or an extracted layout yet. The untrimmed offset is reported beside the residual.
+Figures are from the CI run (`.ci/run`, which calls `make check`) on a clean clone of commit 241ccc4, with logs in build/signoff/sar_adc and build/signoff/comparator. The comparator is its extracted layout in every run. The ladder, multiplexer, array and switch drivers are schematics with estimated wire loads. No figure here comes from the model. Margin is the share of the limit left over.
 
-| Figure | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| Residual offset after calibration | at most 2 mV | 1.83 mV | ff_hot, 16 mismatch samples a corner | schematic |
-| Untrimmed offset, beside the residual | reported | 3.41 mV | 80 samples over five corners | schematic |
-| Trim step | reported | 0.81 to 1.19 mV | sample 1 at each corner | schematic |
-| Trim range | reported | 14.2 to 19.4 mV | sample 1 at each corner | schematic |
-| Comparator noise, rms | at most 350 uV | 134 uV | ff_hot_low | schematic, estimate from .noise |
-| Decision time at 1 mV overdrive | at most 20 ns | 0.61 ns | ss_hot | schematic |
-| Code error of four DC inputs, tt | at most 2 LSB | 2 LSB | tt | schematic |
-| Code error of four DC inputs, every corner | at most 2 LSB | 2 LSB | tt, ss_hot, ff_hot, ff_hot_low | schematic |
-| Cycles from reset release to cal_done | at most 40 | 29 | every corner | schematic |
-| Outputs before cal_done | none | none | every corner | schematic |
-| Power from VDD and VREF at 100 kS/s | at most 100 uW at tt | 68.8 uW | tt (83.5 uW at ff_hot) | schematic |
-| DAC settling, bit-2 step of one side | at most 200 ns | 230 ns, not met | ss_hot (192 to 230 ns over corners) | schematic |
-| DAC-path noise, rms | at most 150 uV | 114 uV | ff_hot | schematic, estimate from .noise |
-| Model agreement, DNL, SNDR, logic and flow rows | | not measured | | waiting in signoff/pending |
+| Row | Limit | Worst | Corner | Margin | Source |
+|---|---|---|---|---|---|
+| Residual offset after calibration, 16 samples a corner | at most 2 mV | 0.55 mV | ff_hot_low | 73% | extracted comparator |
+| Untrimmed offset, beside the residual | reported | 3.81 mV | ff_hot_low | | extracted comparator |
+| Comparator noise, rms, estimate from .noise | at most 350 uV | 114 uV | ff_hot_low | 68% | extracted comparator |
+| Decision time at 1 mV overdrive | at most 20 ns | 1.60 ns | ss_hot | 92% | extracted comparator |
+| Code error of four DC inputs, tt | at most 2 LSB | 0 LSB | tt | 100% | extracted comparator, schematic DAC |
+| Code error of four DC inputs, every corner | at most 2 LSB | 1 LSB | ff_hot, ff_hot_low | 50% | same |
+| Code error on two mismatch samples (own row) | at most 2 LSB | 1 LSB | tt, both samples | 50% | same |
+| Cycles from reset release to cal_done | at most 40 | 29 | every corner | 28% | same |
+| Outputs before cal_done | none | none | every corner | | same |
+| Power from VDD and VREF at 100 kS/s, without the sequencer | at most 100 uW at tt | 80.2 uW | tt (96.2 uW at ff_hot) | 20% | same |
+| DAC settling, worse of the bit-2 and bit-4 steps (own row) | at most 200 ns | 189.2 ns | ss_hot | 5% | same |
+| DAC-path noise, rms, worst of three taps, estimate (own row) | at most 150 uV | 87.6 uV | ss_hot | 42% | same |
+| Change of the sampling time constant, 0.3 to 0.9 V (own row) | at most 3 ns | 2.56 ns | ss_cold | 15% | same |
+| Top-plate droop over 5.5 us at full scale (own row) | at most 0.3 mV | 3.51 mV, not met | ff_hot_low | | same |
+| Model agreement, DNL, SNDR, logic and flow rows | | not measured | | | waiting in signoff/pending |
 
-The converter's codes at each corner, for inputs in the middle of codes 100, 400, 650 and 900:
+Droop is not met. The gate current of the comparator's input pair drains the held top plate, about 375 pA at ff_hot_low. Eight attempts are recorded in the failure note 'Held top plate drained by the comparator's input pair', and the best reached 0.323 mV. The row stands in signoff/pending with that figure.
 
-| Corner | Codes | Trim code |
-|---|---|---|
-| tt | 98, 399, 650, 900 | 15 |
-| ss_cold | 99, 399, 650, 900 | 15 |
-| ss_hot | 98, 399, 650, 900 | 15 |
-| ff_hot | 98, 399, 649, 900 | 15 |
-| ff_hot_low | 98, 399, 649, 900 | 15 |
+The power figure leaves out the sequencer, which runs in d_cosim as logic with no supply current. Its estimate will come from the OpenROAD flow, which is not built yet.
 
-The function rows are met with no margin at four corners. About one LSB of the error is an offset against the trimmed comparator, and up to 0.8 LSB at the ends of the range is the gain error that the reference current (46 uA) makes in the bench's 50 ohm reference source. The note on converter bench accuracy in doc/failures has the diagnosis.
+The trim and the reference, from the same run:
 
-Rows not met and parts not built are listed in signoff/pending, which CI prints.
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_low |
+|---|---|---|---|---|---|
+| Trim step, 16 samples | 0.74 to 0.78 mV | 0.51 to 0.55 mV | 0.87 to 0.92 mV | 1.09 to 1.13 mV | 1.19 to 1.27 mV |
+| Trim range, 16 samples | 11.4 to 12.0 mV | 7.9 to 8.5 mV | 13.5 to 14.3 mV | 16.8 to 17.5 mV | 18.3 to 19.7 mV |
+| Residual, signed, 16 samples | -0.36 to 0.36 mV | -0.23 to 0.23 mV | -0.45 to 0.45 mV | -0.52 to 0.48 mV | -0.45 to 0.55 mV |
+| Preamp gain at top-plate common mode 0.70, 0.75, 0.80, 0.85 V | 7.2, 7.1, 7.0, 6.8 | 7.2, 7.1, 6.9, 6.8 | 5.1, 5.1, 5.0, 4.8 | 6.6, 6.4, 6.3, 6.2 | 5.4, 4.9, 3.5, 1.7 |
+| Bottom plates against the ideal tap, four codes | 0.025 mV | 0.002 mV | 0.127 mV | 0.434 mV | 0.186 mV |
+| Reference input resistance | 21.5 kOhm | 23.4 kOhm | 23.8 kOhm | 19.7 kOhm | 19.7 kOhm |
+| Gain error from the bench's 50 ohm reference source | -0.23% | -0.21% | -0.21% | -0.25% | -0.25% |
+
+The top plates sit at 0.75 V through a conversion when the input common mode is 0.6 V. At ff_hot_low the preamp gain falls fast above 0.8 V, so the input common mode has about 50 mV of room there before the gain drops below 3.5.
+
+The converter's codes are read against the reference at the macro pin, since the converter is ratiometric. Inputs sit in the middle of codes 100, 900, 400 and 650 of the 1.2 V source, in that order, so the second frame samples the largest step.
+
+| Corner | Codes | Ideal | Trim code |
+|---|---|---|---|
+| tt | 99, 901, 400, 650 | 99, 901, 400, 650 | 15 |
+| ss_cold | 99, 901, 400, 650 | 99, 901, 400, 650 | 15 |
+| ss_hot | 99, 901, 400, 650 | 99, 901, 400, 650 | 15 |
+| ff_hot | 99, 901, 399, 650 | 99, 901, 400, 650 | 15 |
+| ff_hot_low | 99, 901, 399, 650 | 99, 901, 400, 650 | 15 |
+| tt, mismatch sample 1 | 99, 901, 400, 651 | 99, 901, 400, 650 | 16 |
+| tt, mismatch sample 2 | 99, 900, 399, 650 | 99, 901, 400, 650 | 18 |
+
+The bench places its inputs from the 1.2 V source, so with the lower reference at the pin the ideal codes of the outer two inputs are 99 and 901. Rows not met and parts not built are listed in signoff/pending, which CI prints.
 
 ## Running
 
 | Command | What it does |
 |---|---|
 | `make converter` | the whole converter at tt: calibration, then four DC inputs, printing the codes |
-| `make check` | the test command: checks the generated netlists, builds the sequencer, runs the tests and `signoff run` on each configuration in signoff/ |
+| `make check` | the test command: checks the generated netlists, builds the sequencer and the layout, runs the tests and `signoff run` on each configuration in signoff/ |
 | `make sim BENCH=offset CORNER=ss_cold` | one bench at one corner |
+| `make layout` | the comparator's GDS into build/layout |
 | `make netlists` | types out the ladder, multiplexer and top level again |
 | `make tables` | the device sweeps behind the sizes |
 
-The sequencer runs inside ngspice through d_cosim. `make sequencer` builds it from source with `ngspice vlnggen` (Verilator) into build/rtl, and nothing built is committed.
+make installs requirements.txt into build/venv on first use. The sequencer runs inside ngspice through d_cosim. `make sequencer` builds it from source with `ngspice vlnggen` (Verilator) into build/rtl, and nothing built is committed. `make converter` runs the converter bench with its two mismatch samples, so it starts three ngspice runs. On a fresh clone of commit 241ccc4 it installed the packages, built the sequencer and the layout, printed the codes and exited 0 after 757 s.
 
 ## Tools
 
-The project needs ngspice 45 with the SG13G2 OSDI models, Verilator, Python 3 with NumPy and pytest, and `signoff`, our sign-off command. `signoff run` prints its verdict as its last line, and only SIGNOFF PASS is signed off. `.ci/run` checks for the tools, installs the Python packages into build/venv and calls `make check`.
+The project needs ngspice 45 with the SG13G2 OSDI models, Verilator, Magic, Netgen, KLayout with its Python module in $PYTHON_EXE, Python 3 with NumPy, pytest and gdstk, and `signoff`, our sign-off command. `signoff run` prints its verdict as its last line, and only SIGNOFF PASS is signed off. `.ci/run` checks for the tools and calls `make check`, which installs the Python packages into build/venv.
 
 ## CPU time
 
@@ -105,10 +143,11 @@ The converter bench prints its own CPU seconds. These are from the same CI run, 
 
 | Corner | Converter CPU |
 |---|---|
-| tt | 542 s |
-| ss_cold | 507 s |
-| ss_hot | 497 s |
-| ff_hot | 512 s |
-| ff_hot_low | 509 s |
+| tt | 827 s |
+| ss_cold | 797 s |
+| ss_hot | 772 s |
+| ff_hot | 783 s |
+| ff_hot_low | 744 s |
+| tt, mismatch samples 1 and 2 | 820 s, 803 s |
 
-The budget is 15 CPU minutes a corner. The whole of `.ci/run` on a clean clone took 840 s of wall time, against an aim of 30 minutes.
+The budget is 15 CPU minutes a corner. The whole of `.ci/run` on the clean clone took 2490 s of wall time, against an aim of 30 minutes. Two of our own crossing runs shared the machine at the lowest priority while it ran. The largest shares are the converter's seven runs of about 13 minutes each and the settling bench's 7 minutes a corner.

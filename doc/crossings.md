@@ -24,18 +24,18 @@ dacnoise is the DAC path's shortest bench. We ran settling as well, since it hol
 | tracking, delta_tau_ns (3) | 0.610 | 0.391 | 0.334 | 0.432 | 1.902 |
 | droop, top_mv (0.3) | 0.052 | 1.744 | 1.265 | 3.760 | 0.071 |
 
-No bench stopped working. Droop misses at the three fast crossings, as it does at the fast corners. The cause is the same leak through the comparator's input pair, and the droop row stands in signoff/pending with it.
+These runs came before the settling bench got its bit-4 step and the dacnoise bench its indexes 0 and 128, so they hold the bit-2 step and index 64 alone. No bench stopped working. Droop misses at the three fast crossings, as it does at the fast corners. The cause is the same leak through the comparator's input pair, and the droop row stands in signoff/pending with it.
 
 ## Comparator
 
-decision is the comparator's shortest bench, and we ran the offset bench beside it. The crossing configuration has no row with mismatch samples, so these are nominal runs.
+decision is the comparator's shortest bench. We ran it on the comparator as it stands, with trim capacitors 0.8 um long, and the offset bench beside it before the trim range was widened, with capacitors 0.4 um long. The crossing configuration has no row with mismatch samples, so these are nominal runs.
 
-| Crossing | decision, time_ns (20) | offset, residual_mv (2) | trim step | trim range | trim code |
+| Crossing | decision, time_ns (20) | offset, residual_mv (2), 0.4 um trim | trim step | trim range | trim code |
 |---|---|---|---|---|---|
-| ss_cold_high | 0.775 | 0.078 | 0.33 mV | 5.11 mV | 16 |
-| ff_cold_low | 0.891 | 0.078 | 0.33 mV | 5.17 mV | 16 |
-| ff_cold_high | 0.581 | 0.109 | 0.37 mV | 5.75 mV | 16 |
-| ff_hot_low_wcs | 0.999 | 0.234 | 0.65 mV | 10.0 mV | 16 |
-| ss_cold_bcs | 1.308 | 0.016 | 0.28 mV | 4.33 mV | 16 |
+| ss_cold_high | 0.860 | 0.078 | 0.33 mV | 5.11 mV | 16 |
+| ff_cold_low | 1.002 | 0.078 | 0.33 mV | 5.17 mV | 16 |
+| ff_cold_high | 0.654 | 0.109 | 0.37 mV | 5.75 mV | 16 |
+| ff_hot_low_wcs | 1.124 | 0.234 | 0.65 mV | 10.0 mV | 16 |
+| ss_cold_bcs | 1.438 | 0.016 | 0.28 mV | 4.33 mV | 16 |
 
-Nothing stopped working or missed its row. These runs used the trim capacitors of 0.4 um length, before the trim range was widened.
+Nothing stopped working or missed its row. Our first decision run at ss_cold_high was started at the lowest priority beside a CI run and hit signoff's 30-minute time-out before ngspice got the processor. Run again alone, it gave the 0.860 ns above. The offset crossings were not run again with the wider trim.
