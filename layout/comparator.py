@@ -477,8 +477,9 @@ def main():
 
     partner = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
 
-    def taken(slot):
-        return any(abs(slot - t) < 0.3 for xs in spines.values() for t in xs)
+    def taken(slot, besides=None):
+        """A spine of any net but besides already sits at the slot."""
+        return any(abs(slot - t) < 0.3 for net, xs in spines.items() if net != besides for t in xs)
 
     def nearest(x, net=None):
         """Free slot nearest x, at least 2.4 um from the spine of the net's partner."""
@@ -495,8 +496,7 @@ def main():
     def quiet(slot):
         """A slot whose neighbours are free or vss."""
         sides = [slot - SPINE_PITCH, slot, slot + SPINE_PITCH]
-        return all(not any(abs(side - t) < 0.3 for net, xs in spines.items() if net != "vss" for t in xs)
-                   for side in sides) and not taken(slot)
+        return not any(taken(side, besides="vss") for side in sides) and not taken(slot)
 
     # The two capacitors sit left and right of the input pair, each island on the far side,
     # so the two preamp outputs never run side by side.
