@@ -13,8 +13,12 @@ import gdstk
 # A device named more than once in ROWS is drawn as that many equal units in parallel.
 MOS = {
     "xbias.xmr": ("nmos", 1.0, 0.2, 1, "nbias", "nbias", "source"),
-    "xpreamp.xm1": ("nmos", 32.0, 1.0, 4, "pren", "inp", "ptail"),
-    "xpreamp.xm2": ("nmos", 32.0, 1.0, 4, "prep", "inn", "ptail"),
+    "xpreamp.xm1": ("nmos", 12.0, 0.5, 2, "pren", "inp", "ptail"),
+    "xpreamp.xm2": ("nmos", 12.0, 0.5, 2, "prep", "inn", "ptail"),
+    "xpreamp.xmf1": ("nmos", 8.0, 1.0, 1, "vdd", "pren", "prep"),
+    "xpreamp.xmf2": ("nmos", 8.0, 1.0, 1, "vdd", "prep", "pren"),
+    "xpreamp.xmd1": ("nmos", 4.0, 1.0, 1, "prep", "prep", "pren"),
+    "xpreamp.xmd2": ("nmos", 4.0, 1.0, 1, "pren", "pren", "prep"),
     "xpreamp.xmt1": ("nmos", 1.0, 0.2, 1, "ptail", "nbias", "degen"),
     "xpreamp.xmt2": ("nmos", 1.0, 0.2, 1, "ptail", "nbias", "degen"),
     "xpreamp.xmt3": ("nmos", 1.0, 0.2, 1, "ptail", "nbias", "degen"),
@@ -51,15 +55,15 @@ MOS = {
     "xmon": ("nmos", 0.5, 0.13, 1, "comp", "held", "vss"),
     "xmop": ("pmos", 1.0, 0.13, 1, "comp", "held", "vdd"),
     # dummies, every terminal on vss, so LVS drops them as shorted
-    "dummy.pair_left": ("nmos", 16.0, 1.0, 2, "vss", "vss", "vss"),
-    "dummy.pair_right": ("nmos", 16.0, 1.0, 2, "vss", "vss", "vss"),
+    "dummy.pair_left": ("nmos", 6.0, 0.5, 1, "vss", "vss", "vss"),
+    "dummy.pair_right": ("nmos", 6.0, 0.5, 1, "vss", "vss", "vss"),
 }
 
 # TRIM UNITS
 # Bit k has 2^k unit fingers in its capacitor, switch and pull-up. The half step has one.
 TRIM_FINGERS = [1, 2, 4, 8, 16]
 TRIM_FINGER_WIDTH = 0.3
-TRIM_CAP_LENGTH = 0.8
+TRIM_CAP_LENGTH = 1.4
 TRIM_SWITCH_LENGTH = 0.13
 unit, cap, switch = TRIM_FINGER_WIDTH, TRIM_CAP_LENGTH, TRIM_SWITCH_LENGTH
 MOS["xtrim.xch"] = ("nmos", unit, cap, 1, "platehalf", "latchn", "platehalf")
@@ -112,7 +116,8 @@ PAIRS = [("inp", "inn"), ("pren", "prep"), ("latchn", "latchp"), ("outn", "outp"
 ROWS = [
     ("nmos", True, True, ["tap", "dummy.pair_left", "xpreamp.xm1", "xpreamp.xm2",
                           "xpreamp.xm2", "xpreamp.xm1", "dummy.pair_right", "tap"]),
-    ("nmos", True, False, ["tap", "xpreamp.xmt1", "xpreamp.xmt2", "xbias.xmr", "xpreamp.xmt3", "xpreamp.xmt4", "tap"]),
+    ("nmos", True, False, ["tap", "xpreamp.xmf1", "xpreamp.xmd1", "xpreamp.xmt1", "xpreamp.xmt2", "xbias.xmr",
+                           "xpreamp.xmt3", "xpreamp.xmt4", "xpreamp.xmd2", "xpreamp.xmf2", "tap"]),
     ("nmos", False, True, ["tap", "xlatch.xmln", "xlatch.xm3", "xlatch.xm1", "xlatch.xmt", "xlatch.xm2", "xlatch.xm4",
                            "xlatch.xmlp", "tap"]),
     ("pmos", False, True, ["tap", "xlatch.xm9", "xlatch.xm7", "xlatch.xm5", "xlatch.xm6", "xlatch.xm8", "xlatch.xm10", "tap"]),
@@ -120,8 +125,8 @@ ROWS = [
      + [f"xtrim.xup{bit}" for bit in (0, 1, 2, 3, 4)] + ["dummy.pullup", "tap"]),
     ("nmos", False, True, ["tap", "xtrim.xsh"] + [f"xtrim.xsn{bit}" for bit in (4, 3, 2, 1, 0)] + ["tap"]
      + [f"xtrim.xsp{bit}" for bit in (0, 1, 2, 3, 4)] + ["dummy.switch", "tap"]),
-    ("nmos", False, True, ["tap", "xtrim.xch"] + [f"xtrim.xcn{bit}" for bit in (4, 3, 2, 1, 0)] + ["tap"]
-     + [f"xtrim.xcp{bit}" for bit in (0, 1, 2, 3, 4)] + ["dummy.cap", "tap"]),
+    ("nmos", False, True, ["tap", "xtrim.xch", "xtrim.xcn4", "tap"] + [f"xtrim.xcn{bit}" for bit in (3, 2, 1, 0)] + ["tap"]
+     + [f"xtrim.xcp{bit}" for bit in (0, 1, 2, 3)] + ["tap", "xtrim.xcp4", "dummy.cap", "tap"]),
     ("pmos", False, False, ["tap", "xmsp1", "xmsp2", "xmbpp", "xmbnp", "xmhp1", "xmhp2", "xmdp1", "xmdp2", "xmop"]
      + [f"xtrim.xmip{bit}" for bit in range(5)] + ["tap"]),
     ("nmos", True, False, ["tap", "xmsn1", "xmsn2", "xmbpn", "xmbnn", "xmhn1", "xmhn2", "xmdn1", "xmdn2", "xmon"]

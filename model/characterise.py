@@ -10,8 +10,8 @@ BOLTZMANN = 1.380649e-23
 NODES = range(63, 194)
 LEAK_DIFFERENCES = [round(-0.56 + 0.14 * k, 2) for k in range(9)]
 TRACKING_LEVELS = (0.3, 0.6, 0.9)
-TRIM_SETTINGS = {"base": (0, 0), "bit0": (1, 0), "bit1": (2, 0), "bit2": (4, 0), "bit3": (8, 0),
-                 "bit4": (16, 0), "half": (0, 1), "code15": (15, 0), "code31": (31, 0)}
+TRIM_SETTINGS = {"mid": (16, 0), "mid_bit3": (24, 0), "mid_bit2": (20, 0), "mid_bit1": (18, 0), "mid_bit0": (17, 0),
+                 "mid_half": (16, 1), "below": (15, 0)}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 SPICEINIT = """set num_threads=1
@@ -248,21 +248,21 @@ echo "reset_level $&reset_pos $&reset_neg $&node_pos $&node_neg"
 
 
 # COMPARATOR DECK
-# The offset bench's input network and strobe. Trip points by bisection at trim
-# code 0, each trim bit alone and the half step, then the decision time at 1 mV
-# and 10 mV above the trip point of code 16. The windows of the smaller bits are
-# scaled from the largest, which keeps the deck near a minute; a trip point that
-# lands on the edge of its window fails the run.
+# The offset bench's input network and strobe. Trip points by bisection at the
+# mid code 16, each lower bit and the half step added to it, and code 15, then the
+# decision time at 1 mV and 10 mV above the trip point of code 16. The trim is
+# taken about the mid code, where the search ends. Near code 0 or 31 the preamp
+# is driven into its output clamps at the fast corners, and weights taken there do
+# not add near the middle. The windows hold the largest step of any corner with
+# room; a trip point that lands on the edge of its window fails the run.
 TRIP_WINDOWS = {
-    "base": ("-0.032", "0.032", 10),
-    "bit4": ("$trip_base - 0.004", "$trip_base + 0.036", 10),
-    "bit3": ("$trip_base + 0.35*$weight4 - 0.0002", "$trip_base + 0.65*$weight4 + 0.0002", 7),
-    "bit2": ("$trip_base + 0.175*$weight4 - 0.0002", "$trip_base + 0.325*$weight4 + 0.0002", 7),
-    "bit1": ("$trip_base + 0.0875*$weight4 - 0.0002", "$trip_base + 0.1625*$weight4 + 0.0002", 7),
-    "bit0": ("$trip_base + 0.04375*$weight4 - 0.0002", "$trip_base + 0.08125*$weight4 + 0.0002", 7),
-    "half": ("$trip_base - 0.0002", "$trip_base + 0.125*$weight4 + 0.0002", 7),
-    "code15": ("$trip_base + 0.8*$sum15 - 0.0005", "$trip_base + $sum15 + 0.0005", 8),
-    "code31": ("$trip_base + 0.75*$sum31 - 0.0005", "$trip_base + $sum31 + 0.0005", 9),
+    "mid": ("-0.064", "0.064", 11),
+    "mid_bit3": ("$trip_mid - 0.0002", "$trip_mid + 0.0245", 10),
+    "mid_bit2": ("$trip_mid - 0.0002", "$trip_mid + 0.0125", 9),
+    "mid_bit1": ("$trip_mid - 0.0002", "$trip_mid + 0.0065", 8),
+    "mid_bit0": ("$trip_mid - 0.0002", "$trip_mid + 0.0035", 7),
+    "mid_half": ("$trip_mid - 0.0002", "$trip_mid + 0.002", 7),
+    "below": ("$trip_mid - 0.0045", "$trip_mid + 0.0002", 8),
 }
 
 
@@ -295,13 +295,6 @@ let trip = ($low + $high)/2
 set trip_{setting} = "$&trip"
 echo "trip_point {setting} $&trip $&window_low $&window_high"
 """
-    if setting == "bit4":
-        text += "let weight4 = $trip_bit4 - $trip_base\nset weight4 = \"$&weight4\"\n"
-    if setting == "half":
-        # sums of the single-unit changes, where the codes 15 and 31 would sit without interaction
-        text += ("let sum15 = $trip_bit0 + $trip_bit1 + $trip_bit2 + $trip_bit3 - 4*$trip_base\n"
-                 "set sum15 = \"$&sum15\"\n"
-                 "let sum31 = $sum15 + $trip_bit4 - $trip_base\nset sum31 = \"$&sum31\"\n")
     return text
 
 
@@ -360,7 +353,7 @@ alterparam code3 = 0
 alterparam code4 = 1
 alterparam half = 0
 foreach overdrive 1e-3 10e-3
-  let drive = $trip_bit4 + $overdrive
+  let drive = $trip_mid + $overdrive
   alterparam vdiff = $&drive
   reset
   tran 0.01n 20n
@@ -493,17 +486,6 @@ def reset_parameters(text):
     return {("reset_pos", 0): positive, ("reset_neg", 0): negative}
 
 
-def bow_factor(code, half=0):
-    """Trip change of code beyond the sum of its bits' weights, per unit of trip_cubic.
-
-    With x = 2 U - 31 the imbalance of U trim units, a bow c x^3 adds
-    c (8 (U^3 - sum u^3) - 372 (U^2 - sum u^2)), as in the model's trip_point.
-    """
-    units = [2**bit for bit in range(5) if code >> bit & 1] + ([0.5] if half else [])
-    total = sum(units)
-    return 8 * (total**3 - sum(u**3 for u in units)) - 372 * (total**2 - sum(u**2 for u in units))
-
-
 def trip_parameters(text):
     trips = {}
     for name, value, low, high in rows(text, "trip_point", 4):
@@ -514,19 +496,15 @@ def trip_parameters(text):
         trips[name] = value
     if sorted(trips) != sorted(TRIM_SETTINGS):
         raise CharacterisationError(f"trip points for {sorted(trips)} only")
-    parameters = {("trip_base", 0): trips["base"], ("trip_half", 0): trips["half"] - trips["base"]}
-    for bit in range(5):
-        parameters[("trip_bit", bit)] = trips[f"bit{bit}"] - trips["base"]
-
-    # Trim bits switched in together move the trip point by less than the sum of
-    # their single changes, since it bows with the imbalance of trim units. The
-    # cubic term of that bow is fitted to codes 15 and 31.
-    shortfalls, factors = [], []
-    for name, code in (("code15", 15), ("code31", 31)):
-        total = trips["base"] + sum(parameters[("trip_bit", bit)] for bit in range(5) if code >> bit & 1)
-        shortfalls.append(trips[name] - total)
-        factors.append(bow_factor(code))
-    parameters[("trip_cubic", 0)] = sum(s * f for s, f in zip(shortfalls, factors)) / sum(f * f for f in factors)
+    # Code 15 lies one step below code 16 through bits 0 to 3, so it fixes the
+    # base that the model adds the bits to. The weights near code 16 already hold
+    # the bow of the trim units there, and the cubic term stays out.
+    parameters = {("trip_half", 0): trips["mid_half"] - trips["mid"], ("trip_cubic", 0): 0.0}
+    for bit in range(4):
+        parameters[("trip_bit", bit)] = trips[f"mid_bit{bit}"] - trips["mid"]
+    base = trips["below"] - sum(parameters[("trip_bit", bit)] for bit in range(4))
+    parameters[("trip_base", 0)] = base
+    parameters[("trip_bit", 4)] = trips["mid"] - base
     delays = {round(number(drive), 6): number(delay) for drive, delay in rows(text, "decision_delay", 2)}
     if sorted(delays) != [0.001, 0.01]:
         raise CharacterisationError("decision times missing")

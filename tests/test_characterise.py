@@ -61,27 +61,39 @@ def test_truncated_dac_log_fails():
 def trip_log(values, delays=(1.2e-9, 1.05e-9)):
     lines = []
     for name, value in values.items():
-        low, high, steps = {"base": (-0.032, 0.032, 10)}.get(name, (value - 0.001, value + 0.001, 7))
+        low, high, steps = {"mid": (-0.064, 0.064, 11)}.get(name, (value - 0.001, value + 0.001, 7))
         lines.append(f"trip_point {name} {value:g} {low:g} {high:g}")
     lines.append(f"decision_delay 1e-3 {delays[0]:g}")
     lines.append(f"decision_delay 10e-3 {delays[1]:g}")
     return "\n".join(lines) + "\n"
 
 
-BOW = 5e-8      # V per unit cubed
-
-TRIPS = {"base": -0.010, "bit4": 0.002, "bit3": -0.004, "bit2": -0.007, "bit1": -0.0085,
-         "bit0": -0.00925, "half": -0.0095,
-         "code15": -0.010 + 0.01125 + BOW * characterise.bow_factor(15),
-         "code31": -0.010 + 0.02325 + BOW * characterise.bow_factor(31)}
+TRIPS = {"mid": 0.002, "mid_bit3": 0.008, "mid_bit2": 0.005, "mid_bit1": 0.0035, "mid_bit0": 0.00275,
+         "mid_half": 0.0025, "below": 0.0008}
 
 
-def test_trip_weights_from_base():
+def test_trip_weights_about_the_mid_code():
     parameters = characterise.trip_parameters(trip_log(TRIPS))
-    assert parameters[("trip_base", 0)] == pytest.approx(-0.010)
-    assert parameters[("trip_bit", 4)] == pytest.approx(0.012)
+    assert parameters[("trip_bit", 3)] == pytest.approx(0.006)
     assert parameters[("trip_bit", 0)] == pytest.approx(0.00075)
     assert parameters[("trip_half", 0)] == pytest.approx(0.0005)
+    # code 15 at 0.8 mV holds bits 0 to 3 (11.25 mV) above the base
+    assert parameters[("trip_base", 0)] == pytest.approx(-0.01045)
+    assert parameters[("trip_bit", 4)] == pytest.approx(0.01245)
+    assert parameters[("trip_cubic", 0)] == 0
+
+
+def test_model_trip_meets_the_measured_codes():
+    parameters = characterise.trip_parameters(trip_log(TRIPS))
+
+    def trip(code, half=0):
+        return (parameters[("trip_base", 0)] + half * parameters[("trip_half", 0)]
+                + sum(parameters[("trip_bit", bit)] for bit in range(5) if code >> bit & 1))
+
+    measured = {"mid": (16, 0), "mid_bit3": (24, 0), "mid_bit2": (20, 0), "mid_bit1": (18, 0),
+                "mid_bit0": (17, 0), "mid_half": (16, 1), "below": (15, 0)}
+    for name, (code, half) in measured.items():
+        assert trip(code, half) == pytest.approx(TRIPS[name]), name
 
 
 def test_decision_time_and_regeneration():
@@ -96,14 +108,15 @@ def test_decision_times_swapped_fail():
 
 
 def test_trip_on_window_edge_fails():
-    text = trip_log(TRIPS).replace("trip_point base -0.01 -0.032 0.032", "trip_point base 0.032 -0.032 0.032")
+    text = trip_log(TRIPS).replace("trip_point mid 0.002 -0.064 0.064", "trip_point mid 0.064 -0.064 0.064")
+    assert "mid 0.064" in text
     with pytest.raises(CharacterisationError):
         characterise.trip_parameters(text)
 
 
 def test_missing_trip_fails():
     values = dict(TRIPS)
-    del values["bit2"]
+    del values["mid_bit2"]
     with pytest.raises(CharacterisationError):
         characterise.trip_parameters(trip_log(values))
 
@@ -122,22 +135,3 @@ def test_garbled_noise_fails():
         characterise.noise_parameters("input_uv = 80\n", "input_uv = 60\n")
 
 
-def test_bow_fitted_from_codes_15_and_31():
-    parameters = characterise.trip_parameters(trip_log(TRIPS))
-    assert parameters[("trip_cubic", 0)] == pytest.approx(BOW, rel=1e-3)
-
-
-def test_no_bow_when_bits_add():
-    values = dict(TRIPS)
-    values["code15"] = -0.010 + 0.01125
-    values["code31"] = -0.010 + 0.02325
-    parameters = characterise.trip_parameters(trip_log(values))
-    assert parameters[("trip_cubic", 0)] == pytest.approx(0, abs=1e-12)
-
-
-def test_bow_factor_of_single_bits_is_zero_and_of_pairs_known():
-    assert [characterise.bow_factor(1 << bit) for bit in range(5)] == [0] * 5
-    # bits 0 and 1: U = 3, 8 (27 - 9) - 372 (9 - 5)
-    assert characterise.bow_factor(3) == 8 * 18 - 372 * 4
-    # measured at ff_hot_low the bow left codes 15, 23 and 31 alike, 1.5 mV short
-    assert characterise.bow_factor(15) == characterise.bow_factor(23) == characterise.bow_factor(31)

@@ -71,7 +71,7 @@ signoff/comparator.toml judges the cell alone (DRC in the kit's deck, LVS, extra
 
 model/sar_adc_model.sv is a real-number SystemVerilog model of the converter. It holds the RTL sequencer unchanged and an analog part that follows the converter's equations: ladder taps picked by the sequencer's one-hot lines, charge sharing on the top plates with the group capacitances and the top-plate parasitic, kT/C from the sampled capacitance and the temperature, the tracking delay against the input level, top-plate leakage against the plate difference, the comparator's trip point for the trim code it sees, comparator and DAC-path noise, and the decision time. Noise is drawn from the model's own seeded generator. doc/linearity.md describes it.
 
-Its parameters come from block simulations at the bench's own corner and sample (model/characterise.py), run through signoff's models and netlists: an operating point of both ladders, ac runs of the arrays for the group and top-plate capacitances and the tracking delay, a dc sweep of the plate leakage, a transient of the reset level, bisections of the comparator's trip point at trim code 0, at each trim bit alone, at the half step and at codes 15 and 31, two decision times, and the noise and DAC-noise decks. Nothing is kept between benches.
+Its parameters come from block simulations at the bench's own corner and sample (model/characterise.py), run through signoff's models and netlists: an operating point of both ladders, ac runs of the arrays for the group and top-plate capacitances and the tracking delay, a dc sweep of the plate leakage, a transient of the reset level, bisections of the comparator's trip point at the mid trim code 16, with each lower bit and the half step added to it, and at code 15, two decision times, and the noise and DAC-noise decks. Nothing is kept between benches.
 
 - The linearity bench runs the model in Icarus on a ramp of 32 conversions per code and a coherent 47 kHz sine of 4096 samples, at every corner with five mismatch samples.
 - The converter bench runs the model on its own four inputs with the trim code that the transistors chose and prints model_diff_lsb. On a mismatch sample the block decks hold other draws than the converter (failure note 'Model codes off by five on a mismatch sample'), so the model calibrates itself there.

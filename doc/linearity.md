@@ -17,7 +17,7 @@ The analog part follows the transfer equations of the architecture:
 - The top plate is reset to its reset level and holds its charge from the moment the reset opens, which is the sampling instant. The bottom plates sample vin - tau(vin) x slope, with tau interpolated in the tracking time constants at 0.3, 0.6 and 0.9 V.
 - Charge conservation gives each top plate from the group capacitances and its other capacitance. kT/C is one draw a plate and frame, from the temperature and the sampled capacitance.
 - Droop is the leak current of each plate, interpolated in the plate difference and integrated over each half clock cycle while the plates float.
-- The comparator trips at trip_base plus the trip change of each trim bit set and of trim_half, less the bow of the trip point when several units are switched in (below). Comparator and DAC noise are drawn at every decision. A decision takes decision_time + regeneration_tau x ln(1 mV / |v|), and one that is not reached within the strobe's half cycle is metastable. It then reads a random level and is counted.
+- The comparator trips at trip_base plus the trip change of each trim bit set and of trim_half, less the bow of the trip point when several units are switched in (below). The characterisation takes these changes about the mid code 16, where the search ends, and leaves the bow at zero. Comparator and DAC noise are drawn at every decision. A decision takes decision_time + regeneration_tau x ln(1 mV / |v|), and one that is not reached within the strobe's half cycle is metastable. It then reads a random level and is counted.
 - Noise comes from the model's own xorshift64* generator and Box-Muller, so a seed (`+seed=N`, default 1) gives the same codes.
 
 `dut.analog.expected_code(vinp, vinn)` returns the noise-free SAR search on the model's own transfer at the trim that the analog part sees. It takes each trial code straight to its tap indexes and groups, not through the sequencer's lines, so a decode slip in the sequencer shows as a miss. `force dut.analog.trim = N` imposes a trim code.

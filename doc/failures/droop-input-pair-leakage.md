@@ -32,10 +32,11 @@ An operating-point deck of bias and preamp alone, the kit's ff model at 105 C, p
 
 The same deck with a lone 32 um by 1 um half, its gate at 0.889 V and a fixed 8 uA from its source, gives 628 pA with the drain at 0.454 V, 120 pA at 0.6 V, 29 pA at 0.7 V and 16 pA at 0.75 V. The winner leaks little only once its drain is within about 0.2 V of its gate.
 
-### The plate budget is 20 pA, not 35 pA
-Our first estimate took 0.59 pF on each plate from 375 pA and 3.50 mV. That figure holds the gate capacitance of the deep-triode winner. Once the winner leaves deep triode, the same probes give about 0.36 pF (10.3 pA out of inp and 0.156 mV of rise in attempt 7 below, 9.8 pA and 0.151 mV in attempt 6). A 0.3 mV drift over 5.5 us then allows about 20 pA.
+### The plate budget
+Each plate carries its array (0.59 pF) and its wiring, about 0.63 pF in all, so 0.3 mV over 5.5 us allows about 34 pA. An earlier reading of this note took 0.36 pF and 20 pA, because it counted all the drift of attempts 6 and 7 against the comparator. Probes on the comparator's inputs in a copy of the run folder show that the DAC takes more than we thought once the pair leaves deep triode.
 
-The triode winner also absorbs charge from the plate. With the pair kept out of deep triode the negative plate settles at 0.98 to 1.00 V in place of 0.889 V, which raises the gate voltage the winner leaks at. At 1.0 V the DAC's own share is no longer small. In attempt 7 the comparator took 14.0 pA from the negative plate, which accounts for 0.21 mV of the 0.323 mV, and the remaining 0.11 mV comes from the array and its reset switch.
+- The triode winner absorbs charge from the plate, so the negative plate holds near 0.889 V. With a pair that stays out of triode it holds at 1.015 to 1.02 V.
+- At 1.02 V the reset PMOS on the top side of the T-switch has 0.06 V of reverse gate drive. Holding the middle node at the tap does not stop it, since its drain sits 0.27 V below its source and subthreshold current saturates after about 0.1 V. An operating-point deck (ff, 105 C, 1.08 V, build/scratch, not committed) gives 33.5 pA for 0.4 um by 1 um, 17.9 pA at 2 um and 9.5 pA at 4 um. The rest of the array leaks about 3 pA.
 
 ## Attempts
 Attempts 4 to 8 changed the preamp only, in a scratch configuration that lists the comparator by its schematic (`signoff sim build/scratch/schem_X.toml droop --corner CORNER`, schematic DAC, schematic comparator, not committed). The schematic baseline there gives 3.627 mV at ff_hot_low. The clamps are sg13_lv_nmos. A follower has its gate on its own side's input and its source on that side's output. A diode pair joins the two outputs, each device with gate and drain on one output.
@@ -71,14 +72,26 @@ Even the 6.4 um2 pair of the last row, 2.2 times today's mismatch sigma, only re
 
 A wider follower helps the negative plate at ff_hot_low and costs the positive plate at ff_hot in the same measure, since both its strength and its overlap leakage grow with its width. The losing pair half alone leaks 12 to 16 pA at ff_hot for 24 to 32 um of width with its drain near 0.98 V. On the positive plate the losing half and its follower stay above 20 pA at ff_hot for any pair as wide as today's, and on the negative plate the DAC itself takes about 7 pA of the budget at a 1.0 V level.
 
+We then moved from clamps on the input pair's own inputs to clamps between the preamp outputs, whose gate current goes to the outputs and not to the plates. A cross-coupled follower (drain on vdd, gate on the other output, source on its own output) lifts the winner's drain once the outputs part by a threshold, and a diode pair holds the loser's output down. Sweeps on the operating-point deck gave two more findings.
+
+- At 0.5 um of length the winner's gate current barely grows with width (4.4 to 5.4 pA at ff_hot for 8 to 24 um with the followers), while at 1 um it is about three times larger and at 2 um about nine times.
+- The loser's gate current grows with width (about 1.1 pA a micron at ff_hot with the diode pair).
+
+| Attempt | Change | ff_hot_low | ff_hot |
+|---|---|---|---|
+| 9 | pair 12 um by 0.5 um, followers 8 um by 1 um, diode pair 4 um by 1 um, trim capacitors 1.4 um long, reset PMOS 4 um long, extracted | 0.214 mV | 0.175 mV |
+| 10 | attempt 9 with the reset PMOS back at 1 um, extracted | 0.379 mV | 0.177 mV |
+
+Attempt 9 meets the row at every corner (0.014 mV at tt, 0.042 mV at ss_hot). It misses the tracking row, though. The reset PMOS 4 um long slows the top plate in track from 58 ns to 202 ns at ss_cold, and the change of the time constant grows from 2.57 ns to 4.74 ns against at most 3 ns (`signoff sim signoff/sar_adc.toml tracking --corner ss_cold`). The bench steps the two sides in opposite directions, and the rising side settles about 4% slower through the weakly conducting PMOS. The same split shows with the comparator replaced by 30 fF and flips with the sign of the step, so it belongs to the reset switch. A slower reset also lets the tracking lag at 47 kHz reach about 18 mV at the plate, where that nonlinearity would cost linearity, so we kept the 1 um PMOS.
+
+The pair of 6 um2 has about 2.2 mV of sigma in the preamp alone at ss_cold, against 0.94 mV for the old 32 um2 (40 samples of a preamp deck with the kit's mismatch models, build/scratch, not committed). The trim capacitors grew from 0.8 um to 1.4 um to cover it.
+
 ## Status
-Not mended, and the design is left as it was. The closest point, attempt 7, misses at 0.323 mV and already has three costs.
+Attempt 10 is the design. The row stays open at 0.379 mV at ff_hot_low, and the rest of it is the reset PMOS (about 34 pA of the plate's 40 to 45 pA). The comparator's own share fell from 375 pA to about 11 pA. Three ways remain, and each changes the DAC.
 
-- Its pair of 9.6 um2 has 1.8 times today's mismatch sigma. With the latch's share unchanged we estimate the untrimmed spread at ss_cold to grow from about 4.2 mV to about 6.5 mV, so the trim range would have to grow by about 1.6 times. With the lower gain at ff_hot_low the step there would reach about 1.3 mV, from 0.6 mV today (estimate, not simulated).
-- The preamp gain at ff_hot_low falls from 4.87 to 3.38.
-- The followers and the diode pair squeeze the differential output at full steer to about 0.08 V at ff_hot_low.
-
-Ways that remain are a narrower pair with a trim bank of larger range, a thick-oxide or PMOS input pair with a new tail and common mode, or a top-plate level well below 0.75 V together with such a pair. Each moves the offset, noise and common-mode rows. The row stays open, and with three attempts recorded it may be put to the lock owner for `out_of_reach`.
+- A reset switch whose off state holds more reverse drive than vdd gives, for example a bootstrapped gate.
+- A top-plate level below 0.75 V, which costs the comparator headroom at ss_cold.
+- More sampled capacitance, which costs settling time and reference current.
 
 ## Effect on the converter
 The real-number model integrates the top-plate leakage that the characterisation reads from a dc sweep of the plate difference (model/characterise.py). We ran the linearity bench's model on the parameter file of ff_hot_low mismatch sample 1 from a whole run of signoff/sar_adc.toml at commit f1f7ab7, once with its leakage rows and once with them set to zero (`SIGNOFF_SEED=1 python3 benches/linearity.py --parameters FILE`).

@@ -22,3 +22,9 @@ The trim step is 1.38 mV at both ends of the code range and 1.12 mV in the middl
 
 ## Fix
 The model adds c (8 (U^3 - sum u^3) - 372 (U^2 - sum u^2)) to the sum of the single changes, the half step being half a unit (trip_cubic in the parameter file). The characterisation also bisects codes 15 and 31 and fits c to them, which adds two searches to the comparator deck. At ff_hot_low the fit gave c = 5.20e-8 V per unit cubed, and the same converter run's agreement came back to 1 LSB, from noise on the first input (rerun of the bench's agreement step on that run's netlists).
+
+## Later: weights about the mid code
+The comparator's input pair was later made short and narrow against gate leakage (failure note 'Held top plate drained by the comparator's input pair'), and its trim capacitors grew to 1.4 um. At ff_hot_low the trim then reaches far enough that code 0 drives the preamp into its output clamps. In the linearity bench at ff_hot_low (`signoff sim signoff/sar_adc.toml linearity --corner ff_hot_low`) four of five samples stopped with the trip point of code 0 beyond its window. A wider window in a copy of sample 2's deck put it at -48.4 mV, against -6.7 mV at code 16 and 14.2 mV at code 31, and each lower bit alone moved it by 16 to 27 mV. Weights taken from code 0 no longer add near the middle, and a cubic fitted to codes 15 and 31 made the model's trip point fall from code 16 to code 24.
+
+The characterisation now bisects code 16, code 16 with each of bits 0 to 3 and with the half step, and code 15. The bit weights and the half step are taken about code 16, code 15 fixes trip_base, and trip_cubic is written as zero. The model then meets all seven measured trip points exactly, and the codes that the search ends on lie among them or next to them.
+
