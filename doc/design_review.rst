@@ -21,7 +21,9 @@ is not built yet, the row names the open item in signoff/pending that waits for 
        over corners, and a binary search leaves up to a whole step of residual.
      - serious
      - Input pair sized for an untrimmed sigma of at most 1.5 mV, preamp output common mode
-       set from a replica of the latch pair, half-step bias in the trim bank.
+       set from a replica of the latch pair, half-step bias in the trim bank. The pair was
+       later shortened to 12 um by 0.5 um against gate leakage onto the held plates, about
+       2.2 mV of sigma in the preamp, and the trim capacitors grew to 1.4 um to cover it.
      - The offset bench prints trim_step_mv and trim_range_mv at each corner. The rows
        offset_residual and offset_untrimmed run 16 mismatch samples at all five corners.
    * - 2
@@ -54,7 +56,10 @@ is not built yet, the row names the open item in signoff/pending that waits for 
      - minor
      - The ff_hot_low corner, and a T-switch for the top-plate reset with its middle node
        held at the tap while open.
-     - The T-switch is in cap_dac. The droop bench waits in signoff/pending (droop_row).
+     - The droop bench, own row, 0.379 mV at ff_hot_low in the CI run of ee18d79, listed in
+       signoff/pending. The T-switch does not hold the top-side PMOS off. With its drain
+       0.27 V below its source it leaks about 34 pA at 1.02 V (failure note 'Held top plate
+       drained by the comparator's input pair').
    * - 6
      - A tracking time constant of 10 ns cannot be met, because the reset path through
        ladder node 160 alone takes about 20 ns.
@@ -81,7 +86,8 @@ is not built yet, the row names the open item in signoff/pending that waits for 
      - Once the comparator is drawn it gets a configuration of kind analog with the offset,
        noise and decision rows at their locked limits, and the converter loads the same
        extracted netlist.
-     - Waits in signoff/pending (comparator_layout).
+     - signoff/comparator.toml (DRC, LVS, extraction and the decision row), and every bench
+       of signoff/sar_adc.toml simulates the extracted comparator.
    * - 10
      - A bias fed from VREF keeps the preamp current fixed while VDD moves by 0.24 V, so the
        preamp output common mode and the latch overdrive follow VDD and the trim step spreads
@@ -91,8 +97,8 @@ is not built yet, the row names the open item in signoff/pending that waits for 
        replica of the latch pair, open loop, so the preamp output common mode follows the
        replica. No loop, so no stability row.
      - The offset bench at ff_hot against ff_hot_low, which differ only in VDD, prints the
-       trim step at both: 1.16 and 1.00 mV at sample 1 in the CI run, and 0.81 to 1.19 mV
-       over all five corners. The level shift above the replica is four rppd units, because
+       trim step at both: 2.06 and 2.03 mV at sample 1 in the CI run of ee18d79, and 0.83 to
+       2.06 mV over all five corners. The level shift above the replica is four rppd units, because
        two left the input pair without drain voltage at ff_hot_low.
    * - 11
      - The model's inputs leave out the kT/C noise of the top plates and the top-plate
@@ -101,7 +107,9 @@ is not built yet, the row names the open item in signoff/pending that waits for 
      - The model takes kT/C sampling noise per corner from the sampled capacitances and the
        temperature, and signal-dependent droop from the droop bench. Its noise total is
        tested against the budget's terms.
-     - Waits in signoff/pending (model).
+     - The linearity rows at every corner. The model integrates the plate leakage from the
+       characterisation's dc sweep, and tests/test_model.py checks its noise total against
+       the budget's terms.
 
 Review of the first cut
 -----------------------
@@ -129,7 +137,7 @@ README's results table names, unless a row names another run.
        bench prints residual_signed_mv and trim_msb_ratio, the MSB transition over the mean
        step.
      - Row offset_residual, 16 samples at all five corners on the extracted comparator,
-       with offset_untrimmed beside it. Worst residual 0.55 mV at ff_hot_low, signed -0.52 to 0.55 mV over all 80 samples, trim range 7.9 mV or more at ss_cold against 2.69 mV untrimmed there. trim_msb_ratio 0.79 to 1.07 over the 80 samples. Carry steps at codes 0 to 8 were all positive in 8 samples each at tt and ff_hot, run outside CI with the earlier 0.4 um capacitors. The trim capacitors grew to 0.8 um long, because the drawn latch nodes carry about 42 fF of wiring (failure note on the comparator trim range).
+       with offset_untrimmed beside it. Worst residual 0.86 mV at ff_hot, signed -0.86 to 0.83 mV over all 80 samples in the CI run of ee18d79, trim range 12.8 mV or more at ss_cold against 6.02 mV untrimmed there. trim_msb_ratio 0.82 to 1.04 over the 80 samples. Carry steps at codes 0 to 8 were all positive in 8 samples each at tt and ff_hot, run outside CI with the earlier 0.4 um capacitors. The trim capacitors grew to 0.8 um long, because the drawn latch nodes carry about 42 fF of wiring (failure note on the comparator trim range), and to 1.4 um with the shorter input pair.
    * - 13
      - The function rows sat at exactly 2 LSB. About 0.8 LSB was the reference current in
        the bench's 50 ohm source.

@@ -40,7 +40,7 @@ The DAC is hybrid. A 256-unit rppd ladder on each side gives the coarse taps, an
 | cap_dac | spice/cap_dac.sp | groups 4 2 1 1, sample, group and top-plate reset switches |
 | comparator | spice/comparator.sp | bias, preamp, StrongARM, trim bank, strobe and output buffers, SR latch, drawn by layout/comparator.py |
 | bias | spice/bias.sp | rppd from VDD into a latch pair replica, no loop |
-| preamp | spice/preamp.sp | NMOS pair, rppd loads, mirrored tail |
+| preamp | spice/preamp.sp | NMOS pair, rppd loads, mirrored tail, output clamps |
 | strongarm | spice/strongarm.sp | StrongARM latch |
 | trim_bank | spice/trim_bank.sp | 5-bit binary MOS capacitors on the latch nodes, every plate driven both ways, and a half-step unit on trim_half |
 | switch_driver | spice/switch_driver.sp | two inverters giving true and complement gate lines |
@@ -53,18 +53,18 @@ Device sizes come from tables that our scripts make by running ngspice on the ki
 
 ![Comparator layout](doc/comparator_layout.png)
 
-The comparator is drawn by layout/comparator.py, a short gdstk script that places the kit's PCells one device at a time and wires them. `make layout` writes build/layout/comparator.gds. The input pair is common-centroid with dummies, the StrongARM and its wiring are mirrored about one axis with vss shields between the pair spines, the trim units are mirrored on the two latch nodes, and the preamp loads and bias resistors are interleaved in one row.
+The comparator is drawn by layout/comparator.py, a short gdstk script that places the kit's PCells one device at a time and wires them. `make layout` writes build/layout/comparator.gds. The input pair is common-centroid with dummies, the StrongARM and its wiring are mirrored about one axis with vss shields between the pair spines, the trim units are mirrored on the two latch nodes, and the preamp loads and bias resistors are interleaved in one row. The preamp's output clamps sit at the two ends of the tail row, one of each pair on either side.
 
 signoff/comparator.toml judges the cell alone (DRC in the kit's deck, LVS, extraction, the decision row at tt, ss_cold and ff_hot_low, and two of the kit's rules measured by layout/rules.py). In signoff/sar_adc.toml the comparator is a drawn cell, so every bench there simulates its extracted netlist (parasitics "c"). The ladder, multiplexer, array and switch drivers are not drawn yet and are simulated from their schematics with estimated wire loads, so signoff labels those runs schematic.
 
 | Figure | Value | Source |
 |---|---|---|
-| Size | 113.24 um by 100.08 um, 11,333 um2 | `make layout` |
-| DRC, LVS, extraction | pass, 96 devices and 12 ports match | CI run of signoff/comparator.toml |
-| Extracted wiring capacitance | 670.8 fF | same run |
-| Largest distance to a substrate tie (LU.b, at most 20 um) | 16.31 um | same run, layout/rules.py |
+| Size | 155.01 um by 107.41 um, 16,650 um2 | `make layout` |
+| DRC, LVS, extraction | pass, 101 devices and 12 ports match | CI run of signoff/comparator.toml |
+| Extracted wiring capacitance | 757.6 fF | same run |
+| Largest distance to a substrate tie (LU.b, at most 20 um) | 16.66 um | same run, layout/rules.py |
 | Spaces below the wide-line rules (none allowed) | 0 | same run, layout/rules.py |
-| Decision time at tt, ss_cold, ff_hot_low (at most 20 ns) | 0.97 to 1.44 ns | same run |
+| Decision time at tt, ss_cold, ff_hot_low (at most 20 ns) | 1.12 to 1.64 ns | same run |
 | Planted missing via on latchp | caught by LVS | same run |
 
 ## Model
@@ -89,63 +89,64 @@ The sequencer has its own bench and flow, both command benches with no corners.
 
 ## Results
 
-Figures are from the CI run (`.ci/run`, which calls `make check`) on a clean clone of commit 62c0da2, with logs in build/signoff/sar_adc and build/signoff/comparator. The comparator is its extracted layout in every transistor run. The ladder, multiplexer, array and switch drivers are schematics with estimated wire loads. Model rows come from the real-number model on parameters from block simulations of the same corner, and the logic rows from Icarus and the OpenROAD flow. Margin is the share of the limit left over.
+Figures are from the CI run (`.ci/run`, which calls `make check`) on a clean clone of commit ee18d79, with logs in build/signoff/sar_adc and build/signoff/comparator. The comparator is its extracted layout in every transistor run. The ladder, multiplexer, array and switch drivers are schematics with estimated wire loads. Model rows come from the real-number model on parameters from block simulations of the same corner, and the logic rows from Icarus and the OpenROAD flow. Margin is the share of the limit left over.
 
 | Row | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
-| Residual offset after calibration, 16 samples a corner | at most 2 mV | 0.55 mV | ff_hot_low | 73% | extracted comparator |
-| Untrimmed offset, beside the residual | reported | 3.81 mV | ff_hot_low | | extracted comparator |
-| Comparator noise, rms, estimate from .noise | at most 350 uV | 114 uV | ff_hot_low | 68% | extracted comparator |
-| Decision time at 1 mV overdrive | at most 20 ns | 1.60 ns | ss_hot | 92% | extracted comparator |
+| Residual offset after calibration, 16 samples a corner | at most 2 mV | 0.86 mV | ff_hot | 57% | extracted comparator |
+| Untrimmed offset, beside the residual | reported | 7.50 mV | ff_hot_low | | extracted comparator |
+| Comparator noise, rms, estimate from .noise | at most 350 uV | 115 uV | ff_hot_low | 67% | extracted comparator |
+| Decision time at 1 mV overdrive | at most 20 ns | 1.83 ns | ss_hot | 91% | extracted comparator |
 | Code error of four DC inputs, tt | at most 2 LSB | 0 LSB | tt | 100% | extracted comparator, schematic DAC |
 | Code error of four DC inputs, every corner | at most 2 LSB | 1 LSB | ff_hot, ff_hot_low | 50% | same |
-| Code error on two mismatch samples (own row) | at most 2 LSB | 1 LSB | tt, both samples | 50% | same |
+| Code error on two mismatch samples (own row) | at most 2 LSB | 1 LSB | tt, sample 1 | 50% | same |
 | Cycles from reset release to cal_done | at most 40 | 29 | every corner | 28% | same |
 | Outputs before cal_done | none | none | every corner | | same |
 | Power from VDD and VREF at 100 kS/s, without the sequencer | at most 100 uW at tt | 80.2 uW | tt (96.2 uW at ff_hot) | 20% | same |
-| Model codes against transistor codes, four DC inputs | at most 1 LSB | 1 LSB | tt, ss_hot, ff_hot, ff_hot_low | 0% | model against the same transistor run |
-| DNL from a ramp histogram, 5 samples a corner | at most 0.8 LSB | 0.41 LSB | ff_hot | 49% | model |
-| SNDR at 47 kHz, 5 samples a corner | at least 57 dB | 57.54 dB | ff_hot_low | 0.54 dB | model |
-| SNDR at 47 kHz, stretch | at least 58 dB | 57.54 dB, missed | ff_hot_low | | model |
-| INL from a ramp histogram, stretch | at most 1 LSB | 1.05 LSB, missed | ff_hot_low | | model |
+| Model codes against transistor codes, four DC inputs | at most 1 LSB | 1 LSB | tt, ss_cold, ss_hot, ff_hot | 0% | model against the same transistor run |
+| DNL from a ramp histogram, 5 samples a corner | at most 0.8 LSB | 0.32 LSB | ff_hot_low | 61% | model |
+| SNDR at 47 kHz, 5 samples a corner | at least 57 dB | 59.87 dB | ff_hot_low | 2.87 dB | model |
+| SNDR at 47 kHz, stretch | at least 58 dB | 59.87 dB | ff_hot_low | 1.87 dB | model |
+| INL from a ramp histogram, stretch | at most 1 LSB | 0.41 LSB | tt | 59% | model |
 | Sequencer bench failures | none | none | | | RTL and model, Icarus |
 | Unknown outputs after reset | none | none | | | RTL, Icarus |
 | Routing violations | none | none | | | OpenROAD flow |
 | Setup and hold slack, slow corner, 5% derate | at least 0 ns | 17.46 ns and 0.475 ns | slow | | OpenROAD flow |
 | Setup and hold slack, fast corner, 5% derate | at least 0 ns | 18.93 ns and 0.199 ns | fast | | OpenROAD flow |
 | Sequencer power at 2 MHz (own row) | at most 10 uW | 8.28 uW | typical library | 17% | OpenROAD flow |
-| DAC settling, worse of the bit-2 and bit-4 steps (own row) | at most 200 ns | 189.2 ns | ss_hot | 5% | extracted comparator, schematic DAC |
-| DAC-path noise, rms, worst of three taps, estimate (own row) | at most 150 uV | 87.6 uV | ss_hot | 42% | same |
-| Change of the sampling time constant, 0.3 to 0.9 V (own row) | at most 3 ns | 2.56 ns | ss_cold | 15% | same |
-| Top-plate droop over 5.5 us at full scale (own row) | at most 0.3 mV | 3.51 mV, not met | ff_hot_low | | same |
+| DAC settling, worse of the bit-2 and bit-4 steps (own row) | at most 200 ns | 189.4 ns | ss_hot | 5% | extracted comparator, schematic DAC |
+| DAC-path noise, rms, worst of three taps, estimate (own row) | at most 150 uV | 84.4 uV | ss_hot | 44% | same |
+| Change of the sampling time constant, 0.3 to 0.9 V (own row) | at most 3 ns | 2.43 ns | ss_cold | 19% | same |
+| Top-plate droop over 5.5 us at full scale (own row) | at most 0.3 mV | 0.379 mV, not met | ff_hot_low | | same |
 
-Droop is not met. The gate current of the comparator's input pair drains the held top plate, about 375 pA at ff_hot_low. Eight attempts are recorded in the failure note 'Held top plate drained by the comparator's input pair', and the best reached 0.323 mV. The row stands in signoff/pending with that figure. The model shows what it costs: at ff_hot_low the same parameters without the leakage give about 2 dB more SNDR and 0.6 LSB less INL, which is why the SNDR row has little margin there and the two stretch rows are missed.
+Droop is not met. The comparator's input pair is short and clamped, so its gate current at ff_hot_low fell from about 375 pA to about 11 pA and droop from 3.51 mV to 0.379 mV. What is left comes mostly from the reset PMOS of the held plate, about 34 pA at 1.02 V. A longer reset PMOS met the droop row (0.214 mV) but missed the tracking row. Ten attempts are recorded in the failure note 'Held top plate drained by the comparator's input pair', and the row stands in signoff/pending. The shorter pair has a wider untrimmed spread (up to 7.5 mV), which the longer trim capacitors cover with a step of up to 2.06 mV at ff_hot.
 
 The converter's power in ngspice leaves out the sequencer, which runs in d_cosim as logic with no supply current. The flow gives the sequencer 8.28 uW at 2 MHz on the typical library, with the activity of 20 conversion frames. Their sum at tt is 88.5 uW against the specification's 100 uW. Of the transistor part, 66.7 uW is the two ladders from VREF (55.7 uA at 1.197 V) and 13.5 uW comes from VDD.
 
-The model's codes differ from the transistors' by 1 LSB at four corners, each time on one input, and by 0 at ss_cold. In the DC bench the model draws its noise, which the transistor transient does not have. At tt that alone moved the third input by one code: the model on the same run's tt parameter file with its noise set to zero gave 99, 901, 400 and 650, equal to the transistors (a rerun of the DC bench outside CI).
+The model's codes differ from the transistors' by 1 LSB at tt, ss_cold, ss_hot and ff_hot, each time on one input, and by 0 at ff_hot_low. The model runs with the trim code that the transistors chose, and it draws its noise in the DC bench, which the transistor transient does not have. At tt, ss_cold and ss_hot it reads the third input one code low.
 
 | Corner | DNL, worst of 5 | INL, worst of 5 | SNDR, worst of 5 | Model codes (transistors) |
 |---|---|---|---|---|
-| tt | 0.25 LSB | 0.43 LSB | 60.17 dB | 99, 901, 399, 650 (99, 901, 400, 650) |
-| ss_cold | 0.25 LSB | 0.39 LSB | 60.44 dB | 99, 901, 400, 650 (the same) |
-| ss_hot | 0.31 LSB | 0.42 LSB | 59.95 dB | 99, 901, 399, 650 (99, 901, 400, 650) |
-| ff_hot | 0.41 LSB | 0.92 LSB | 58.36 dB | 100, 901, 399, 650 (99, 901, 399, 650) |
-| ff_hot_low | 0.38 LSB | 1.05 LSB | 57.54 dB | 100, 901, 399, 650 (99, 901, 399, 650) |
+| tt | 0.25 LSB | 0.41 LSB | 60.30 dB | 99, 901, 399, 650 (99, 901, 400, 650) |
+| ss_cold | 0.25 LSB | 0.31 LSB | 60.48 dB | 99, 901, 399, 650 (99, 901, 400, 650) |
+| ss_hot | 0.28 LSB | 0.35 LSB | 60.02 dB | 99, 901, 399, 650 (99, 901, 400, 650) |
+| ff_hot | 0.25 LSB | 0.38 LSB | 59.91 dB | 99, 901, 399, 650 (98, 901, 399, 650) |
+| ff_hot_low | 0.32 LSB | 0.40 LSB | 59.87 dB | 99, 901, 399, 650 (the same) |
 
 The trim and the reference, from the same run:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_low |
 |---|---|---|---|---|---|
-| Trim step, 16 samples | 0.74 to 0.78 mV | 0.51 to 0.55 mV | 0.87 to 0.92 mV | 1.09 to 1.13 mV | 1.19 to 1.27 mV |
-| Trim range, 16 samples | 11.4 to 12.0 mV | 7.9 to 8.5 mV | 13.5 to 14.3 mV | 16.8 to 17.5 mV | 18.3 to 19.7 mV |
-| Residual, signed, 16 samples | -0.36 to 0.36 mV | -0.23 to 0.23 mV | -0.45 to 0.45 mV | -0.52 to 0.48 mV | -0.45 to 0.55 mV |
-| Preamp gain at top-plate common mode 0.70, 0.75, 0.80, 0.85 V | 7.2, 7.1, 7.0, 6.8 | 7.2, 7.1, 6.9, 6.8 | 5.1, 5.1, 5.0, 4.8 | 6.6, 6.4, 6.3, 6.2 | 5.4, 4.9, 3.5, 1.7 |
-| Bottom plates against the ideal tap, four codes | 0.025 mV | 0.002 mV | 0.127 mV | 0.434 mV | 0.186 mV |
+| Trim step, 16 samples | 1.20 to 1.25 mV | 0.83 to 0.88 mV | 1.45 to 1.52 mV | 2.03 to 2.06 mV | 1.82 to 2.06 mV |
+| Trim range, 16 samples | 18.5 to 19.4 mV | 12.8 to 13.7 mV | 22.2 to 23.5 mV | 25.2 to 31.7 mV | 24.5 to 31.7 mV |
+| Untrimmed offset, 16 samples | up to 6.16 mV | up to 6.02 mV | up to 7.17 mV | up to 6.83 mV | up to 7.50 mV |
+| Residual, signed, 16 samples | -0.55 to 0.55 mV | -0.42 to 0.36 mV | -0.52 to 0.64 mV | -0.86 to 0.83 mV | -0.77 to 0.30 mV |
+| Preamp gain at top-plate common mode 0.70, 0.75, 0.80, 0.85 V | 6.5, 6.4, 6.2, 6.1 | 6.6, 6.5, 6.4, 6.2 | 4.7, 4.6, 4.5, 4.4 | 5.5, 5.4, 5.3, 5.2 | 4.5, 4.4, 4.0, 3.0 |
+| Bottom plates against the ideal tap, four codes | 0.025 mV | 0.002 mV | 0.127 mV | 0.433 mV | 0.186 mV |
 | Reference input resistance | 21.5 kOhm | 23.4 kOhm | 23.8 kOhm | 19.7 kOhm | 19.7 kOhm |
 | Gain error from the bench's 50 ohm reference source | -0.23% | -0.21% | -0.21% | -0.25% | -0.25% |
 
-The top plates sit at 0.75 V through a conversion when the input common mode is 0.6 V. At ff_hot_low the preamp gain falls fast above 0.8 V, so the input common mode has about 50 mV of room there before the gain drops below 3.5.
+The top plates sit at 0.75 V through a conversion when the input common mode is 0.6 V. At ff_hot_low the preamp gain falls above 0.8 V, so the input common mode has about 50 mV of room there before the gain drops below 4.
 
 The converter's codes are read against the reference at the macro pin, since the converter is ratiometric. Inputs sit in the middle of codes 100, 900, 400 and 650 of the 1.2 V source, in that order, so the second frame samples the largest step.
 
@@ -154,10 +155,10 @@ The converter's codes are read against the reference at the macro pin, since the
 | tt | 99, 901, 400, 650 | 99, 901, 400, 650 | 15 |
 | ss_cold | 99, 901, 400, 650 | 99, 901, 400, 650 | 15 |
 | ss_hot | 99, 901, 400, 650 | 99, 901, 400, 650 | 15 |
-| ff_hot | 99, 901, 399, 650 | 99, 901, 400, 650 | 15 |
+| ff_hot | 98, 901, 399, 650 | 99, 901, 400, 650 | 15 |
 | ff_hot_low | 99, 901, 399, 650 | 99, 901, 400, 650 | 15 |
 | tt, mismatch sample 1 | 99, 901, 400, 651 | 99, 901, 400, 650 | 16 |
-| tt, mismatch sample 2 | 99, 900, 399, 650 | 99, 901, 400, 650 | 18 |
+| tt, mismatch sample 2 | 99, 901, 400, 650 | 99, 901, 400, 650 | 15 |
 
 The bench places its inputs from the 1.2 V source, so with the lower reference at the pin the ideal codes of the outer two inputs are 99 and 901. Rows not met and parts not built are listed in signoff/pending, which CI prints.
 
@@ -175,7 +176,7 @@ The bench places its inputs from the 1.2 V source, so with the lower reference a
 | `make linearity-long` | the linearity bench at tt with 256 conversions per code and a 16384-point sine, on two mismatch samples |
 | `make plots` | the datasheet's plots from a whole run in build/signoff/sar_adc |
 
-make installs requirements.txt into build/venv on first use. The sequencer runs inside ngspice through d_cosim. `make sequencer` builds it from source with `ngspice vlnggen` (Verilator) into build/rtl, and nothing built is committed. `make converter` runs the converter bench with its two mismatch samples, so it starts three ngspice runs. On a fresh clone of commit 9b10ff5 it installed the packages, built the sequencer and the layout, printed the codes 99, 901, 400 and 650 with code_error_lsb = 0 and exited 0 after 1656 s, at the lowest priority beside a CI run.
+make installs requirements.txt into build/venv on first use. The sequencer runs inside ngspice through d_cosim. `make sequencer` builds it from source with `ngspice vlnggen` (Verilator) into build/rtl, and nothing built is committed. `make converter` runs the converter bench with its two mismatch samples, so it starts three ngspice runs. On a fresh clone of commit ee18d79 it installed the packages, built the sequencer and the layout, printed the codes 99, 901, 400 and 650 with code_error_lsb = 0 and exited 0 after 948 s, at the lowest priority beside a CI run.
 
 ## Tools
 
@@ -183,15 +184,15 @@ The project needs ngspice 45 with the SG13G2 OSDI models, Verilator, Icarus Veri
 
 ## CPU time
 
-The converter bench prints its own CPU seconds, and the linearity bench the model's share. These are from the CI run of 62c0da2, with all benches sharing eight cores.
+The converter bench prints its own CPU seconds, and the linearity bench the model's share. These are from the CI run of ee18d79, with all benches sharing eight cores.
 
 | Corner | Converter CPU | Linearity, model part, worst of 5 |
 |---|---|---|
-| tt | 764 s | 46 s |
-| ss_cold | 747 s | 45 s |
-| ss_hot | 742 s | 41 s |
-| ff_hot | 718 s | 41 s |
-| ff_hot_low | 700 s | 36 s |
-| tt, mismatch samples 1 and 2 | 751 s, 744 s | |
+| tt | 791 s | 45 s |
+| ss_cold | 772 s | 47 s |
+| ss_hot | 733 s | 46 s |
+| ff_hot | 731 s | 45 s |
+| ff_hot_low | 710 s | 48 s |
+| tt, mismatch samples 1 and 2 | 785 s, 789 s | |
 
-The converter's budget is 15 CPU minutes a corner, of which the model's characterisation and agreement take about two. Each linearity run spends about two minutes of ngspice on the block characterisation before the model runs. The whole of `.ci/run` took 5994 s of wall time, against an aim of 30 minutes. The spec rows of signoff/sar_adc.toml took 2895 s of it and its planted faults 2798 s, most of that the ladder fault's rerun of the 25 linearity runs, which we saw run two at a time. A second CI run and a fresh-clone `make converter` shared the machine over the last 40 minutes. That second run, on a clean clone of 9c2afab, which holds the same circuits, model and benches with the documents of this page, passed with the same verdicts (comparator SIGNOFF PASS, sar_adc SIGNOFF OPEN on the droop row alone, three faults caught) in 5726 s. The largest shares of the spec rows are the converter's seven runs, the 80 offset samples, the settling bench's 7 minutes a corner and the 25 linearity runs.
+The converter's budget is 15 CPU minutes a corner, of which the model's characterisation and agreement take about two. Each linearity run spends about two minutes of ngspice on the block characterisation before the model runs. The whole of `.ci/run` took 5416 s of wall time, against an aim of 30 minutes. The spec rows of signoff/sar_adc.toml took 3224 s of it and its planted faults 2009 s, most of that the ladder fault's rerun of the 25 linearity runs. A fresh-clone `make converter` shared the machine for its first 16 minutes. The largest shares of the spec rows are the converter's seven runs, the 80 offset samples, the settling bench's 7 minutes a corner and the 25 linearity runs.

@@ -26,6 +26,8 @@ dacnoise is the DAC path's shortest bench. We ran settling as well, since it hol
 
 These runs came before the settling bench got its bit-4 step and the dacnoise bench its indexes 0 and 128, so they hold the bit-2 step and index 64 alone. No bench stopped working. Droop misses at the three fast crossings, as it does at the fast corners. The cause is the same leak through the comparator's input pair, and the droop row stands in signoff/pending with it.
 
+We ran droop again at every crossing once the comparator's input pair was made short and clamped (circuits of commit ee18d79, `signoff sim design/crossings/crossings.toml droop --corner CROSSING`). It gave 0.005 mV at ss_cold_high, 0.050 mV at ff_cold_low, 0.037 mV at ff_cold_high, 0.355 mV at ff_hot_low_wcs and 0.006 mV at ss_cold_bcs. Only ff_hot_low_wcs misses, for the same reason as ff_hot_low, the reset PMOS of the held plate.
+
 ## Comparator
 
 decision is the comparator's shortest bench. We ran it on the comparator as it stands, with trim capacitors 0.8 um long, and the offset bench beside it before the trim range was widened, with capacitors 0.4 um long. The crossing configuration has no row with mismatch samples, so these are nominal runs.
@@ -37,5 +39,7 @@ decision is the comparator's shortest bench. We ran it on the comparator as it s
 | ff_cold_high | 0.654 | 0.109 | 0.37 mV | 5.75 mV | 16 |
 | ff_hot_low_wcs | 1.124 | 0.234 | 0.65 mV | 10.0 mV | 16 |
 | ss_cold_bcs | 1.438 | 0.016 | 0.28 mV | 4.33 mV | 16 |
+
+On the circuits of commit ee18d79, with the short clamped input pair and trim capacitors 1.4 um long, decision gave 0.974 ns at ss_cold_high, 1.167 ns at ff_cold_low and 1.296 ns at ff_hot_low_wcs (`signoff sim design/crossings/crossings.toml decision --corner CROSSING`). We did not run it at the other two crossings or the offset bench again there.
 
 Nothing stopped working or missed its row. Our first decision run at ss_cold_high was started at the lowest priority beside a CI run and hit signoff's 30-minute time-out before ngspice got the processor. Run again alone, it gave the 0.860 ns above. The offset crossings were not run again with the wider trim.

@@ -58,30 +58,30 @@ Code N covers v(vinp) - v(vinn) from -VREF/2 + N × VREF/1024 to one LSB above, 
 
 ## Results
 
-Figures are from the CI run on a clean clone of commit 62c0da2 (`.ci/run`). Transistor rows run at the five corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 105 C), ff_hot (1.32 V, 105 C) and ff_hot_low (1.08 V, 105 C), with the passives at their matching extremes.
+Figures are from the CI run on a clean clone of commit ee18d79 (`.ci/run`). Transistor rows run at the five corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 105 C), ff_hot (1.32 V, 105 C) and ff_hot_low (1.08 V, 105 C), with the passives at their matching extremes.
 
 | Figure | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Residual offset after calibration, 16 samples a corner | at most 2 mV | 0.55 mV | ff_hot_low | transistors, comparator alone |
-| Untrimmed offset | reported | 3.81 mV | ff_hot_low | transistors, comparator alone |
-| Comparator noise, rms, estimate from .noise | at most 350 uV | 114 uV | ff_hot_low | transistors, comparator alone |
-| Decision time at 1 mV overdrive | at most 20 ns | 1.60 ns | ss_hot | transistors, comparator alone |
+| Residual offset after calibration, 16 samples a corner | at most 2 mV | 0.86 mV | ff_hot | transistors, comparator alone |
+| Untrimmed offset | reported | 7.50 mV | ff_hot_low | transistors, comparator alone |
+| Comparator noise, rms, estimate from .noise | at most 350 uV | 115 uV | ff_hot_low | transistors, comparator alone |
+| Decision time at 1 mV overdrive | at most 20 ns | 1.83 ns | ss_hot | transistors, comparator alone |
 | Code error of four DC inputs after calibration | at most 2 LSB | 1 LSB | ff_hot, ff_hot_low | transistors |
 | Cycles from reset release to cal_done | at most 40 | 29 | every corner | transistors |
 | Outputs before cal_done | none | none | every corner | transistors |
 | Power from VDD and VREF at 100 kS/s | at most 100 uW | 80.2 uW | tt | transistors, sequencer not included |
-| Model codes against transistor codes | at most 1 LSB | 1 LSB | four corners | model and transistors |
-| DNL, ramp histogram, 5 samples a corner | at most 0.8 LSB | 0.41 LSB | ff_hot | model |
-| INL, ramp histogram, 5 samples a corner | stretch, at most 1 LSB | 1.05 LSB | ff_hot_low | model |
-| SNDR at 47 kHz, 0.5 dB below full scale, 5 samples a corner | at least 57 dB (stretch 58 dB) | 57.54 dB | ff_hot_low | model |
-| DAC settling to a quarter LSB | at most 200 ns | 189.2 ns | ss_hot | transistors |
-| DAC-path noise, rms, estimate | at most 150 uV | 87.6 uV | ss_hot | transistors |
-| Change of the sampling time constant over 0.3 to 0.9 V | at most 3 ns | 2.56 ns | ss_cold | transistors |
-| Top-plate droop over 5.5 us at full scale | at most 0.3 mV | 3.51 mV, not met | ff_hot_low | transistors |
+| Model codes against transistor codes | at most 1 LSB | 1 LSB | tt, ss_cold, ss_hot, ff_hot | model and transistors |
+| DNL, ramp histogram, 5 samples a corner | at most 0.8 LSB | 0.32 LSB | ff_hot_low | model |
+| INL, ramp histogram, 5 samples a corner | stretch, at most 1 LSB | 0.41 LSB | tt | model |
+| SNDR at 47 kHz, 0.5 dB below full scale, 5 samples a corner | at least 57 dB (stretch 58 dB) | 59.87 dB | ff_hot_low | model |
+| DAC settling to a quarter LSB | at most 200 ns | 189.4 ns | ss_hot | transistors |
+| DAC-path noise, rms, estimate | at most 150 uV | 84.4 uV | ss_hot | transistors |
+| Change of the sampling time constant over 0.3 to 0.9 V | at most 3 ns | 2.43 ns | ss_cold | transistors |
+| Top-plate droop over 5.5 us at full scale | at most 0.3 mV | 0.379 mV, not met | ff_hot_low | transistors |
 | Sequencer setup and hold slack, 5% derate | at least 0 ns | 0.199 ns (hold, fast) | slow and fast | flow |
 | Sequencer power at 2 MHz | at most 10 uW | 8.28 uW | typical library | flow |
 
-Best model figures are at the cold and typical corners (60.4 dB and 60.2 dB of SNDR). The fast hot corners lose about 2 dB to the leakage of the held top plates, which the model takes from a dc sweep of the plate difference.
+Best model figures are at the cold and typical corners (60.5 dB and 60.3 dB of SNDR). The fast hot corners lose about 0.5 dB, part of it to the leakage of the held top plates, which the model takes from a dc sweep of the plate difference.
 
 ![DNL and INL at tt](dnl_inl.png)
 
@@ -104,7 +104,7 @@ The transistor figure is the mean over whole frames of the converter bench at tt
 
 ## Layout
 
-The comparator with its trim bank is drawn (layout/comparator.py), 113.24 um by 100.08 um, and is clean in the kit's DRC and matches its schematic in LVS. The ladders, multiplexers, arrays and switch drivers are not drawn yet.
+The comparator with its trim bank is drawn (layout/comparator.py), 155.01 um by 107.41 um, and is clean in the kit's DRC and matches its schematic in LVS. The ladders, multiplexers, arrays and switch drivers are not drawn yet.
 
 ![Comparator layout](comparator_layout.png)
 
@@ -113,10 +113,10 @@ The comparator with its trim bank is drawn (layout/comparator.py), 113.24 um by 
 The macro has no feedback amplifier and no self-biased block, so it has no stability or start-up run.
 
 - The comparator's bias is a resistor from VDD into a diode-connected replica of the latch pair. Its current is set by the resistor with no loop, and it has one operating point.
-- The preamp is an open-loop differential pair with resistor loads and a mirrored tail.
+- The preamp is an open-loop differential pair with resistor loads and a mirrored tail. Its output clamps, a cross-coupled follower pair from VDD and a diode pair between the outputs, are off at balance and conduct only once the outputs part by about a threshold.
 - The StrongARM latch and the SR latch regenerate by design. The StrongARM resets on every low strobe, and the sequencer reads the SR latch only after a strobe.
 - The ladders are passive and the switch drivers are inverters.
 
 ## Open items
 
-The top-plate droop row is not met (3.51 mV against 0.3 mV at ff_hot_low). The gate current of the comparator's input pair drains the held plate, and it costs about 2 dB of SNDR at the fast hot corners in the model. It stands in signoff/pending with eight recorded attempts (failure note 'Held top plate drained by the comparator's input pair'). The stretch rows for SNDR (58 dB) and INL (1 LSB) are missed at ff_hot_low for the same reason.
+The top-plate droop row is not met (0.379 mV against 0.3 mV at ff_hot_low). The comparator's input pair now takes about 11 pA from the held plate, and most of the rest is the reset PMOS of the plate, about 34 pA at 1.02 V. A longer reset PMOS meets the row but slows the top plate in track so far that the tracking row is missed. The row stands in signoff/pending with ten recorded attempts (failure note 'Held top plate drained by the comparator's input pair').

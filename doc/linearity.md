@@ -61,17 +61,17 @@ It prints dnl_lsb and inl_lsb (worst magnitude), sndr_db, missing_codes and trim
 
 ## Results
 
-The linearity bench runs at every corner on five mismatch samples, each on its own block characterisation. Worst of the five samples, from the CI run on a clean clone of commit 62c0da2 (model, on parameters from the schematic DAC and the extracted comparator):
+The linearity bench runs at every corner on five mismatch samples, each on its own block characterisation. Worst of the five samples, from the CI run on a clean clone of commit ee18d79 (model, on parameters from the schematic DAC and the extracted comparator):
 
 | Corner | dnl_lsb | inl_lsb | sndr_db | Missing codes |
 |---|---|---|---|---|
-| tt | 0.25 | 0.43 | 60.17 | 0 |
-| ss_cold | 0.25 | 0.39 | 60.44 | 0 |
-| ss_hot | 0.31 | 0.42 | 59.95 | 0 |
-| ff_hot | 0.41 | 0.92 | 58.36 | 0 |
-| ff_hot_low | 0.38 | 1.05 | 57.54 | 0 |
+| tt | 0.25 | 0.41 | 60.30 | 0 |
+| ss_cold | 0.25 | 0.31 | 60.48 | 0 |
+| ss_hot | 0.28 | 0.35 | 60.02 | 0 |
+| ff_hot | 0.25 | 0.38 | 59.91 | 0 |
+| ff_hot_low | 0.32 | 0.40 | 59.87 | 0 |
 
-The fast hot corners lose about 2 dB of SNDR and gain about 0.6 LSB of INL to the leakage of the held top plates (failure note 'Held top plate drained by the comparator's input pair'). The stretch rows (58 dB and 1 LSB) are missed at ff_hot_low.
+The stretch rows (58 dB and 1 LSB) are met at every corner. In the CI run of 62c0da2, before the comparator's input pair was shortened and clamped, the fast hot corners lost about 2 dB of SNDR and gained about 0.6 LSB of INL to the leakage of the held top plates (57.54 dB and 1.05 LSB at ff_hot_low, failure note 'Held top plate drained by the comparator's input pair'). The fast hot corners now lose about 0.5 dB against tt.
 
 On the typed parameter files:
 

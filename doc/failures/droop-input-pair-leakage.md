@@ -87,7 +87,7 @@ Attempt 9 meets the row at every corner (0.014 mV at tt, 0.042 mV at ss_hot). It
 The pair of 6 um2 has about 2.2 mV of sigma in the preamp alone at ss_cold, against 0.94 mV for the old 32 um2 (40 samples of a preamp deck with the kit's mismatch models, build/scratch, not committed). The trim capacitors grew from 0.8 um to 1.4 um to cover it.
 
 ## Status
-Attempt 10 is the design. The row stays open at 0.379 mV at ff_hot_low, and the rest of it is the reset PMOS (about 34 pA of the plate's 40 to 45 pA). The comparator's own share fell from 375 pA to about 11 pA. Three ways remain, and each changes the DAC.
+Attempt 10 is the design. In the CI run of ee18d79 the droop bench gave 0.014 mV at tt, 0.004 mV at ss_cold, 0.042 mV at ss_hot, 0.177 mV at ff_hot and 0.379 mV at ff_hot_low. The row stays open at 0.379 mV at ff_hot_low, and the rest of it is the reset PMOS (about 34 pA of the plate's 40 to 45 pA). The comparator's own share fell from 375 pA to about 11 pA. Three ways remain, and each changes the DAC.
 
 - A reset switch whose off state holds more reverse drive than vdd gives, for example a bootstrapped gate.
 - A top-plate level below 0.75 V, which costs the comparator headroom at ss_cold.
@@ -102,3 +102,5 @@ The real-number model integrates the top-plate leakage that the characterisation
 | no leakage | 0.25 | 0.38 | 59.84 |
 
 The leakage costs 2.1 dB of SNDR and 0.6 LSB of INL at ff_hot_low, so the droop row is not only a bench figure. The SNDR row (at least 57 dB) is still met there. The stretch SNDR row (58 dB) is missed, and the stretch INL row (1 LSB) is at its edge.
+
+With attempt 10 the linearity bench of the CI run of ee18d79 gave 59.87 dB of SNDR and 0.40 LSB of INL at ff_hot_low, worst of five samples, against 57.54 dB and 1.05 LSB in the CI run of 62c0da2. Both stretch rows are met there now.
