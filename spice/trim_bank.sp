@@ -6,9 +6,9 @@
 
 * SIZES
 * unit: sg13_lv_nmos gate 0.3 um wide and 1.4 um long, one finger. The extracted
-*   latch nodes carry about 40 fF of wiring. The short input pair leaves up to 5.4 mV
-*   untrimmed at ss_cold, and 1.4 um gives 12.7 mV of range there. The step then reaches
-*   2.1 mV at ff_hot_low, so the residual stays within about 1 mV.
+*   latch nodes carry about 40 fF of wiring. The short input pair leaves up to 6.0 mV
+*   untrimmed at ss_cold, and 1.4 um gives 12.8 mV of range there. The step then reaches
+*   2.1 mV at the fast hot corners, so the residual stays within about 1 mV.
 * bit k: 2^k fingers of the unit, its plate driven by an inverter of 2^k fingers of
 *   sg13_lv_nmos and sg13_lv_pmos 0.3 um by 0.13 um
 * half step: one unit with a one-finger inverter on trim_half

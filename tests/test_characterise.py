@@ -90,9 +90,7 @@ def test_model_trip_meets_the_measured_codes():
         return (parameters[("trip_base", 0)] + half * parameters[("trip_half", 0)]
                 + sum(parameters[("trip_bit", bit)] for bit in range(5) if code >> bit & 1))
 
-    measured = {"mid": (16, 0), "mid_bit3": (24, 0), "mid_bit2": (20, 0), "mid_bit1": (18, 0),
-                "mid_bit0": (17, 0), "mid_half": (16, 1), "below": (15, 0)}
-    for name, (code, half) in measured.items():
+    for name, (code, half) in characterise.TRIM_SETTINGS.items():
         assert trip(code, half) == pytest.approx(TRIPS[name]), name
 
 
