@@ -84,7 +84,7 @@ We then moved from clamps on the input pair's own inputs to clamps between the p
 
 Attempt 9 meets the row at every corner (0.014 mV at tt, 0.042 mV at ss_hot). It misses the tracking row, though. The reset PMOS 4 um long slows the top plate in track from 58 ns to 202 ns at ss_cold, and the change of the time constant grows from 2.57 ns to 4.74 ns against at most 3 ns (`signoff sim signoff/sar_adc.toml tracking --corner ss_cold`). The bench steps the two sides in opposite directions, and the rising side settles about 4% slower through the weakly conducting PMOS. The same split shows with the comparator replaced by 30 fF and flips with the sign of the step, so it belongs to the reset switch. A slower reset also lets the tracking lag at 47 kHz reach about 18 mV at the plate, where that nonlinearity would cost linearity, so we kept the 1 um PMOS.
 
-The pair of 6 um2 has about 2.2 mV of sigma in the preamp alone at ss_cold, against 0.94 mV for the old 32 um2 (40 samples of a preamp deck with the kit's mismatch models, build/scratch, not committed). The trim capacitors grew from 0.8 um to 1.4 um to cover it.
+The pair of 6 um2 has about 2.2 mV of sigma in the preamp alone at ss_cold, against 0.94 mV for the old 32 um2 (40 samples of a preamp deck with the kit's mismatch models, build/scratch, not committed). The trim capacitors grew from 0.8 um to 1.4 um to cover it. The longer capacitors widened the cell to 155 um, and layout/rules.py then found N+ 22.57 um from a substrate tie in the trim capacitor row (LU.b, at most 20 um, `signoff run signoff/comparator.toml`). A tie pair beside the largest capacitors brought it to 16.66 um.
 
 ## Status
 Attempt 10 is the design. In the CI run of ee18d79 the droop bench gave 0.014 mV at tt, 0.004 mV at ss_cold, 0.042 mV at ss_hot, 0.177 mV at ff_hot and 0.379 mV at ff_hot_low. The row stays open at 0.379 mV at ff_hot_low, and the rest of it is the reset PMOS (about 34 pA of the plate's 40 to 45 pA). The comparator's own share fell from 375 pA to about 11 pA. Three ways remain, and each changes the DAC.
