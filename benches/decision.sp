@@ -16,7 +16,8 @@ xcinn inn vss cap_cmim w=20u l=20u
 
 * STROBE
 * rises at 20 ns through the same driver as in the converter and stays high
-* for 200 ns, so a slow latch is still measured
+* for 200 ns. Each transient stops at 50 ns, so a latch still undecided 30 ns
+* after the strobe gives no time and fails the run.
 vstrobe strobesrc 0 pulse(0 {vdd} 20n 1n 1n 200n 400n)
 rstrobe strobesrc strobein 100
 xstrobe strobein strobe strobeb vdd vss switch_driver
@@ -52,7 +53,7 @@ repeat 14
   set middle = $&middle
   alterparam vdiff = $middle
   reset
-  tran 0.1n 230n
+  tran 0.5n 50n
   let last = length(time) - 1
   if v(comp)[last] > v(vdd)[last]/2
     set high = $middle
@@ -75,7 +76,7 @@ foreach sign 1 -1
   let drive = trip + $sign*1e-3
   alterparam vdiff = $&drive
   reset
-  tran 0.02n 230n
+  tran 0.02n 50n
   let either = abs(v(xdut.setp) - v(xdut.setn))
   let half = 0.5*v(vdd)
   let start = 0
@@ -124,5 +125,8 @@ if $decided = 1
 else
   echo "no decision time, see above"
 end
+
+* CPU OF THIS RUN
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

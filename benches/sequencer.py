@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -110,6 +111,9 @@ def main():
     except (OutputError, OSError, subprocess.SubprocessError) as error:
         print(f"reset test failed: {error}", file=sys.stderr)
         status = 1
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
     return status
 
 

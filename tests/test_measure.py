@@ -327,3 +327,41 @@ def test_linearity_figures_pick_the_worst_code_in_both_orders():
     assert first["missing_codes"] == 0
     assert second["missing_codes"] == 1
     assert first["sndr_db"] == pytest.approx(61.8, abs=0.3)
+
+
+# CPU BY BENCH
+def spec_folder(root, runs):
+    for (bench, point, name), text in runs.items():
+        folder = root / bench / point
+        folder.mkdir(parents=True)
+        (folder / name).write_text(text)
+    return root
+
+
+def test_run_cpu_sums_each_bench(tmp_path):
+    from measure import run_cpu
+    spec = spec_folder(tmp_path, {("offset", "tt_sample_1", "run.log"): "trim_code = 15\ncpu_seconds = 30.5\n",
+                                  ("offset", "tt_sample_2", "run.log"): "cpu_seconds = 12.0\ncpu_seconds = 40.5\n",
+                                  ("converter", "tt", "command.log"): "cpu_seconds = 200\n"})
+    benches = run_cpu.bench_runs(spec)
+    assert benches == {"converter": [200.0], "offset": [30.5, 40.5]}
+    text = run_cpu.table(benches)
+    assert "| offset | 2 | 40 | 71 |" in text
+    assert "| all | 3 | | 271 |" in text
+
+
+def test_run_cpu_lists_runs_without_figure(tmp_path):
+    from measure import run_cpu
+    spec = spec_folder(tmp_path, {("droop", "tt", "run.log"): "top_mv = 0.1\n",
+                                  ("droop", "ss_cold", "run.log"): "cpu_seconds = 9\n"})
+    assert "| droop | 2 | 9 | 9, 1 of 2 printed none |" in run_cpu.table(run_cpu.bench_runs(spec))
+
+
+def test_run_cpu_garbled_and_empty_fail(tmp_path):
+    from measure import run_cpu
+    spec = spec_folder(tmp_path / "spec", {("noise", "tt", "run.log"): "cpu_seconds = 1.2.3\n"})
+    with pytest.raises(run_cpu.CpuError):
+        run_cpu.bench_runs(spec)
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(run_cpu.CpuError):
+        run_cpu.bench_runs(tmp_path / "empty")
