@@ -12,9 +12,9 @@ rreference vref_source vref_in 50
 * INPUTS
 * 300 mV apart, so code 768 brings the top plates level. The second frame takes
 * 525 mV the other way, where code 64 brings them level.
-vinput_pos vinp_source 0 pwl(0 0.75 12.5u 0.75 12.51u 0.3375)
+vinput_pos vinp_source 0 pwl(0 0.75 6.5u 0.75 6.51u 0.3375)
 rinput_pos vinp_source vinp 1k
-vinput_neg vinn_source 0 pwl(0 0.45 12.5u 0.45 12.51u 0.8625)
+vinput_neg vinn_source 0 pwl(0 0.45 6.5u 0.45 6.51u 0.8625)
 rinput_neg vinn_source vinn 1k
 
 * LADDERS
@@ -89,35 +89,36 @@ ctop_neg top_neg vss 15f ; wire load estimate
 * CONTROL SEQUENCE
 * reset opens at 1.5 us, sample at 1.75 us, groups close at 2 us on code 512 (tap index 64).
 * The bit-2 trial comes at 2.5 us (index 96). Index 0 at 3.5 us and index 128 at 4.5 us
-* give the DC error at the ends of the ladder. Index 128 is held 8 us, so that leakage
-* at the bus shows against its tap.
-* A second frame tracks from 12.5 us, as after the last decision, with the groups off
+* give the DC error at the ends of the ladder. Index 128 is held 2 us, so that leakage
+* at the bus shows against its tap. The bus reaches its leakage level within about
+* 100 ns, and the 8 us hold that this bench once had gave the same DC error.
+* A second frame tracks from 6.5 us, as after the last decision, with the groups off
 * and the multiplexers on code 512. Its trials go down as the sequencer takes them for
-* code 64, index 64 at 14.25 us, 32 at 14.75 us, 16 at 15.25 us and the bit-4 trial at
-* 15.75 us (index 8). That trial leaves tap position 0 for 4, so the position-4 nodes of
+* code 64, index 64 at 8.25 us, 32 at 8.75 us, 16 at 9.25 us and the bit-4 trial at
+* 9.75 us (index 8). That trial leaves tap position 0 for 4, so the position-4 nodes of
 * groups 1 and 2 join the bus with stale charge, left at index 72 from tracking and at
 * index 104 from the first frame.
-vlogic_reset logic_reset_source 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0 12.5u 0 12.501u {vdd} 13.75u {vdd} 13.751u 0)
+vlogic_reset logic_reset_source 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0 6.5u 0 6.501u {vdd} 7.75u {vdd} 7.751u 0)
 rlogic_reset logic_reset_source logic_reset 100
-vlogic_sample logic_sample_source 0 pwl(0 {vdd} 1.75u {vdd} 1.751u 0 12.75u 0 12.751u {vdd} 14u {vdd} 14.001u 0)
+vlogic_sample logic_sample_source 0 pwl(0 {vdd} 1.75u {vdd} 1.751u 0 6.75u 0 6.751u {vdd} 8u {vdd} 8.001u 0)
 rlogic_sample logic_sample_source logic_sample 100
-vlogic_group logic_group_source 0 pwl(0 0 2u 0 2.001u {vdd} 12.5u {vdd} 12.501u 0 14.25u 0 14.251u {vdd})
+vlogic_group logic_group_source 0 pwl(0 0 2u 0 2.001u {vdd} 6.5u {vdd} 6.501u 0 8.25u 0 8.251u {vdd})
 rlogic_group logic_group_source logic_group 100
-vlogic_seg4 logic_seg4_source 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0 12.5u 0 12.501u {vdd} 14.75u {vdd} 14.751u 0)
+vlogic_seg4 logic_seg4_source 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0 6.5u 0 6.501u {vdd} 8.75u {vdd} 8.751u 0)
 rlogic_seg4 logic_seg4_source logic_seg4 100
 vlogic_seg6 logic_seg6_source 0 pwl(0 0 2.5u 0 2.501u {vdd} 3.5u {vdd} 3.501u 0)
 rlogic_seg6 logic_seg6_source logic_seg6 100
-vlogic_seg0 logic_seg0_source 0 pwl(0 0 3.5u 0 3.501u {vdd} 4.5u {vdd} 4.501u 0 15.75u 0 15.751u {vdd})
+vlogic_seg0 logic_seg0_source 0 pwl(0 0 3.5u 0 3.501u {vdd} 4.5u {vdd} 4.501u 0 9.75u 0 9.751u {vdd})
 rlogic_seg0 logic_seg0_source logic_seg0 100
-vlogic_seg8 logic_seg8_source 0 pwl(0 0 4.5u 0 4.501u {vdd} 12.5u {vdd} 12.501u 0)
+vlogic_seg8 logic_seg8_source 0 pwl(0 0 4.5u 0 4.501u {vdd} 6.5u {vdd} 6.501u 0)
 rlogic_seg8 logic_seg8_source logic_seg8 100
-vlogic_seg2 logic_seg2_source 0 pwl(0 0 14.75u 0 14.751u {vdd} 15.25u {vdd} 15.251u 0)
+vlogic_seg2 logic_seg2_source 0 pwl(0 0 8.75u 0 8.751u {vdd} 9.25u {vdd} 9.251u 0)
 rlogic_seg2 logic_seg2_source logic_seg2 100
-vlogic_seg1 logic_seg1_source 0 pwl(0 0 15.25u 0 15.251u {vdd} 15.75u {vdd} 15.751u 0)
+vlogic_seg1 logic_seg1_source 0 pwl(0 0 9.25u 0 9.251u {vdd} 9.75u {vdd} 9.751u 0)
 rlogic_seg1 logic_seg1_source logic_seg1 100
-vlogic_tap0 logic_tap0_source 0 pwl(0 {vdd} 15.75u {vdd} 15.751u 0)
+vlogic_tap0 logic_tap0_source 0 pwl(0 {vdd} 9.75u {vdd} 9.751u 0)
 rlogic_tap0 logic_tap0_source logic_tap0 100
-vlogic_tap4 logic_tap4_source 0 pwl(0 0 15.75u 0 15.751u {vdd})
+vlogic_tap4 logic_tap4_source 0 pwl(0 0 9.75u 0 9.751u {vdd})
 rlogic_tap4 logic_tap4_source logic_tap4 100
 
 * SWITCH DRIVERS
@@ -187,7 +188,9 @@ save v(vref_in) v(top_pos) v(top_neg) v(xcomparator.prep) v(xcomparator.pren)
 + v(pos64) v(pos128) v(pos160) v(pos192) v(neg64) v(neg96) v(neg128) v(neg192) v(pos72) v(neg184)
 + v(xmux_pos.even_group1_position4) v(xmux_pos.even_group2_position4)
 + v(xmux_neg.even_group1_position4) v(xmux_neg.even_group2_position4)
-tran 1n 16.75u
+* A 2 ns step limit reads the quarter-LSB crossings within 0.5 ns of a 1 ns limit.
+* At 5 ns they came 3 ns early, and at 10 ns 15 ns early.
+tran 1n 10.75u 0 2n
 
 * FINAL VALUES AND ATTENUATION
 let difference = v(xcomparator.prep) - v(xcomparator.pren)
@@ -204,7 +207,7 @@ let error = abs(difference - out_final)
 * DC ERROR OF THE BOTTOM PLATES
 * Each plate at the end of each code's window, against node k of an ideal ladder
 * from the ladder's own pin and against the ladder node it is switched to.
-compose window_end values 2.5e-6 3.5e-6 4.5e-6 12.5e-6
+compose window_end values 2.5e-6 3.5e-6 4.5e-6 6.5e-6
 compose node_pos values 128 160 64 192
 compose node_neg values 128 96 192 64
 let dc_error = 0
@@ -245,18 +248,18 @@ let dc_error_mv = 1e3 * dc_error
 let path_error_mv = 1e3 * path_error
 
 * BIT-4 STEP OF THE SECOND FRAME
-meas tran out_final_second avg difference from=16.65u to=16.75u
-meas tran top_before_second avg v(top_pos) from=15.7u to=15.75u
-meas tran top_after_second avg v(top_pos) from=16.65u to=16.75u
-meas tran bottom_before_second avg v(xdac_pos.bottom0) from=15.7u to=15.75u
-meas tran bottom_after_second avg v(xdac_pos.bottom0) from=16.65u to=16.75u
-meas tran top_neg_after_second avg v(top_neg) from=16.65u to=16.75u
-meas tran stale_pos_group1 avg v(xmux_pos.even_group1_position4) from=15.7u to=15.75u
-meas tran stale_pos_group2 avg v(xmux_pos.even_group2_position4) from=15.7u to=15.75u
-meas tran stale_neg_group1 avg v(xmux_neg.even_group1_position4) from=15.7u to=15.75u
-meas tran stale_neg_group2 avg v(xmux_neg.even_group2_position4) from=15.7u to=15.75u
-meas tran target_pos avg v(pos72) from=16.65u to=16.75u
-meas tran target_neg avg v(neg184) from=16.65u to=16.75u
+meas tran out_final_second avg difference from=10.65u to=10.75u
+meas tran top_before_second avg v(top_pos) from=9.7u to=9.75u
+meas tran top_after_second avg v(top_pos) from=10.65u to=10.75u
+meas tran bottom_before_second avg v(xdac_pos.bottom0) from=9.7u to=9.75u
+meas tran bottom_after_second avg v(xdac_pos.bottom0) from=10.65u to=10.75u
+meas tran top_neg_after_second avg v(top_neg) from=10.65u to=10.75u
+meas tran stale_pos_group1 avg v(xmux_pos.even_group1_position4) from=9.7u to=9.75u
+meas tran stale_pos_group2 avg v(xmux_pos.even_group2_position4) from=9.7u to=9.75u
+meas tran stale_neg_group1 avg v(xmux_neg.even_group1_position4) from=9.7u to=9.75u
+meas tran stale_neg_group2 avg v(xmux_neg.even_group2_position4) from=9.7u to=9.75u
+meas tran target_pos avg v(pos72) from=10.65u to=10.75u
+meas tran target_neg avg v(neg184) from=10.65u to=10.75u
 let attenuation_second = (top_after_second - top_before_second) / (bottom_after_second - bottom_before_second)
 let common_mode_second = (top_after_second + top_neg_after_second) / 2
 let error_second = abs(difference - out_final_second)
@@ -283,8 +286,8 @@ let limit = $gain_value * attenuation * 0.29297e-3
 meas tran settled when error = limit cross=last from=2.5u to=3.5u
 let bit2_ns = (settled - 2.501e-6) * 1e9
 let limit_second = $gain_second * attenuation_second * 0.29297e-3
-meas tran settled_second when error_second = limit_second cross=last from=15.75u to=16.75u
-let bit4_ns = (settled_second - 15.751e-6) * 1e9
+meas tran settled_second when error_second = limit_second cross=last from=9.75u to=10.75u
+let bit4_ns = (settled_second - 9.751e-6) * 1e9
 let time_ns = max(bit2_ns, bit4_ns)
 echo "bit 2: attenuation a: $&attenuation, preamp gain: $gain_value, common mode: $&common_mode V"
 echo "bit 4: attenuation a: $&attenuation_second, preamp gain: $gain_second, common mode: $&common_mode_second V"
@@ -294,5 +297,8 @@ echo "bit2_ns = $&bit2_ns"
 echo "bit4_ns = $&bit4_ns"
 echo "time_ns = $&time_ns"
 echo "dc_error_mv = $&dc_error_mv"
+
+* CPU OF THIS RUN
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end
