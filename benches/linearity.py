@@ -44,12 +44,15 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
     # PARAMETERS
+    characterise_seconds = None
     if arguments.parameters:
         parameters = arguments.parameters
         print(f"parameters from {parameters}, not characterised")
     else:
+        start = run.cpu_seconds()
         try:
             parameters = characterised_parameters(folder)
+            characterise_seconds = run.cpu_seconds() - start
         except Exception:
             traceback.print_exc()
             print("linearity bench failed: no parameters from characterisation", file=sys.stderr)
@@ -68,6 +71,8 @@ def main():
     values.update({"trim_code": result["trim"], "metastable_decisions": result["metastable"],
                    "decode_faults": result["decode_faults"], "ramp_conversions": len(result["ramp"]),
                    "sine_frequency_hz": result["frequency"], "model_cpu_seconds": round(result["cpu_seconds"], 1)})
+    if characterise_seconds is not None:
+        values["characterise_cpu_seconds"] = round(characterise_seconds, 1)
     for name, value in values.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -61,8 +61,9 @@ def test_truncated_dac_log_fails():
 def trip_log(values, delays=(1.2e-9, 1.05e-9)):
     lines = []
     for name, value in values.items():
-        low, high, steps = {"mid": (-0.064, 0.064, 11)}.get(name, (value - 0.001, value + 0.001, 7))
-        lines.append(f"trip_point {name} {value:g} {low:g} {high:g}")
+        low, high = {"mid": (-0.064, 0.064)}.get(name, (value - 0.001, value + 0.001))
+        steps = characterise.TRIP_WINDOWS[name][2]
+        lines.append(f"trip_point {name} {value:g} {low:g} {high:g} {(high - low) / 2**steps:g} {steps}")
     lines.append(f"decision_delay 1e-3 {delays[0]:g}")
     lines.append(f"decision_delay 10e-3 {delays[1]:g}")
     return "\n".join(lines) + "\n"
@@ -133,3 +134,55 @@ def test_garbled_noise_fails():
         characterise.noise_parameters("input_uv = 80\n", "input_uv = 60\n")
 
 
+
+
+def test_trip_bracket_wider_than_the_resolution_fails():
+    # bit 0's window of 2 mV here over 2 to the 7 steps gives 15.6 uV
+    text = trip_log(TRIPS).replace("trip_point mid_bit0 0.00275 0.00175 0.00375 1.5625e-05 7",
+                                   "trip_point mid_bit0 0.00275 0.00175 0.00375 4e-05 7")
+    assert "4e-05" in text
+    with pytest.raises(CharacterisationError, match="bracket"):
+        characterise.trip_parameters(text)
+
+
+# OPERATING POINT GUESS
+def guess_log(skip=None):
+    lines = ["xguess.x12.dt = 0.000000e+00"]
+    for node in characterise.GUESSED_NODES:
+        if node != skip:
+            lines.append(f"xguess.{node} = {0.5 if node.startswith('pre') else 1.2:e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_guess_takes_the_comparator_nets_only():
+    guess = characterise.guess_levels(guess_log())
+    assert list(guess) == list(characterise.GUESSED_NODES)
+    assert guess["prep"] == pytest.approx(0.5)
+    line = characterise.nodesets("xdut", guess)
+    assert line.startswith(".nodeset v(xdut.hold)=1.2 ")
+    assert line.count("v(xdut.") == len(characterise.GUESSED_NODES)
+
+
+def test_guess_without_a_net_fails():
+    with pytest.raises(CharacterisationError, match="prep"):
+        characterise.guess_levels(guess_log(skip="prep"))
+
+
+# DECKS
+def test_leak_rows_ascend_from_two_sweeps():
+    lines = characterise.leak_sweeps().splitlines()
+    rows = [float(line.split()[2]) for line in lines if line.startswith('echo "leak_current')]
+    assert rows == characterise.LEAK_DIFFERENCES
+    assert [line for line in lines if line.startswith("dc ")] == ["dc vdifference 0 -0.56 -0.14",
+                                                                  "dc vdifference 0 0.56 0.14"]
+
+
+def test_bench_deck_leaves_a_section_out():
+    guess = characterise.guess_levels(guess_log())
+    deck = characterise.bench_deck("noise", "HEADER", "NETLIST", guess, ["xdut"],
+                                   leave_out="PREAMP GAIN OVER THE TOP-PLATE COMMON MODE")
+    assert "foreach level" not in deck
+    assert 'echo "input_uv = $input_uv"' in deck
+    assert ".nodeset v(xdut.hold)" in deck
+    with pytest.raises(CharacterisationError, match="no section"):
+        characterise.bench_deck("noise", "HEADER", "NETLIST", guess, ["xdut"], leave_out="NO SUCH SECTION")
