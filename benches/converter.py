@@ -183,20 +183,25 @@ def measure(folder, vdd):
 
 
 def agreement(folder, differentials, measured, trim, sample):
-    """Worst code difference of the model against the transistors on the same inputs.
+    """Worst code difference of the model's noise-free codes against the transistors on the same inputs,
+    and the same for the model's codes with its noise drawn.
 
-    The model's parameters come from block simulations at this run's corner. At the
-    nominal point the model takes the trim code that the transistors chose. Mismatch
-    is drawn device by device in netlist order, so on a mismatch sample the block
-    decks hold other draws than the converter, and the model calibrates itself.
+    ngspice devices make no noise in a transient, so the transistors are held to the model's
+    noise-free codes. The model's parameters come from block simulations at this run's corner.
+    At the nominal point the model takes the trim code that the transistors chose. Mismatch
+    is drawn device by device in netlist order, so on a mismatch sample the block decks hold
+    other draws than the converter, and the model calibrates itself.
     """
     parameters = characterise(folder)
     forced = None if sample else trim
-    result = model_run.convert_dc(folder / "model", parameters, differentials, seed=sample or 1, trim=forced)
-    print(f"model trim code {result['trim']}, " + ("its own calibration" if sample else "from the transistors"))
-    for differential, code, model_code in zip(differentials, measured, result["codes"]):
-        print(f"model input {differential * 1e3:+.2f} mV: code {model_code}, transistors {code}")
-    return converter.code_errors(result["codes"], measured)
+    seed = sample or 1
+    quiet = model_run.convert_dc(folder / "model_quiet", parameters, differentials, seed=seed, trim=forced, noise=False)
+    noisy = model_run.convert_dc(folder / "model", parameters, differentials, seed=seed, trim=forced)
+    print(f"model trim code {quiet['trim']}, " + ("its own calibration" if sample else "from the transistors"))
+    for differential, code, quiet_code, noisy_code in zip(differentials, measured, quiet["codes"], noisy["codes"]):
+        print(f"model input {differential * 1e3:+.2f} mV: noise-free code {quiet_code}, with noise {noisy_code}, "
+              f"transistors {code}")
+    return converter.code_errors(quiet["codes"], measured), converter.code_errors(noisy["codes"], measured)
 
 
 def main():
@@ -206,8 +211,8 @@ def main():
     try:
         seconds = simulate(folder, deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vref))
         figures, differentials, measured = measure(folder, vdd)
-        figures["model_diff_lsb"] = agreement(folder, differentials, measured, figures["trim_code"],
-                                              int(os.environ.get("SIGNOFF_SEED") or 0))
+        figures["model_diff_lsb"], figures["model_noisy_diff_lsb"] = agreement(
+            folder, differentials, measured, figures["trim_code"], int(os.environ.get("SIGNOFF_SEED") or 0))
     except (RecordError, CharacterisationError) as error:
         print(f"converter bench failed: {error}", file=sys.stderr)
         return 1

@@ -87,17 +87,20 @@ def write_inputs(path, inputs):
     Path(path).write_text("\n".join(rows) + "\n")
 
 
-def convert_dc(folder, parameters, inputs, seed=1, trim=None):
+def convert_dc(folder, parameters, inputs, seed=1, trim=None, noise=True):
     """Codes of the model for DC inputs after calibration, optionally with the trim code forced.
 
-    Returns trim (in use), calibrated_trim (the model's own search), cal_cycles, residual (trip
-    point left at the comparator input, V), codes, expected (noise-free codes of the model's
-    transfer at the trim in use), metastable, decode_faults and decisions.
+    With noise False the model draws no comparator, DAC or kT/C noise, and its codes are its
+    noise-free codes, droop and decision time included. Returns trim (in use), calibrated_trim
+    (the model's own search), cal_cycles, residual (trip point left at the comparator input, V),
+    codes, expected (codes of the transfer equations alone at the trim in use, without droop),
+    metastable, decode_faults and decisions.
     """
     folder = Path(folder).resolve()
     executable = compile_bench("dc", folder)
     write_inputs(folder / "dc_inputs.txt", inputs)
-    plusargs = {"parameters": Path(parameters).resolve(), "inputs": (folder / "dc_inputs.txt").resolve(), "seed": seed}
+    plusargs = {"parameters": Path(parameters).resolve(), "inputs": (folder / "dc_inputs.txt").resolve(), "seed": seed,
+                "quiet": 0 if noise else 1}
     if trim is not None:
         if not 0 <= int(trim) < 32:
             raise RecordError(f"trim code {trim} outside 0 to 31")

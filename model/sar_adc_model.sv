@@ -380,14 +380,23 @@ module sar_adc_analog (
   initial begin
     string path;
     int    seed;
+    int    quiet;
     if (!$value$plusargs("parameters=%s", path)) $fatal(1, "no +parameters=PATH given");
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    if (!$value$plusargs("quiet=%d", quiet)) quiet = 0;
     read_parameters(path);
+    // QUIET RUN
+    // No comparator, DAC or kT/C noise, for the model's noise-free codes. The
+    // draws are still taken, so the generator stays in step with a noisy run.
+    if (quiet) begin
+      noise_comparator = 0.0;
+      noise_dac = 0.0;
+    end
     leaking = 0;
     for (int side = 0; side < 2; side++) begin
       group_total[side] = group_cap[side][0] + group_cap[side][1] + group_cap[side][2] + group_cap[side][3];
       total_cap[side] = sampled_cap(side);
-      sampled_noise[side] = $sqrt(BOLTZMANN * temperature / total_cap[side]);
+      sampled_noise[side] = quiet ? 0.0 : $sqrt(BOLTZMANN * temperature / total_cap[side]);
       for (int i = 0; i < LEAK_POINTS; i++) if (leak[side][i] != 0.0) leaking = 1;
       charge[side] = 0.0;
       bus_level[side][0] = ladder[side][128];

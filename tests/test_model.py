@@ -191,6 +191,24 @@ def test_seed_repeats_the_codes(tmp_path):
     assert first != other
 
 
+def test_quiet_run_draws_no_noise(tmp_path):
+    # the ideal file with its noise gives the zero-noise file's codes once quiet
+    inputs = list(spread_inputs(300))
+    quiet = run.convert_dc(tmp_path / "quiet", IDEAL, inputs, seed=3, noise=False)
+    silent = run.convert_dc(tmp_path / "silent", parameter_file(tmp_path, **QUIET), inputs, seed=3)
+    noisy = run.convert_dc(tmp_path / "noisy", IDEAL, inputs, seed=3)
+    assert quiet["codes"] == silent["codes"] == [int(converter.ideal_code(x)) for x in inputs]
+    assert noisy["codes"] != quiet["codes"]
+
+
+def test_quiet_run_keeps_droop(tmp_path):
+    leak = {i: 1e-9 for i in range(9)}
+    path = parameter_file(tmp_path, leak_pos=leak)
+    code = 300
+    result = run.convert_dc(tmp_path, path, [-0.6 + (code + 0.5) * LSB], noise=False)
+    assert result["codes"][0] - code >= 2
+
+
 # DROOP AND DECISION
 @pytest.mark.parametrize("side, sign", [("pos", 1), ("neg", -1)])
 def test_droop_moves_codes_by_its_side(tmp_path, side, sign):

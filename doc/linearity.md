@@ -19,6 +19,7 @@ The analog part follows the transfer equations of the architecture:
 - Droop is the leak current of each plate, interpolated in the plate difference and integrated over each half clock cycle while the plates float.
 - The comparator trips at trip_base plus the trip change of each trim bit set and of trim_half, less the bow of the trip point when several units are switched in (below). The characterisation takes these changes about the mid code 16, where the search ends, and leaves the bow at zero. Comparator and DAC noise are drawn at every decision. A decision takes decision_time + regeneration_tau x ln(1 mV / |v|), and one that is not reached within the strobe's half cycle is metastable. It then reads a random level and is counted.
 - Noise comes from the model's own xorshift64* generator and Box-Muller, so a seed (`+seed=N`, default 1) gives the same codes.
+- `+quiet=1` draws no comparator, DAC or kT/C noise. The codes are then the model's noise-free codes, with droop, tracking lag and decision time kept. The converter bench holds the transistors to these, since ngspice devices are silent in a transient.
 
 `dut.analog.expected_code(vinp, vinn)` returns the noise-free SAR search on the model's own transfer at the trim that the analog part sees. It takes each trial code straight to its tap indexes and groups, not through the sequencer's lines, so a decode slip in the sequencer shows as a miss. `force dut.analog.trim = N` imposes a trim code.
 
@@ -50,7 +51,7 @@ The parameter file (`+parameters=PATH`, required) holds one `name index value` a
 | DC | model/tb_dc.sv | inputs=PATH (a differential voltage around 0.6 V or a vinp vinn pair a line), trim=N | calibrated and used trim, residual trip point, one code with its expected code for each input |
 | Linearity | model/tb_linearity.sv | output=PATH, hits, over, samples, cycles, level_db | ramp codes, then sine codes |
 
-`model/run.py` compiles a bench with `iverilog -g2012` into a given folder, runs it with `vvp` and reads its output. A failed run, an unreadable line or a short record raises `RecordError`. `run.convert_dc(folder, parameters, inputs, seed, trim)` gives the codes of DC inputs, and `run.linearity(folder, parameters, ...)` the ramp and sine codes.
+`model/run.py` compiles a bench with `iverilog -g2012` into a given folder, runs it with `vvp` and reads its output. A failed run, an unreadable line or a short record raises `RecordError`. `run.convert_dc(folder, parameters, inputs, seed, trim, noise)` gives the codes of DC inputs, noise-free with `noise=False`, and `run.linearity(folder, parameters, ...)` the ramp and sine codes.
 
 The linearity bench (`benches/linearity.py`) takes the parameter file from the block characterisation at the bench's corner and sample, then runs one record after calibration:
 
