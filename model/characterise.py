@@ -213,9 +213,8 @@ rhold_neg top_neg_meter top_neg 1e-3
 set num_threads=1
 option method=gear reltol=1e-4
 
-* LADDER NODES
+* SUPPLY
 op
-{echo_nodes()}
 let supply = v(vdd)
 set supply = "$&supply"
 destroy all
@@ -227,10 +226,15 @@ alter vbus_even_neg acmag = 1
 {groups}
 
 * WHOLE TOP PLATE
+* The plates are driven in opposite phase, as a conversion moves them, so that the
+* comparator's input pair counts with the preamp's Miller gain. Driven together
+* they read 52 fF less at ff_hot, and in a converter run at ff_hot the plate
+* difference moved 7 % less than the model then had it.
 alter vbus_even_pos acmag = 0
 alter vbus_even_neg acmag = 0
 alter vhold_pos acmag = 1
 alter vhold_neg acmag = 1
+alter vhold_neg acphase = 180
 {group_state("group", set())}ac lin 1 100k 100k
 let c_pos = abs(imag(i(vhold_pos))) / (2*pi*100e3)
 let c_neg = abs(imag(i(vhold_neg))) / (2*pi*100e3)
@@ -244,6 +248,7 @@ destroy all
 * the larger differences fell back to gmin stepping.
 alter vhold_pos acmag = 0
 alter vhold_neg acmag = 0
+alter vhold_neg acphase = 0
 {leak_sweeps()}
 * TRACKING DELAY
 * Sample and reset on, groups off both buses. The low-frequency delay from the
@@ -686,6 +691,101 @@ def bench_deck(name, header, netlist, guess, comparators, leave_out=None):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + guesses + lines[1:]) + "\n"
 
 
+# DAC LEVELS DECK
+# The tap multiplexers and the array switches leak into the buses, and the bus
+# current lifts the ladder node that the bus is on. At ff_hot that raised the low
+# taps by about 0.4 mV (failure note 'Model codes a quarter LSB high at ff_hot').
+# Ladders, multiplexers and arrays as in the converter, groups on the even bus,
+# inputs at the level of the even bus's node and top plates held at 0.75 V,
+# give both buses of each side at a set of tap indexes, and every ladder node
+# with the buses at tap index 64. The comparator draws nothing from the buses and
+# is left out, so each operating point converges in a few iterations. The bus
+# level of any other node is its ladder node plus the bus's lift over it,
+# interpolated over the tap index. Ladder nodes and buses come from one deck, so
+# that on a mismatch sample they hold the same draws.
+BUS_INDEXES = (0, 16, 32, 48, 64, 80, 96, 112, 128)
+LADDER_INDEX = 64
+
+
+def multiplexer(side, prefix):
+    """tap_mux of one side on its ladder, every select line on a source of its own, all off."""
+    taps = " ".join(f"{prefix}{64 + i}" if side == "pos" else f"{prefix}{192 - i}" for i in range(130))
+    lines = []
+    for bus in ("e", "o"):
+        for kind, count in (("tap", 8), ("seg", 9)):
+            lines += [f"{side}_{bus}{kind}{k}" for k in range(count)] + [f"{side}_{bus}{kind}b{k}" for k in range(count)]
+    sources = [f"v{line} {line} 0 {{vdd}}" if line[-2] == "b" else f"v{line} {line} 0 0" for line in lines]
+    return f"xmux_{side} vdd vss {taps} {' '.join(lines)} even_{side} odd_{side} tap_mux\n" + "\n".join(sources) + "\n"
+
+
+def select(index):
+    """alter lines that put both sides' even bus on tap index index and the odd bus on the next."""
+    segment, position = divmod(index // 2, 8)
+    lines = []
+    for side in ("pos", "neg"):
+        for bus in ("e", "o"):
+            for kind, count, chosen in (("tap", 8, position), ("seg", 9, segment)):
+                for k in range(count):
+                    on = k == chosen
+                    lines.append(f"alter v{side}_{bus}{kind}{k} dc = {'$supply' if on else '0'}")
+                    lines.append(f"alter v{side}_{bus}{kind}b{k} dc = {'0' if on else '$supply'}")
+    return "\n".join(lines)
+
+
+def levels_deck(header, netlist):
+    runs = []
+    for index in BUS_INDEXES:
+        runs += [select(index),
+                 f"let level_pos = $reference*{64 + index}/256",
+                 f"let level_neg = $reference*{192 - index}/256",
+                 "alter vinput_pos dc = $&level_pos",
+                 "alter vinput_neg dc = $&level_neg",
+                 "op",
+                 f'echo "bus_level {index} $&v(even_pos) $&v(odd_pos) $&v(even_neg) $&v(odd_neg)"']
+        if index == LADDER_INDEX:
+            runs.append(echo_nodes())
+        runs.append("destroy all")
+    newline = "\n"
+    return f"""sar_adc model characterisation, bus levels
+.include {header}
+.include {netlist}
+{SUPPLIES}
+{ladder("pos", "lp")}{ladder("neg", "ln")}
+* MULTIPLEXERS
+{multiplexer("pos", "lp")}{multiplexer("neg", "ln")}
+* ARRAYS
+* every group on the even bus, sample and reset open
+vsample sample 0 0
+vsample_b sample_b 0 {{vdd}}
+vreset reset 0 0
+vreset_b reset_b 0 {{vdd}}
+{group_controls("group")}{array("pos", "lp", "vinp", "group")}{array("neg", "ln", "vinn", "group")}
+vinput_pos vinp 0 0.6
+vinput_neg vinn 0 0.6
+vtop_pos top_pos 0 0.75
+vtop_neg top_neg 0 0.75
+* KLU orders the matrix of the two multiplexers in a hundredth of the time of the
+* default solver, and gave the same bus levels
+.option klu
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+op
+let supply = v(vdd)
+set supply = "$&supply"
+let reference = v(vref_in)
+set reference = "$&reference"
+destroy all
+{group_state("group", {0, 1, 2, 3})}
+{newline.join(runs)}
+.endc
+.end
+"""
+
+
+
+
 # PARAMETERS
 
 def guess_levels(text):
@@ -700,11 +800,6 @@ def guess_levels(text):
 def dac_parameters(text):
     parameters = {}
     for side in ("pos", "neg"):
-        nodes = {int(k): number(v) for k, v in rows(text, f"ladder_{side}", 2)}
-        if sorted(nodes) != list(NODES):
-            raise CharacterisationError(f"ladder_{side} nodes missing")
-        for k in NODES:
-            parameters[(f"ladder_{side}", k)] = nodes[k]
         groups = {int(g): number(c) for g, c in rows(text, f"group_{side}", 2)}
         if sorted(groups) != [0, 1, 2, 3]:
             raise CharacterisationError(f"group_{side} capacitances missing")
@@ -781,6 +876,41 @@ def trip_parameters(text):
     return parameters
 
 
+def dac_levels(text):
+    """Bus level of each ladder node as the sequencer picks it: the node with the buses at tap
+    index 64, and the lift of the bus over its node interpolated over the tap index."""
+    parameters = {}
+    nodes = {}
+    for side in ("pos", "neg"):
+        found = {int(k): number(v) for k, v in rows(text, f"ladder_{side}", 2)}
+        if sorted(found) != list(NODES):
+            raise CharacterisationError(f"ladder_{side} nodes missing")
+        nodes[side] = found
+    lifts = {}
+    for fields in rows(text, "bus_level", 5):
+        index = int(number(fields[0]))
+        if index not in BUS_INDEXES or any(index in found for found in lifts.values()):
+            raise CharacterisationError(f"bus levels at tap index {index} unexpected or repeated")
+        for (side, odd), value in zip((("pos", 0), ("pos", 1), ("neg", 0), ("neg", 1)), fields[1:]):
+            node = 64 + index + odd if side == "pos" else 192 - index - odd
+            lifts.setdefault((side, odd), {})[index] = number(value) - nodes[side][node]
+    if len(lifts) != 4 or any(sorted(found) != list(BUS_INDEXES) for found in lifts.values()):
+        raise CharacterisationError(f"bus levels missing, tap indexes {sorted(lifts.get(('pos', 0), {}))}")
+    for side in ("pos", "neg"):
+        for node in NODES:
+            # tap index of the node, and the bus that reaches it
+            index = node - 64 if side == "pos" else 192 - node
+            odd = index % 2
+            found = lifts[(side, odd)]
+            position = min(max(index - odd, BUS_INDEXES[0]), BUS_INDEXES[-1])
+            for first, last in zip(BUS_INDEXES, BUS_INDEXES[1:]):
+                if position <= last:
+                    lift = found[first] + (found[last] - found[first]) * (position - first) / (last - first)
+                    break
+            parameters[(f"ladder_{side}", node)] = nodes[side][node] + lift
+    return parameters
+
+
 def noise_parameters(comparator_text, dac_text):
     comparator = printed(comparator_text, "input_uv") * 1e-6
     # The DAC path bench refers its noise to the converter input, so it is taken
@@ -811,8 +941,9 @@ def characterise(folder):
     parameters.update(dac_parameters(run(work, "dac", dac_deck(header, netlist, guess))))
     parameters.update(reset_parameters(run(work, "reset", reset_deck(header, netlist, guess))))
     parameters.update(trip_parameters(run(work, "trip", trip_deck(header, netlist, guess))))
-    parameters.update(noise_parameters(
-        run(work, "noise", bench_deck("noise", header, netlist, guess, ["xdut"],
-                                      leave_out="PREAMP GAIN OVER THE TOP-PLATE COMMON MODE")),
-        run(work, "dacnoise", bench_deck("dacnoise", header, netlist, guess, ["xcomparator", "xcomparator_clean"]))))
+    comparator_noise = run(work, "noise", bench_deck("noise", header, netlist, guess, ["xdut"],
+                                                     leave_out="PREAMP GAIN OVER THE TOP-PLATE COMMON MODE"))
+    dac_noise = run(work, "dacnoise", bench_deck("dacnoise", header, netlist, guess, ["xcomparator", "xcomparator_clean"]))
+    parameters.update(noise_parameters(comparator_noise, dac_noise))
+    parameters.update(dac_levels(run(work, "levels", levels_deck(header, netlist))))
     return write(folder / "parameters.txt", parameters, os.environ.get("SIGNOFF_CORNER", ""))

@@ -24,7 +24,6 @@ def dac_log(skip_node=None, leak_scale=1.0, plate_pos=1.0e-12):
 
 def test_dac_log_read():
     parameters = characterise.dac_parameters(dac_log())
-    assert parameters[("ladder_pos", 128)] == pytest.approx(0.6)
     assert parameters[("group_neg", 0)] == pytest.approx(300e-15)
     # rest of the plate is the whole plate less the eight units
     assert parameters[("top_pos", 0)] == pytest.approx(1.0e-12 - 600e-15)
@@ -40,11 +39,6 @@ def test_tracking_rows_of_negative_side_run_backwards():
     # the negative input is at 0.9 V when the positive one is at 0.3 V
     assert parameters[("tracking_tau_neg", 2)] == pytest.approx(31e-9)
     assert parameters[("tracking_tau_neg", 0)] == pytest.approx(34e-9)
-
-
-def test_missing_ladder_node_fails():
-    with pytest.raises(CharacterisationError):
-        characterise.dac_parameters(dac_log(skip_node=100))
 
 
 def test_plate_below_its_groups_fails():
@@ -186,3 +180,66 @@ def test_bench_deck_leaves_a_section_out():
     assert ".nodeset v(xdut.hold)" in deck
     with pytest.raises(CharacterisationError, match="no section"):
         characterise.bench_deck("noise", "HEADER", "NETLIST", guess, ["xdut"], leave_out="NO SUCH SECTION")
+
+
+# BUS LEVELS
+def node_level(k):
+    return k * 1.2 / 256
+
+
+def lift(side, odd, index):
+    """A lift falling from 0.4 mV at tap index 0 on the positive side, rising on the negative side,
+    the odd buses 10 uV higher."""
+    share = index / 128 if side == "pos" else 1 - index / 128
+    return 0.4e-3 * (1 - share) + 0.05e-3 * share + 10e-6 * odd
+
+
+def levels_log(indexes=characterise.BUS_INDEXES, skip_node=None):
+    lines = [f"ladder_{side} {k} {node_level(k):.9f}" for side in ("pos", "neg") for k in characterise.NODES
+             if k != skip_node]
+    for index in indexes:
+        levels = [node_level(64 + index + odd) + lift("pos", odd, index) for odd in (0, 1)]
+        levels += [node_level(192 - index - odd) + lift("neg", odd, index) for odd in (0, 1)]
+        lines.append(f"bus_level {index} " + " ".join(f"{level:.9f}" for level in levels))
+    return "\n".join(lines) + "\n"
+
+
+def test_bus_levels_are_nodes_with_the_interpolated_lift():
+    parameters = characterise.dac_levels(levels_log())
+    # node 76 is tap index 12 on the positive even bus, between indexes 0 and 16
+    assert parameters[("ladder_pos", 76)] == pytest.approx(node_level(76) + lift("pos", 0, 12), abs=1e-9)
+    # node 77 is reached by the odd bus from tap position 12
+    assert parameters[("ladder_pos", 77)] == pytest.approx(node_level(77) + lift("pos", 1, 12), abs=1e-9)
+    # node 180 on the negative side is tap index 12 as well
+    assert parameters[("ladder_neg", 180)] == pytest.approx(node_level(180) + lift("neg", 0, 12), abs=1e-9)
+    # the ends of the ladder take the lift of the last index
+    assert parameters[("ladder_neg", 63)] == pytest.approx(node_level(63) + lift("neg", 1, 128), abs=1e-9)
+    assert parameters[("ladder_pos", 193)] == pytest.approx(node_level(193) + lift("pos", 1, 128), abs=1e-9)
+
+
+@pytest.mark.parametrize("indexes", [characterise.BUS_INDEXES[:-1], characterise.BUS_INDEXES + (64,),
+                                     characterise.BUS_INDEXES[::-1][:-1]])
+def test_bus_levels_missing_or_repeated_fail(indexes):
+    with pytest.raises(CharacterisationError):
+        characterise.dac_levels(levels_log(indexes=indexes))
+
+
+def test_bus_levels_in_either_order():
+    forward = characterise.dac_levels(levels_log())
+    backward = characterise.dac_levels(levels_log(indexes=characterise.BUS_INDEXES[::-1]))
+    assert forward == backward
+
+
+def test_missing_ladder_node_fails():
+    with pytest.raises(CharacterisationError):
+        characterise.dac_levels(levels_log(skip_node=100))
+
+
+def test_tap_index_selects_segment_and_position():
+    lines = characterise.select(44).splitlines()
+    # tap index 44 is tap position 6 of segment 2 on the even bus, the odd bus one tap above
+    on = sorted(line.split()[1] for line in lines if line.endswith("$supply") and "b" not in line.split()[1][-2:])
+    assert on == sorted(f"v{side}_{bus}{kind}" for side in ("pos", "neg") for bus in ("e", "o")
+                        for kind in ("seg2", "tap6"))
+    assert "alter vpos_etapb6 dc = 0" in lines
+    assert "alter vpos_etapb5 dc = $supply" in lines
