@@ -13,7 +13,7 @@ DNL, INL and SNDR are taken from a real-number model of the converter in Icarus,
 
 The analog part follows the transfer equations of the architecture:
 
-- Each bus reads the ladder node that the sequencer's one-hot segment and tap lines pick (positive node 64 + i, negative node 192 - i for tap index i), and each group takes the bus that its group line selects.
+- Each bus reads the level of the ladder node that the sequencer's one-hot segment and tap lines pick (positive node 64 + i, negative node 192 - i for tap index i), and each group takes the bus that its group line selects. The level is the one the bus takes on that node, with the leakage of the multiplexers and array switches loading the ladder.
 - The top plate is reset to its reset level and holds its charge from the moment the reset opens, which is the sampling instant. The bottom plates sample vin - tau(vin) x slope, with tau interpolated in the tracking time constants at 0.3, 0.6 and 0.9 V.
 - Charge conservation gives each top plate from the group capacitances and its other capacitance. kT/C is one draw a plate and frame, from the temperature and the sampled capacitance.
 - Droop is the leak current of each plate, interpolated in the plate difference and integrated over each half clock cycle while the plates float.
@@ -28,10 +28,10 @@ The parameter file (`+parameters=PATH`, required) holds one `name index value` a
 | Name | Index | Meaning |
 |---|---|---|
 | temperature | 0 | K |
-| ladder_pos, ladder_neg | 63 to 193 | V of ladder node k |
+| ladder_pos, ladder_neg | 63 to 193 | V on the bus with ladder node k picked |
 | reset_pos, reset_neg | 0 | V, top-plate reset level with the charge injected as the reset opens |
 | group_pos, group_neg | 0 to 3 | F, groups of 4, 2, 1 and 1 units in the sequencer's group order |
-| top_pos, top_neg | 0 | F, all other capacitance on the top plate |
+| top_pos, top_neg | 0 | F, all other capacitance on the top plate, taken with the two plates moving in opposite phase |
 | trip_base | 0 | V, trip point at trim 0 without trim_half |
 | trip_bit | 0 to 4 | V, trip change of trim bit b |
 | trip_half | 0 | V, trip change of trim_half |
