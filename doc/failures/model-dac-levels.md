@@ -13,7 +13,7 @@ The transistor codes are those of the CI run of ee18d79. A copy of the converter
 ## Cause
 We compared the saved plates and buses, 2 ns before each strobe, with the model's own plate difference at each decision. Two terms were missing from the model.
 
-- **Bus levels.** The model took each bus at its ladder node from an operating point of the ladders alone. In the converter the tap multiplexers and the array switches leak into the ladder and the buses at 105 C, and the bus current lifts the node that the bus is on. At the last decision of input 1 the positive buses sat 0.39 mV above the model's nodes 76 and 77 and the negative buses 0.07 mV above nodes 180 and 179. An operating point of ladders and multiplexers alone lifted node 76 by 0.30 mV, and the arrays added 0.08 mV. The difference of the two sides is a tilt of the DAC levels: +0.38 mV at the bottom of the range and -0.28 mV at the top at ff_hot, +0.18 mV and -0.15 mV at ff_hot_low, and within 2 uV at tt.
+- **Bus levels.** The model took each bus at its ladder node from an operating point of the ladders alone. In the converter the tap multiplexers and the array switches leak into the ladder and the buses at 105 C, and the bus current lifts the node that the bus is on. At the last decision of input 1 the positive buses sat 0.39 mV above the model's nodes 76 and 77 and the negative buses 0.07 mV above nodes 180 and 179. An operating point of ladders and multiplexers alone lifted node 76 by 0.30 mV, and the arrays added 0.08 mV. The difference of the two sides is a tilt of the DAC levels: +0.38 mV at the bottom of the range and -0.28 mV at the top at ff_hot, +0.18 mV and -0.15 mV at ff_hot_low, and +0.03 mV and -0.03 mV at tt.
 - **Top-plate capacitance.** The model took the capacitance of each plate with both plates driven in phase, so the comparator's input pair counted without the preamp's gain. A conversion moves the plates in opposite phase, and the pair then counts with the Miller gain of the preamp. Driven in opposite phase, the positive plate carries 654.8 fF at ff_hot against 602.6 fF in phase. With the old figure the model's plate difference near the end of a conversion was 7 % larger than the transistors' (4.991 mV against 4.613 mV at trial code 104 of input 1), which moved the input-referred trip point of the comparator, about -0.22 mV at the plates, by about 0.02 LSB.
 
 ## Fix
