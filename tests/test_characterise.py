@@ -24,7 +24,6 @@ def dac_log(skip_node=None, leak_scale=1.0, plate_pos=1.0e-12):
 
 def test_dac_log_read():
     parameters = characterise.dac_parameters(dac_log())
-    assert parameters[("ladder_pos", 128)] == pytest.approx(0.6)
     assert parameters[("group_neg", 0)] == pytest.approx(300e-15)
     # rest of the plate is the whole plate less the eight units
     assert parameters[("top_pos", 0)] == pytest.approx(1.0e-12 - 600e-15)
@@ -42,11 +41,6 @@ def test_tracking_rows_of_negative_side_run_backwards():
     assert parameters[("tracking_tau_neg", 0)] == pytest.approx(34e-9)
 
 
-def test_missing_ladder_node_fails():
-    with pytest.raises(CharacterisationError):
-        characterise.dac_parameters(dac_log(skip_node=100))
-
-
 def test_plate_below_its_groups_fails():
     with pytest.raises(CharacterisationError):
         characterise.dac_parameters(dac_log(plate_pos=0.5e-12))
@@ -61,8 +55,9 @@ def test_truncated_dac_log_fails():
 def trip_log(values, delays=(1.2e-9, 1.05e-9)):
     lines = []
     for name, value in values.items():
-        low, high, steps = {"mid": (-0.064, 0.064, 11)}.get(name, (value - 0.001, value + 0.001, 7))
-        lines.append(f"trip_point {name} {value:g} {low:g} {high:g}")
+        low, high = {"mid": (-0.064, 0.064)}.get(name, (value - 0.001, value + 0.001))
+        steps = characterise.TRIP_WINDOWS[name][2]
+        lines.append(f"trip_point {name} {value:g} {low:g} {high:g} {(high - low) / 2**steps:g} {steps}")
     lines.append(f"decision_delay 1e-3 {delays[0]:g}")
     lines.append(f"decision_delay 10e-3 {delays[1]:g}")
     return "\n".join(lines) + "\n"
@@ -133,3 +128,118 @@ def test_garbled_noise_fails():
         characterise.noise_parameters("input_uv = 80\n", "input_uv = 60\n")
 
 
+
+
+def test_trip_bracket_wider_than_the_resolution_fails():
+    # bit 0's window of 2 mV here over 2 to the 7 steps gives 15.6 uV
+    text = trip_log(TRIPS).replace("trip_point mid_bit0 0.00275 0.00175 0.00375 1.5625e-05 7",
+                                   "trip_point mid_bit0 0.00275 0.00175 0.00375 4e-05 7")
+    assert "4e-05" in text
+    with pytest.raises(CharacterisationError, match="bracket"):
+        characterise.trip_parameters(text)
+
+
+# OPERATING POINT GUESS
+def guess_log(skip=None):
+    lines = ["xguess.x12.dt = 0.000000e+00"]
+    for node in characterise.GUESSED_NODES:
+        if node != skip:
+            lines.append(f"xguess.{node} = {0.5 if node.startswith('pre') else 1.2:e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_guess_takes_the_comparator_nets_only():
+    guess = characterise.guess_levels(guess_log())
+    assert list(guess) == list(characterise.GUESSED_NODES)
+    assert guess["prep"] == pytest.approx(0.5)
+    line = characterise.nodesets("xdut", guess)
+    assert line.startswith(".nodeset v(xdut.hold)=1.2 ")
+    assert line.count("v(xdut.") == len(characterise.GUESSED_NODES)
+
+
+def test_guess_without_a_net_fails():
+    with pytest.raises(CharacterisationError, match="prep"):
+        characterise.guess_levels(guess_log(skip="prep"))
+
+
+# DECKS
+def test_leak_rows_ascend_from_two_sweeps():
+    lines = characterise.leak_sweeps().splitlines()
+    rows = [float(line.split()[2]) for line in lines if line.startswith('echo "leak_current')]
+    assert rows == characterise.LEAK_DIFFERENCES
+    assert [line for line in lines if line.startswith("dc ")] == ["dc vdifference 0 -0.56 -0.14",
+                                                                  "dc vdifference 0 0.56 0.14"]
+
+
+def test_bench_deck_leaves_a_section_out():
+    guess = characterise.guess_levels(guess_log())
+    deck = characterise.bench_deck("noise", "HEADER", "NETLIST", guess, ["xdut"],
+                                   leave_out="PREAMP GAIN OVER THE TOP-PLATE COMMON MODE")
+    assert "foreach level" not in deck
+    assert 'echo "input_uv = $input_uv"' in deck
+    assert ".nodeset v(xdut.hold)" in deck
+    with pytest.raises(CharacterisationError, match="no section"):
+        characterise.bench_deck("noise", "HEADER", "NETLIST", guess, ["xdut"], leave_out="NO SUCH SECTION")
+
+
+# BUS LEVELS
+def node_level(k):
+    return k * 1.2 / 256
+
+
+def lift(side, odd, index):
+    """A lift falling from 0.4 mV at tap index 0 on the positive side, rising on the negative side,
+    the odd buses 10 uV higher."""
+    share = index / 128 if side == "pos" else 1 - index / 128
+    return 0.4e-3 * (1 - share) + 0.05e-3 * share + 10e-6 * odd
+
+
+def levels_log(indexes=characterise.BUS_INDEXES, skip_node=None):
+    lines = [f"ladder_{side} {k} {node_level(k):.9f}" for side in ("pos", "neg") for k in characterise.NODES
+             if k != skip_node]
+    for index in indexes:
+        levels = [node_level(64 + index + odd) + lift("pos", odd, index) for odd in (0, 1)]
+        levels += [node_level(192 - index - odd) + lift("neg", odd, index) for odd in (0, 1)]
+        lines.append(f"bus_level {index} " + " ".join(f"{level:.9f}" for level in levels))
+    return "\n".join(lines) + "\n"
+
+
+def test_bus_levels_are_nodes_with_the_interpolated_lift():
+    parameters = characterise.dac_levels(levels_log())
+    # node 76 is tap index 12 on the positive even bus, between indexes 0 and 16
+    assert parameters[("ladder_pos", 76)] == pytest.approx(node_level(76) + lift("pos", 0, 12), abs=1e-9)
+    # node 77 is reached by the odd bus from tap position 12
+    assert parameters[("ladder_pos", 77)] == pytest.approx(node_level(77) + lift("pos", 1, 12), abs=1e-9)
+    # node 180 on the negative side is tap index 12 as well
+    assert parameters[("ladder_neg", 180)] == pytest.approx(node_level(180) + lift("neg", 0, 12), abs=1e-9)
+    # the ends of the ladder take the lift of the last index
+    assert parameters[("ladder_neg", 63)] == pytest.approx(node_level(63) + lift("neg", 1, 128), abs=1e-9)
+    assert parameters[("ladder_pos", 193)] == pytest.approx(node_level(193) + lift("pos", 1, 128), abs=1e-9)
+
+
+@pytest.mark.parametrize("indexes", [characterise.BUS_INDEXES[:-1], characterise.BUS_INDEXES + (64,),
+                                     characterise.BUS_INDEXES[::-1][:-1]])
+def test_bus_levels_missing_or_repeated_fail(indexes):
+    with pytest.raises(CharacterisationError):
+        characterise.dac_levels(levels_log(indexes=indexes))
+
+
+def test_bus_levels_in_either_order():
+    forward = characterise.dac_levels(levels_log())
+    backward = characterise.dac_levels(levels_log(indexes=characterise.BUS_INDEXES[::-1]))
+    assert forward == backward
+
+
+def test_missing_ladder_node_fails():
+    with pytest.raises(CharacterisationError):
+        characterise.dac_levels(levels_log(skip_node=100))
+
+
+def test_tap_index_selects_segment_and_position():
+    lines = characterise.select(44).splitlines()
+    # tap index 44 is tap position 6 of segment 2 on the even bus, the odd bus one tap above
+    on = sorted(line.split()[1] for line in lines if line.endswith("$supply") and "b" not in line.split()[1][-2:])
+    assert on == sorted(f"v{side}_{bus}{kind}" for side in ("pos", "neg") for bus in ("e", "o")
+                        for kind in ("seg2", "tap6"))
+    assert "alter vpos_etapb6 dc = 0" in lines
+    assert "alter vpos_etapb5 dc = $supply" in lines
