@@ -185,5 +185,8 @@ end
 * worst of the three tap indexes, estimate from .noise
 let input_uv = $worst
 echo "input_uv = $&input_uv"
+
+* CPU OF THIS RUN
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -149,5 +149,8 @@ echo "latchn_ff = $cap_n_ff"
 echo "preamp_uv = $preamp_uv"
 echo "latch_uv = $latch_uv"
 echo "input_uv = $input_uv"
+
+* CPU OF THIS RUN
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

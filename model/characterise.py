@@ -680,7 +680,8 @@ def bench_deck(name, header, netlist, guess, comparators, leave_out=None):
     leave_out names a section of the control block, from its title comment to the
     first 'end' after it, that the model does not need.
     """
-    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    # signoff puts the project's root for $ROOT, and so does this
+    lines = (ROOT / "benches" / f"{name}.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
     if leave_out:
         first = lines.index(f"* {leave_out}") if f"* {leave_out}" in lines else None
         if first is None or "end" not in lines[first:]:
