@@ -90,21 +90,33 @@ save v(xdac_pos.bottom0) v(top_pos) v(xdac_neg.bottom0) v(top_neg)
 * TIME CONSTANT AT EACH LEVEL
 * The time from the source edge to 63 % of the step across the array. The top
 * plates settle through node 160 and the reset switch at every level alike, so
-* only the change over the levels counts.
-let tau_low = 1
-let tau_high = 0
+* only the change over the levels counts. The final value is read 3.35 us after
+* the edge, over ten time constants of the reset at ss_cold and ss_hot, and steps
+* of 3 ns give the figures of 1 ns steps to 0.001 ns at ss_hot. The positive side
+* steps up and the negative side down, and the reset switch settles the two
+* directions apart, so each side's change is taken on its own.
+* rising[k] and falling[k] belong to the input level k of either side
+let rising = vector(5)
+let falling = vector(5)
+let index = 0
 foreach level 0.3 0.45 0.6 0.75 0.9
   alter vinput_pos dc = $level
   alter vinput_neg dc = 1.2 - $level
-  tran 0.5n 600n
+  tran 3n 3.5u
+  * A transient cut short leaves its windows unmeasured
+  let stop_time = time[length(time) - 1]
+  if stop_time < 3.49e-6
+    echo "transient stopped at $&stop_time s at $level V"
+    quit 1
+  end
   let across_pos = v(xdac_pos.bottom0) - v(top_pos)
   let across_neg = v(xdac_neg.bottom0) - v(top_neg)
   let tau_pos = 0
   let tau_neg = 0
   meas tran pos_start avg across_pos from=30n to=50n
-  meas tran pos_end avg across_pos from=550n to=600n
+  meas tran pos_end avg across_pos from=3.4u to=3.5u
   meas tran neg_start avg across_neg from=30n to=50n
-  meas tran neg_end avg across_neg from=550n to=600n
+  meas tran neg_end avg across_neg from=3.4u to=3.5u
   let pos_mark = pos_start + 0.632 * (pos_end - pos_start)
   let neg_mark = neg_start + 0.632 * (neg_end - neg_start)
   meas tran tau_pos when across_pos = pos_mark cross=1
@@ -123,12 +135,27 @@ foreach level 0.3 0.45 0.6 0.75 0.9
   set pos_value = "$&tau_pos"
   set neg_value = "$&tau_neg"
   setplot const
-  let tau_low = min(tau_low, min($pos_value, $neg_value))
-  let tau_high = max(tau_high, max($pos_value, $neg_value))
+  let rising[index] = $pos_value
+  let falling[4 - index] = $neg_value
+  let index = index + 1
+end
+if index <> 5
+  echo "tracking ran $&index of 5 levels"
+  quit 1
 end
 
-let delta_tau_ns = 1e9 * (tau_high - tau_low)
-echo "tau from $&tau_low s to $&tau_high s"
+* CHANGE PER SIDE AND SPLIT BETWEEN SIDES
+let rising_ns = 1e9 * (vecmax(rising) - vecmin(rising))
+let falling_ns = 1e9 * (vecmax(falling) - vecmin(falling))
+let delta_tau_ns = max(rising_ns, falling_ns)
+let side_difference_ns = 1e9 * vecmax(abs(rising - falling))
+let rising_low = vecmin(rising)
+let rising_high = vecmax(rising)
+let falling_low = vecmin(falling)
+let falling_high = vecmax(falling)
+echo "positive side, rising: tau from $&rising_low s to $&rising_high s, $&rising_ns ns"
+echo "negative side, falling: tau from $&falling_low s to $&falling_high s, $&falling_ns ns"
 echo "delta_tau_ns = $&delta_tau_ns"
+echo "side_difference_ns = $&side_difference_ns"
 .endc
 .end
