@@ -53,10 +53,14 @@ xpo3 odd gob3 bottom3 vdd sg13_lv_pmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.
 codd odd vss 20f ; wire load estimate
 
 * TOP-PLATE RESET
-* The top-side gate is small with a 1 um PMOS, because a held plate near 1.02 V at
-* ff_hot_low leaves that PMOS almost unbiased. 0.4 um leaks about 24 pA there (leak_off.csv).
-xnr1 top reset middle vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpr1 top resetb middle vdd sg13_lv_pmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* A held plate near 1.02 V at ff_hot_low leaves the top-side PMOS with 0.06 V of
+* reverse gate drive, so it is narrow and long. Its gate overlap also tunnels into
+* the lower held plate in proportion to its width. With the NMOS, which is there
+* for the linearity of the plate's lag in track, the top side leaks about 5.7 pA
+* from the upper plate and 2.1 pA into the lower one at ff_hot_low, and gives
+* about 490 kOhm at 0.75 V at ss_cold.
+xnr1 top reset middle vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpr1 top resetb middle vdd sg13_lv_pmos w=0.15u l=3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * tap-side gate, about 6 kOhm at 0.75 V at ss_cold
 xnr2 middle reset vcm vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpr2 middle resetb vcm vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
