@@ -92,33 +92,34 @@ ctop_neg top_neg vss 15f ; wire load estimate
 * give the DC error at the ends of the ladder. Index 128 is held 2 us, so that leakage
 * at the bus shows against its tap. The bus reaches its leakage level within about
 * 100 ns, and the 8 us hold that this bench once had gave the same DC error.
-* A second frame tracks from 6.5 us, as after the last decision, with the groups off
-* and the multiplexers on code 512. Its trials go down as the sequencer takes them for
-* code 64, index 64 at 8.25 us, 32 at 8.75 us, 16 at 9.25 us and the bit-4 trial at
-* 9.75 us (index 8). That trial leaves tap position 0 for 4, so the position-4 nodes of
-* groups 1 and 2 join the bus with stale charge, left at index 72 from tracking and at
-* index 104 from the first frame.
-vlogic_reset logic_reset_source 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0 6.5u 0 6.501u {vdd} 7.75u {vdd} 7.751u 0)
+* A second frame tracks from 6.5 us for 4.5 us, as after the last decision, with the
+* groups off and the multiplexers on code 512. The reset must have its whole 4.5 us,
+* because its time constant reaches about 330 ns at ss_cold. Its trials go down as the
+* sequencer takes them for code 64, index 64 at 11.5 us, 32 at 12 us, 16 at 12.5 us
+* and the bit-4 trial at 13 us (index 8). That trial leaves tap position 0 for 4, so
+* the position-4 nodes of groups 1 and 2 join the bus with stale charge, left at index
+* 72 from tracking and at index 104 from the first frame.
+vlogic_reset logic_reset_source 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0 6.5u 0 6.501u {vdd} 11u {vdd} 11.001u 0)
 rlogic_reset logic_reset_source logic_reset 100
-vlogic_sample logic_sample_source 0 pwl(0 {vdd} 1.75u {vdd} 1.751u 0 6.75u 0 6.751u {vdd} 8u {vdd} 8.001u 0)
+vlogic_sample logic_sample_source 0 pwl(0 {vdd} 1.75u {vdd} 1.751u 0 6.75u 0 6.751u {vdd} 11.25u {vdd} 11.251u 0)
 rlogic_sample logic_sample_source logic_sample 100
-vlogic_group logic_group_source 0 pwl(0 0 2u 0 2.001u {vdd} 6.5u {vdd} 6.501u 0 8.25u 0 8.251u {vdd})
+vlogic_group logic_group_source 0 pwl(0 0 2u 0 2.001u {vdd} 6.5u {vdd} 6.501u 0 11.5u 0 11.501u {vdd})
 rlogic_group logic_group_source logic_group 100
-vlogic_seg4 logic_seg4_source 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0 6.5u 0 6.501u {vdd} 8.75u {vdd} 8.751u 0)
+vlogic_seg4 logic_seg4_source 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0 6.5u 0 6.501u {vdd} 12u {vdd} 12.001u 0)
 rlogic_seg4 logic_seg4_source logic_seg4 100
 vlogic_seg6 logic_seg6_source 0 pwl(0 0 2.5u 0 2.501u {vdd} 3.5u {vdd} 3.501u 0)
 rlogic_seg6 logic_seg6_source logic_seg6 100
-vlogic_seg0 logic_seg0_source 0 pwl(0 0 3.5u 0 3.501u {vdd} 4.5u {vdd} 4.501u 0 9.75u 0 9.751u {vdd})
+vlogic_seg0 logic_seg0_source 0 pwl(0 0 3.5u 0 3.501u {vdd} 4.5u {vdd} 4.501u 0 13u 0 13.001u {vdd})
 rlogic_seg0 logic_seg0_source logic_seg0 100
 vlogic_seg8 logic_seg8_source 0 pwl(0 0 4.5u 0 4.501u {vdd} 6.5u {vdd} 6.501u 0)
 rlogic_seg8 logic_seg8_source logic_seg8 100
-vlogic_seg2 logic_seg2_source 0 pwl(0 0 8.75u 0 8.751u {vdd} 9.25u {vdd} 9.251u 0)
+vlogic_seg2 logic_seg2_source 0 pwl(0 0 12u 0 12.001u {vdd} 12.5u {vdd} 12.501u 0)
 rlogic_seg2 logic_seg2_source logic_seg2 100
-vlogic_seg1 logic_seg1_source 0 pwl(0 0 9.25u 0 9.251u {vdd} 9.75u {vdd} 9.751u 0)
+vlogic_seg1 logic_seg1_source 0 pwl(0 0 12.5u 0 12.501u {vdd} 13u {vdd} 13.001u 0)
 rlogic_seg1 logic_seg1_source logic_seg1 100
-vlogic_tap0 logic_tap0_source 0 pwl(0 {vdd} 9.75u {vdd} 9.751u 0)
+vlogic_tap0 logic_tap0_source 0 pwl(0 {vdd} 13u {vdd} 13.001u 0)
 rlogic_tap0 logic_tap0_source logic_tap0 100
-vlogic_tap4 logic_tap4_source 0 pwl(0 0 9.75u 0 9.751u {vdd})
+vlogic_tap4 logic_tap4_source 0 pwl(0 0 13u 0 13.001u {vdd})
 rlogic_tap4 logic_tap4_source logic_tap4 100
 
 * SWITCH DRIVERS
@@ -190,7 +191,7 @@ save v(vref_in) v(top_pos) v(top_neg) v(xcomparator.prep) v(xcomparator.pren)
 + v(xmux_neg.even_group1_position4) v(xmux_neg.even_group2_position4)
 * A 2 ns step limit reads the quarter-LSB crossings within 0.5 ns of a 1 ns limit.
 * At 5 ns they came 3 ns early, and at 10 ns 15 ns early.
-tran 1n 10.75u 0 2n
+tran 1n 14u 0 2n
 
 * FINAL VALUES AND ATTENUATION
 let difference = v(xcomparator.prep) - v(xcomparator.pren)
@@ -248,18 +249,18 @@ let dc_error_mv = 1e3 * dc_error
 let path_error_mv = 1e3 * path_error
 
 * BIT-4 STEP OF THE SECOND FRAME
-meas tran out_final_second avg difference from=10.65u to=10.75u
-meas tran top_before_second avg v(top_pos) from=9.7u to=9.75u
-meas tran top_after_second avg v(top_pos) from=10.65u to=10.75u
-meas tran bottom_before_second avg v(xdac_pos.bottom0) from=9.7u to=9.75u
-meas tran bottom_after_second avg v(xdac_pos.bottom0) from=10.65u to=10.75u
-meas tran top_neg_after_second avg v(top_neg) from=10.65u to=10.75u
-meas tran stale_pos_group1 avg v(xmux_pos.even_group1_position4) from=9.7u to=9.75u
-meas tran stale_pos_group2 avg v(xmux_pos.even_group2_position4) from=9.7u to=9.75u
-meas tran stale_neg_group1 avg v(xmux_neg.even_group1_position4) from=9.7u to=9.75u
-meas tran stale_neg_group2 avg v(xmux_neg.even_group2_position4) from=9.7u to=9.75u
-meas tran target_pos avg v(pos72) from=10.65u to=10.75u
-meas tran target_neg avg v(neg184) from=10.65u to=10.75u
+meas tran out_final_second avg difference from=13.9u to=14u
+meas tran top_before_second avg v(top_pos) from=12.95u to=13u
+meas tran top_after_second avg v(top_pos) from=13.9u to=14u
+meas tran bottom_before_second avg v(xdac_pos.bottom0) from=12.95u to=13u
+meas tran bottom_after_second avg v(xdac_pos.bottom0) from=13.9u to=14u
+meas tran top_neg_after_second avg v(top_neg) from=13.9u to=14u
+meas tran stale_pos_group1 avg v(xmux_pos.even_group1_position4) from=12.95u to=13u
+meas tran stale_pos_group2 avg v(xmux_pos.even_group2_position4) from=12.95u to=13u
+meas tran stale_neg_group1 avg v(xmux_neg.even_group1_position4) from=12.95u to=13u
+meas tran stale_neg_group2 avg v(xmux_neg.even_group2_position4) from=12.95u to=13u
+meas tran target_pos avg v(pos72) from=13.9u to=14u
+meas tran target_neg avg v(neg184) from=13.9u to=14u
 let attenuation_second = (top_after_second - top_before_second) / (bottom_after_second - bottom_before_second)
 let common_mode_second = (top_after_second + top_neg_after_second) / 2
 let error_second = abs(difference - out_final_second)
@@ -286,8 +287,8 @@ let limit = $gain_value * attenuation * 0.29297e-3
 meas tran settled when error = limit cross=last from=2.5u to=3.5u
 let bit2_ns = (settled - 2.501e-6) * 1e9
 let limit_second = $gain_second * attenuation_second * 0.29297e-3
-meas tran settled_second when error_second = limit_second cross=last from=9.75u to=10.75u
-let bit4_ns = (settled_second - 9.751e-6) * 1e9
+meas tran settled_second when error_second = limit_second cross=last from=13u to=14u
+let bit4_ns = (settled_second - 13.001e-6) * 1e9
 let time_ns = max(bit2_ns, bit4_ns)
 echo "bit 2: attenuation a: $&attenuation, preamp gain: $gain_value, common mode: $&common_mode V"
 echo "bit 4: attenuation a: $&attenuation_second, preamp gain: $gain_second, common mode: $&common_mode_second V"
