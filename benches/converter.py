@@ -104,6 +104,13 @@ ccaldone cal_done 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
+* XSPICE devices make ngspice cut trtol to 1, which held the step near 10 ps
+* through every switching edge. xtrtol restores the default of 7, which every
+* other bench runs at. The plates moved by at most 5 uV at the strobes and the
+* codes stayed (see the note on converter run time). Looser settings flipped a
+* marginal code or drew a false supply current after a strobe, and a longer
+* step limit than 20 ns cut the DAC settling tails short.
+set xtrtol=7
 save v(clk) v(rst_n) v(done) v(cal_done) v(xadc.sample) v(vinp_source) v(vinn_source) v(vdd) v(vref_source) v(vref) i(vsupply) i(vreference) {' '.join(f'v(code{b})' for b in range(10))} {' '.join(f'v(xadc.trim{b})' for b in range(5))}
 tran 2n {stop:.9g} 0 20n uic
 let clk = v(clk)
