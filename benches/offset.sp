@@ -1,5 +1,4 @@
 comparator offset, trim search and residual
-.param vdiff=0 code0=0 code1=0 code2=0 code3=0 code4=0 half=0
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -7,69 +6,129 @@ vss vss 0 0
 
 * INPUTS
 * each top plate is 0.6 pF held from a 0.75 V tap through 3 kOhm
-vinp srcp 0 {0.75 + vdiff/2}
-vinn srcn 0 {0.75 - vdiff/2}
+* vinp and vinn each hold half the difference, set by alter between runs
+vcommon common 0 0.75
+vinp srcp common 0
+vinn common srcn 0
 rinp srcp inp 3k
 rinn srcn inn 3k
 xcinp inp vss cap_cmim w=20u l=20u
 xcinn inn vss cap_cmim w=20u l=20u
 
 * STROBE
-vstrobe strobesrc 0 pulse(0 {vdd} 2n 1n 1n 40n 100n)
+* Each run starts from an operating point, so nothing moves before the strobe,
+* which rises at 0.5 ns. comp is read at 6.5 ns. A run ends in a decision
+* when the latch outputs lie more than half the supply apart and comp is within
+* a quarter of the supply of a rail, and any other run stops the bench.
+vstrobe strobesrc 0 pulse(0 {vdd} 0.5n 1n 1n 40n 100n)
 rstrobe strobesrc strobein 100
 xstrobe strobein strobe strobeb vdd vss switch_driver
 
 * TRIM CODE
-vcode0 codesrc0 0 {code0*vdd}
-vcode1 codesrc1 0 {code1*vdd}
-vcode2 codesrc2 0 {code2*vdd}
-vcode3 codesrc3 0 {code3*vdd}
-vcode4 codesrc4 0 {code4*vdd}
+* levels set by alter between runs
+vcode0 codesrc0 0 0
+vcode1 codesrc1 0 0
+vcode2 codesrc2 0 0
+vcode3 codesrc3 0 0
+vcode4 codesrc4 0 0
 rcode0 codesrc0 trim0 100
 rcode1 codesrc1 trim1 100
 rcode2 codesrc2 trim2 100
 rcode3 codesrc3 trim3 100
 rcode4 codesrc4 trim4 100
-vhalf halfsrc 0 {half*vdd}
+vhalf halfsrc 0 0
 rhalf halfsrc trim_half 100
 
 * COMPARATOR AND ITS LOAD
 xdut inp inn strobe trim0 trim1 trim2 trim3 trim4 trim_half comp vdd vss comparator
 xload comp load loadb vdd vss switch_driver
 
+* LATCH AT REST
+* Newton from the default guess fails on the latch at rest after 100 iterations,
+* and gmin stepping then takes 85 more. With these nodes at their rest levels
+* Newton converges in about 30, to the same operating point.
+.nodeset v(xdut.clock)=0 v(xdut.clockb)={vdd} v(xdut.latchp)={vdd} v(xdut.latchn)={vdd}
++ v(xdut.outp)={vdd} v(xdut.outn)={vdd} v(xdut.hold)=0 v(xdut.held)={vdd}
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(comp) v(vdd)
+save v(comp) v(vdd) v(xdut.outp) v(xdut.outn)
+let supply = @vdd[dc]
 
-* TRIP POINTS AT CODES 0, 15, 16 AND 31, THEN THE SEARCH, THEN THE RESIDUAL
+* TRIP POINTS AT CODES 15, 16, 0 AND 31, THEN THE SEARCH, THEN THE RESIDUAL
 * Each decision is one strobe from a fresh operating point at a fixed input,
 * so the preamp needs no settling between steps. Code 99 stands for the search.
+* Codes 15 and 16 and the residual are bisected to cells of 1/32 mV on one grid,
+* so each lands in the same cell whatever window holds it. Codes 0 and 31 only
+* set the step and the range, and stop at cells of 1/4 mV. Each window is placed
+* from the trip points already found. A trip point in the first or last cell of
+* its window may lie outside it, and stops the run.
 set trimcode = 0
-set codes = ( 0 15 16 31 99 )
+set codes = ( 15 16 0 31 99 )
 foreach code $codes
   set use = $code
-  alterparam half = 0
+  set half = 0
+  let cell = 1/32000
+  if $code = 15
+    * untrimmed offset, within 16 mV
+    set low = -0.016
+    let steps = 10
+  end
+  if $code = 16
+    * 2 mV below to 6 mV above code 15, as the MSB transition is positive
+    * and within two steps
+    let edge = $trip_low15 - 0.002
+    set low = $&edge
+    let steps = 8
+  end
+  if $code = 0
+    * up to 128 mV below code 15
+    let edge = $trip_high15 - 0.128
+    set low = $&edge
+    let cell = 1/4000
+    let steps = 9
+  end
+  if $code = 31
+    * up to 128 mV above code 16
+    set low = $trip_low16
+    let cell = 1/4000
+    let steps = 9
+  end
+  if $code = 99
+    * within 4 mV of zero
+    set low = -0.004
+    let steps = 8
+  end
+  let edge = $low + cell*2^steps
+  set high = $&edge
+  set window_low = $low
+  set window_high = $high
   if $code = 99
     * search as the sequencer runs it, trim_half low, MSB first, keep on comp = 1
-    alterparam vdiff = 0
+    alter vinp dc = 0
+    alter vinn dc = 0
+    alter vhalf dc = 0
     set found = 0
     foreach bit 4 3 2 1 0
       let trial = $found + 2^$bit
       set trial = $&trial
-      let b0 = floor($trial/1)%2
-      let b1 = floor($trial/2)%2
-      let b2 = floor($trial/4)%2
-      let b3 = floor($trial/8)%2
-      let b4 = floor($trial/16)%2
-      alterparam code0 = $&b0
-      alterparam code1 = $&b1
-      alterparam code2 = $&b2
-      alterparam code3 = $&b3
-      alterparam code4 = $&b4
-      reset
-      tran 0.1n 20n
+      foreach line 0 1 2 3 4
+        let level = supply*(floor($trial/2^$line)%2)
+        alter vcode$line dc = $&level
+      end
+      tran 0.1n 6.5n
       let last = length(time) - 1
+      let split = abs(v(xdut.outp)[last] - v(xdut.outn)[last])
+      if split lt v(vdd)[last]/2
+        echo "offset bench failed: latch undecided at the end of the run at code $trial"
+        quit 1
+      end
+      let margin = abs(v(comp)[last] - v(vdd)[last]/2)
+      if margin lt v(vdd)[last]/4
+        echo "offset bench failed: comp between levels at the end of the run at code $trial"
+        quit 1
+      end
       if v(comp)[last] > v(vdd)[last]/2
         set found = $trial
       end
@@ -78,28 +137,35 @@ foreach code $codes
     set trimcode = $found
     set use = $found
     * half step switched in after the search, as from cal_done on
-    alterparam half = 1
+    set half = 1
   end
-  let b0 = floor($use/1)%2
-  let b1 = floor($use/2)%2
-  let b2 = floor($use/4)%2
-  let b3 = floor($use/8)%2
-  let b4 = floor($use/16)%2
-  alterparam code0 = $&b0
-  alterparam code1 = $&b1
-  alterparam code2 = $&b2
-  alterparam code3 = $&b3
-  alterparam code4 = $&b4
+  foreach line 0 1 2 3 4
+    let level = supply*(floor($use/2^$line)%2)
+    alter vcode$line dc = $&level
+  end
+  let level = supply*$half
+  alter vhalf dc = $&level
   * bisection of the differential input, comp = 1 puts the trip point below
-  set low = -0.032
-  set high = 0.032
-  repeat 11
+  let count = 0
+  while count < steps
+    let count = count + 1
     let middle = ($low + $high)/2
     set middle = $&middle
-    alterparam vdiff = $middle
-    reset
-    tran 0.1n 20n
+    let side = $middle/2
+    alter vinp dc = $&side
+    alter vinn dc = $&side
+    tran 0.1n 6.5n
     let last = length(time) - 1
+    let split = abs(v(xdut.outp)[last] - v(xdut.outn)[last])
+    if split lt v(vdd)[last]/2
+      echo "offset bench failed: latch undecided at the end of the run at code $use, input $middle V"
+      quit 1
+    end
+    let margin = abs(v(comp)[last] - v(vdd)[last]/2)
+    if margin lt v(vdd)[last]/4
+      echo "offset bench failed: comp between levels at the end of the run at code $use, input $middle V"
+      quit 1
+    end
     if v(comp)[last] > v(vdd)[last]/2
       set high = $middle
     else
@@ -107,8 +173,19 @@ foreach code $codes
     end
     destroy all
   end
+  if $low = $window_low
+    echo "offset bench failed: trip point at code $use at or below the window from $window_low V"
+    quit 1
+  end
+  if $high = $window_high
+    echo "offset bench failed: trip point at code $use at or above the window up to $window_high V"
+    quit 1
+  end
   let trip = 1000*($low + $high)/2
   set trip$code = $&trip
+  set trip_low$code = $low
+  set trip_high$code = $high
+  echo "trip point at code $use, half step $half: $&trip mV"
 end
 
 * FIGURES IN MV
