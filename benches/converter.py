@@ -223,7 +223,10 @@ def main():
     except (RecordError, CharacterisationError) as error:
         print(f"converter bench failed: {error}", file=sys.stderr)
         return 1
-    figures["cpu_seconds"] = round(seconds, 1)
+    figures["transient_cpu_seconds"] = round(seconds, 1)
+    # the whole bench: transient, characterisation and model
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_seconds"] = round(own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime, 1)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -167,5 +167,8 @@ let conversion_mv = 1e3 * abs(conversion_end - hold_end)
 echo "positive plate at $&pos_start V drifts $&pos_mv mV, negative plate at $&neg_start V drifts $&neg_mv mV"
 echo "top_mv = $&top_mv"
 echo "conversion_mv = $&conversion_mv"
+
+* CPU OF THIS RUN
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -212,5 +212,8 @@ echo "trim_msb_mv = $&msb"
 echo "trim_msb_ratio = $&msb_ratio"
 echo "trim_range_mv = $&range"
 echo "trim_code = $trimcode"
+
+* CPU OF THIS RUN
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

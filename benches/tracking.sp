@@ -157,5 +157,8 @@ echo "positive side, rising: tau from $&rising_low s to $&rising_high s, $&risin
 echo "negative side, falling: tau from $&falling_low s to $&falling_high s, $&falling_ns ns"
 echo "delta_tau_ns = $&delta_tau_ns"
 echo "side_difference_ns = $&side_difference_ns"
+
+* CPU OF THIS RUN
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end
