@@ -43,7 +43,11 @@ test: sequencer $(VENV)/installed
 signoff: sequencer layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: netlists-current sequencer test signoff
+# The tests run beside sign-off, and their log is printed once both have ended.
+check: netlists-current sequencer $(VENV)/installed
+	@$(MAKE) --no-print-directory test > build/test.log 2>&1 & tests=$$!; \
+	status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	wait $$tests || status=1; cat build/test.log; exit $$status
 
 # WHOLE CONVERTER AT TT
 # signoff sim exits 1 when any row of the converter bench misses, so the job

@@ -2,6 +2,7 @@ import os
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path.cwd()
@@ -145,14 +146,16 @@ def simulate(folder, text):
         link.unlink()
     link.symlink_to(LIBRARY)
     with open(folder / "converter.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "converter.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", "converter.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        # wait4 gives the transient's own CPU while the characterisation runs beside it
+        _, wait_status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(wait_status)
     text = (folder / "converter.log").read_text(errors="replace")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     for marker in ("Error", "error:", "Timestep too small", "timestep too small", "aborted"):
         if marker in text:
             raise RecordError(f"ngspice reported '{marker}', see {folder / 'converter.log'}")
-    if status.returncode:
-        raise RecordError(f"ngspice exited with {status.returncode}, see {folder / 'converter.log'}")
+    if process.returncode:
+        raise RecordError(f"ngspice exited with {process.returncode}, see {folder / 'converter.log'}")
     return usage.ru_utime + usage.ru_stime
 
 
@@ -189,7 +192,7 @@ def measure(folder, vdd):
     return figures, [differential for _, differential, _ in inputs[:len(TARGETS)]], measured
 
 
-def agreement(folder, differentials, measured, trim, sample):
+def agreement(folder, parameters, differentials, measured, trim, sample):
     """Worst code difference of the model's noise-free codes against the transistors on the same inputs,
     and the same for the model's codes with its noise drawn.
 
@@ -199,7 +202,6 @@ def agreement(folder, differentials, measured, trim, sample):
     is drawn device by device in netlist order, so on a mismatch sample the block decks hold
     other draws than the converter, and the model calibrates itself.
     """
-    parameters = characterise(folder)
     forced = None if sample else trim
     seed = sample or 1
     quiet = model_run.convert_dc(folder / "model_quiet", parameters, differentials, seed=seed, trim=forced, noise=False)
@@ -216,10 +218,14 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
     try:
-        seconds = simulate(folder, deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vref))
-        figures, differentials, measured = measure(folder, vdd)
-        figures["model_diff_lsb"], figures["model_noisy_diff_lsb"] = agreement(
-            folder, differentials, measured, figures["trim_code"], int(os.environ.get("SIGNOFF_SEED") or 0))
+        # The model's block decks do not depend on the transient, so they run beside it.
+        with ThreadPoolExecutor(1) as pool:
+            parameters = pool.submit(characterise, folder)
+            seconds = simulate(folder, deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vref))
+            figures, differentials, measured = measure(folder, vdd)
+            figures["model_diff_lsb"], figures["model_noisy_diff_lsb"] = agreement(
+                folder, parameters.result(), differentials, measured, figures["trim_code"],
+                int(os.environ.get("SIGNOFF_SEED") or 0))
     except (RecordError, CharacterisationError) as error:
         print(f"converter bench failed: {error}", file=sys.stderr)
         return 1

@@ -189,9 +189,9 @@ save v(vref_in) v(top_pos) v(top_neg) v(xcomparator.prep) v(xcomparator.pren)
 + v(pos64) v(pos128) v(pos160) v(pos192) v(neg64) v(neg96) v(neg128) v(neg192) v(pos72) v(neg184)
 + v(xmux_pos.even_group1_position4) v(xmux_pos.even_group2_position4)
 + v(xmux_neg.even_group1_position4) v(xmux_neg.even_group2_position4)
-* A 2 ns step limit reads the quarter-LSB crossings within 0.5 ns of a 1 ns limit.
-* At 5 ns they came 3 ns early, and at 10 ns 15 ns early.
-tran 1n 14u 0 2n
+* A 3 ns step limit reads the quarter-LSB crossings within 1 ns of a 1 ns limit at
+* tt and ss_hot. At 5 ns they came 3 ns early, and at 10 ns 15 ns early.
+tran 1n 14u 0 3n
 
 * FINAL VALUES AND ATTENUATION
 let difference = v(xcomparator.prep) - v(xcomparator.pren)

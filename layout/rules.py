@@ -1,4 +1,5 @@
 import math
+import resource
 import sys
 from pathlib import Path
 
@@ -131,6 +132,8 @@ def main():
     for rule, place in violations:
         print(f"flag: {rule} at {place}")
     print(f"wide_space_violations = {len(violations)}")
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,9 @@
 import math
 import os
 import re
-import resource
 import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +24,11 @@ osdi {pdk}/libs.tech/ngspice/osdi/psp103_nqs.osdi
 osdi {pdk}/libs.tech/ngspice/osdi/r3_cmc.osdi
 osdi {pdk}/libs.tech/ngspice/osdi/mosvar.osdi
 """
+
+
+# The trip deck takes about half of the CPU, so three at once keep its length.
+DECKS_AT_ONCE = 3
+RECORD_LOCK = threading.Lock()
 
 
 class CharacterisationError(Exception):
@@ -624,24 +630,27 @@ destroy all
 def run(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+    start_file, start_text = folder / ".spiceinit", SPICEINIT.format(pdk=pdk)
+    # rewritten only when it differs, since a deck beside this one may be reading it
+    if not start_file.exists() or start_file.read_text() != start_text:
+        start_file.write_text(start_text)
     (folder / f"{name}.sp").write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     # Notes on stderr break echoed lines when both share one file.
     with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as errors:
-        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=errors)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    with open(folder / "cpu_seconds.txt", "a") as record:
-        record.write(f"{name} {seconds:.2f}\n")
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=errors)
+        # wait4 gives this run's own CPU while other decks run beside it
+        _, wait_status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(wait_status)
+    with RECORD_LOCK, open(folder / "cpu_seconds.txt", "a") as record:
+        record.write(f"{name} {usage.ru_utime + usage.ru_stime:.2f}\n")
     log_text = (folder / f"{name}.log").read_text(errors="replace")
     both = log_text + (folder / f"{name}.err").read_text(errors="replace")
     # a guess on a node that is not there means the deck names the wrong comparator
     for marker in ("Error", "error:", "Timestep too small", "timestep too small", "aborted", "non-existent node"):
         if marker in both:
             raise CharacterisationError(f"ngspice reported '{marker}' in {folder / name}.log or .err")
-    if status.returncode:
-        raise CharacterisationError(f"ngspice exited with {status.returncode} on {folder / name}.log")
+    if process.returncode:
+        raise CharacterisationError(f"ngspice exited with {process.returncode} on {folder / name}.log")
     return log_text
 
 
@@ -939,12 +948,19 @@ def characterise(folder):
     (work / "cpu_seconds.txt").unlink(missing_ok=True)
     parameters = {("temperature", 0): float(os.environ["SIGNOFF_TEMP"]) + 273.15}
     guess = guess_levels(run(work, "guess", guess_deck(header, netlist)))
-    parameters.update(dac_parameters(run(work, "dac", dac_deck(header, netlist, guess))))
-    parameters.update(reset_parameters(run(work, "reset", reset_deck(header, netlist, guess))))
-    parameters.update(trip_parameters(run(work, "trip", trip_deck(header, netlist, guess))))
-    comparator_noise = run(work, "noise", bench_deck("noise", header, netlist, guess, ["xdut"],
-                                                     leave_out="PREAMP GAIN OVER THE TOP-PLATE COMMON MODE"))
-    dac_noise = run(work, "dacnoise", bench_deck("dacnoise", header, netlist, guess, ["xcomparator", "xcomparator_clean"]))
-    parameters.update(noise_parameters(comparator_noise, dac_noise))
-    parameters.update(dac_levels(run(work, "levels", levels_deck(header, netlist))))
+    decks = {"dac": dac_deck(header, netlist, guess),
+             "reset": reset_deck(header, netlist, guess),
+             "trip": trip_deck(header, netlist, guess),
+             "noise": bench_deck("noise", header, netlist, guess, ["xdut"],
+                                 leave_out="PREAMP GAIN OVER THE TOP-PLATE COMMON MODE"),
+             "dacnoise": bench_deck("dacnoise", header, netlist, guess, ["xcomparator", "xcomparator_clean"]),
+             "levels": levels_deck(header, netlist)}
+    # The decks share nothing, so they run side by side, each ngspice on one thread.
+    with ThreadPoolExecutor(DECKS_AT_ONCE) as pool:
+        logs = dict(zip(decks, pool.map(lambda deck: run(work, *deck), decks.items())))
+    parameters.update(dac_parameters(logs["dac"]))
+    parameters.update(reset_parameters(logs["reset"]))
+    parameters.update(trip_parameters(logs["trip"]))
+    parameters.update(noise_parameters(logs["noise"], logs["dacnoise"]))
+    parameters.update(dac_levels(logs["levels"]))
     return write(folder / "parameters.txt", parameters, os.environ.get("SIGNOFF_CORNER", ""))

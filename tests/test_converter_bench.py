@@ -112,19 +112,18 @@ def test_measure_fails_on_missing_record(tmp_path):
 
 
 # MODEL AGREEMENT
-def agreement_on_ideal_file(tmp_path, monkeypatch, measured):
+def agreement_on_ideal_file(tmp_path, measured):
     bench = load_bench()
-    monkeypatch.setattr(bench, "characterise", lambda folder: ROOT / "tests/cases/model_ideal.txt")
     differentials = [(target + 0.5) * converter.LSB - 0.6 for target in bench.TARGETS]
-    return bench.agreement(tmp_path, differentials, measured, trim=None, sample=1)
+    return bench.agreement(tmp_path, ROOT / "tests/cases/model_ideal.txt", differentials, measured, trim=None, sample=1)
 
 
 @pytest.mark.parametrize("offsets", [(0, 1, -2, 0), (0, -2, 1, 0)])
-def test_agreement_takes_the_noise_free_codes(tmp_path, monkeypatch, capsys, offsets):
+def test_agreement_takes_the_noise_free_codes(tmp_path, capsys, offsets):
     # the ideal file's noise is a third of an LSB, so code centres are its noise-free codes
     bench = load_bench()
     measured = [target + offset for target, offset in zip(bench.TARGETS, offsets)]
-    quiet, noisy = agreement_on_ideal_file(tmp_path, monkeypatch, measured)
+    quiet, noisy = agreement_on_ideal_file(tmp_path, measured)
     assert quiet == 2
     assert noisy >= 1
     lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("model input")]
@@ -132,7 +131,7 @@ def test_agreement_takes_the_noise_free_codes(tmp_path, monkeypatch, capsys, off
     assert all("noise-free code" in line and "with noise" in line for line in lines)
 
 
-def test_agreement_fails_on_a_missing_code(tmp_path, monkeypatch):
+def test_agreement_fails_on_a_missing_code(tmp_path):
     bench = load_bench()
     with pytest.raises(RecordError):
-        agreement_on_ideal_file(tmp_path, monkeypatch, list(bench.TARGETS[:3]))
+        agreement_on_ideal_file(tmp_path, list(bench.TARGETS[:3]))

@@ -71,12 +71,12 @@ signoff/comparator.toml judges the cell alone (DRC in the kit's deck, LVS, extra
 
 model/sar_adc_model.sv is a real-number SystemVerilog model of the converter. It holds the RTL sequencer unchanged and an analog part that follows the converter's equations: ladder taps picked by the sequencer's one-hot lines, charge sharing on the top plates with the group capacitances and the top-plate parasitic, kT/C from the sampled capacitance and the temperature, the tracking delay against the input level, top-plate leakage against the plate difference, the comparator's trip point for the trim code it sees, comparator and DAC-path noise, and the decision time. Noise is drawn from the model's own seeded generator. doc/linearity.md describes it.
 
-Its parameters come from block simulations at the bench's own corner and sample (model/characterise.py), run through signoff's models and netlists: an operating point of both ladders, ac runs of the arrays for the group and top-plate capacitances and the tracking delay, a dc sweep of the plate leakage, a transient of the reset level, bisections of the comparator's trip point at the mid trim code 16, with each lower bit and the half step added to it, and at code 15, two decision times, and the noise and DAC-noise decks. Nothing is kept between benches.
+Its parameters come from block simulations at the bench's own corner and sample (model/characterise.py), run through signoff's models and netlists: an operating point of both ladders, ac runs of the arrays for the group capacitances, the top-plate capacitance with the plates driven in opposite phase and the tracking delay, the bus levels of ladders, multiplexers and arrays together at nine tap indexes, a dc sweep of the plate leakage, a transient of the reset level, searches of the comparator's trip point at the mid trim code 16, with each lower bit and the half step added to it, and at code 15, two decision times, and the noise and DAC-noise decks. Nothing is kept between benches.
 
 - The linearity bench runs the model in Icarus on a ramp of 32 conversions per code and a coherent 47 kHz sine of 4096 samples, at every corner with five mismatch samples.
-- The converter bench runs the model on its own four inputs with the trim code that the transistors chose and prints model_diff_lsb. On a mismatch sample the block decks hold other draws than the converter (failure note 'Model codes off by five on a mismatch sample'), so the model calibrates itself there.
+- The converter bench runs the model on its own four inputs with the trim code that the transistors chose. ngspice devices are silent in a transient, so model_diff_lsb holds the transistors to the model's noise-free codes, and model_noisy_diff_lsb gives the codes with noise beside it. On a mismatch sample the block decks hold other draws than the converter (failure note 'Model codes off by five on a mismatch sample'), so the model calibrates itself there.
 - tests/test_model.py shows that the model's noise total matches the budget's terms (comparator, DAC path, kT/C, quantisation), each alone and together.
-- The planted fault tests/faults/ladder_unit_twice_long.patch draws one ladder unit twice as long, and the linearity bench's DNL catches it.
+- The planted fault tests/faults/ladder_unit_twice_long.patch draws one ladder unit twice as long, and the own row dnl_nominal (DNL at tt on the nominal sample, one linearity run) catches it.
 
 ## Sequencer logic
 

@@ -1,0 +1,130 @@
+# CI run time
+
+`.ci/run` builds the sequencer and the layout, runs the tests and then `signoff run` on signoff/comparator.toml and signoff/sar_adc.toml, whole. Every row runs at its locked corners and samples, with every own row and every planted fault. We aim at 30 minutes of wall time on eight cores and 12,000 CPU seconds in all, so that a two-core machine still lands within the 120 minutes that a landing allows.
+
+Every bench prints `cpu_seconds` for its own run (decks through benches/cpu_seconds.sh, command benches from their children's rusage). At its end `.ci/run` prints a table of CPU by bench from the run logs (measure/run_cpu.py), the CPU of all its children from the shell's `times`, and the wall time. The README keeps the table of the last CI run.
+
+## Where the time went
+
+The review of the corners, the model and the drawn comparator (finding 18) measured a fresh clone of 31e8460 at 6,002 s of wall time and 29,971 CPU s. The spec rows took 3,179 s of wall time and the faults 2,608 s, because the ladder fault reran all 25 linearity runs. By bench, in seconds of run time, that run gave:
+
+| Bench | Runs | Seconds a run | Total |
+|---|---|---|---|
+| offset | 80 | 96 | 7,655 |
+| converter | 7 | 925 | 6,476 |
+| linearity | 25, and 25 again under the ladder fault | 203 | 5,078, and 5,078 |
+| settling | 5 | 454 | 2,272 |
+| decision | 5, and 5 again under its fault | 150 | 752, and 752 |
+| tracking | 5 | 120 | 602 |
+| droop | 5 | 82 | 412 |
+
+We measured each bench at one corner with `rusage all` in a copy of its deck before cutting, then changed the bench and ran it again at the same corner and sample. The rest of this note gives the figures side by side. Unless a row says otherwise, "before" is the tree of 31e8460 and "after" the bench as committed, both through `signoff sim` on a machine shared with other runs, so CPU seconds scatter by up to 20%.
+
+## Decision
+
+- Each bisection step of the trip point ran 230 ns at a 0.1 ns step, about 2,400 time points, to read comp once. It now runs 50 ns with the solver's own step, about 190 points.
+- The two overdrive runs kept their 0.02 ns step but stop at 50 ns, 30 ns after the strobe. A latch still undecided then gives no time and fails the run, as before.
+
+| Corner | time_ns before | after | Trip point at code 16 before | after | CPU s before | after |
+|---|---|---|---|---|---|---|
+| tt | 1.11802 | 1.11802 | 0.433351 mV | 0.433351 mV | 199.7 | 42.4 |
+| ss_hot | 1.8306 | 1.83028 | 0.540771 mV | 0.543213 mV | 170.8 | 41.0 |
+
+The trip point moved by one cell of the bisection (2.4 uV) at ss_hot.
+
+## Settling
+
+- The step limit went from 1 ns to 3 ns. On the full-length deck at tt a 2 ns limit gave a bit-2 time of 166.42 ns against 166.75 ns, a 5 ns limit 163.84 ns and a 10 ns limit 152.04 ns. A tighter trtol with a 10 ns or 20 ns limit did not help (156.86 and 153.01 ns).
+- The hold at index 128 went from 8 us to 2 us. The bus reaches its leakage level within about 100 ns, and dc_error_mv did not move.
+- The second frame now tracks 4.5 us as the sequencer does, where it tracked 1.25 us. With the narrower reset switch of the droop fix the plates did not reach the reset level in 1.25 us.
+
+Before and after a 2 ns step limit and the shorter hold, on the design of 31e8460:
+
+| Corner | bit2_ns before | after | bit4_ns before | after | dc_error_mv before | after | CPU s before | after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 166.748 | 166.423 | 132.77 | 132.45 | 0.02475 | 0.02475 | 532 | 202 |
+| ss_hot | 189.37 | 189.079 | 150.70 | 150.478 | 0.126775 | 0.126775 | 544 | 198 |
+| ff_hot | 148.477 | 148.107 | 117.13 | 116.987 | 0.43335 | 0.43335 | 541 | 197 |
+
+The stale nodes of the bit-4 step drift for less time and sit up to 0.08 V nearer their taps (ff_hot, negative group 2: 0.414 V before, 0.338 V after), which moved bit4_ns by less than 0.4 ns.
+
+With the 4.5 us second frame and the droop fix, the limit then went from 2 ns to 3 ns. Against the 1 ns figures of the first table this reads 0.95 ns early at tt and 0.84 ns early at ss_hot, within the old bench's 1 ns step. A 4 ns limit read 1.7 ns early.
+
+| Corner | Step limit | bit2_ns | bit4_ns | dc_error_mv | CPU s |
+|---|---|---|---|---|---|
+| tt | 2 ns (CI run of cd9845d) | 166.393 | 132.43 | 0.02475 | 216.5 |
+| tt | 3 ns | 165.801 | 131.86 | 0.02475 | 167.5 |
+| tt | 4 ns | 165.019 | 130.95 | 0.02475 | 141.7 |
+| ss_hot | 2 ns (CI run of cd9845d) | 189.045 | 150.42 | 0.126775 | 210.5 |
+| ss_hot | 3 ns | 188.528 | 149.89 | 0.126775 | 162.3 |
+| ss_hot | 4 ns | 187.767 | 149.17 | 0.126775 | 132.4 |
+
+## Offset
+
+- Inputs and trim lines are set with `alter`, with no `reset` between decisions, and a `.nodeset` on the latch nodes brings each operating point from about 186 iterations to about 30.
+- The strobe starts at 0.5 ns and each decision stops at 6.5 ns. At ss_hot the latest decision, at nanovolts of overdrive, had settled by 5.5 ns. A latch still undecided at 6.5 ns stops the run.
+- Each bisection window is placed from the trip points already found (code 15 over +-16 mV, code 16 from 2 mV below to 6 mV above code 15, the residual over +-4 mV, all on the old 1/32 mV grid, codes 0 and 31 up to 128 mV beyond on a 1/4 mV grid). A trip point in an edge cell stops the run. 49 decisions a run in place of 60.
+
+| Run | untrimmed_mv | residual_mv | trim_code | trim_step_mv before | after | trim_range_mv before | after | CPU s before | after |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, sample 1 | 2.48438 both | 0.171875 both | 13 both | 1.20867 | 1.20462 | 18.6876 | 18.6714 | 89.8 | 32.6 |
+| tt, sample 2 | 6.15625 both | 0.359375 both | 20 both | 1.22177 | 1.22784 | 18.7968 | 18.9062 | 93.0 | 32.4 |
+| ff_hot, sample 1 | 2.71875 both | 0.859375 both | 13 both | 2.06351 | 2.78225 | 29.2657 | 41.2497 | 93.0 | 31.6 |
+| ff_hot, sample 2 | 6.82812 both | 0.390625 both | 19 both | 2.03024 | 2.98287 | 25.1563 | 37.7342 | 87.6 | 34.1 |
+
+The step and range at ff_hot were wrong before. The old +-32 mV window clipped the trip points of codes 0 and 31, which lie at -38.5 mV and +47.7 mV in sample 1 (failure note 'Offset bench window clipped the trim ends at ff_hot'). The residual, the untrimmed offset and the trim code were right, and are unchanged.
+
+## Converter
+
+ngspice cuts trtol to 1 in any deck with XSPICE devices, which held the step near 10 ps through every switching edge. The deck now sets `xtrtol=7`, the default of every other bench. reltol 1e-4, KLU and the 20 ns step limit stay. Looser settings flipped a marginal code, drew a false supply current after a strobe or stopped the run, and a longer step limit cut the DAC settling tails short (failure note 'Converter run time and operating point').
+
+| Run | Codes, trim code | power_uw before | after | Transient CPU s before | after |
+|---|---|---|---|---|---|
+| tt | 99, 901, 400, 650, 15 in both | 80.2319 | 80.2248 | 947.6 | 567.0 |
+| ff_hot_low | 99, 901, 399, 650, 15 in both | 87.9535 | 87.948 | 741.0 | 536.9 |
+| tt, sample 1 | 99, 901, 400, 651, 16 in both | 80.0219 | 80.0147 | 807.3 | 566.5 |
+| ff_hot, bare deck | 98, 901, 399, 650, 15 in both | 96.192 | 96.186 | 868 | 590 |
+
+cal_cycles, early_outputs, the reference gain error, current and input resistance agree within 0.01%. The transient is still the largest single run. With `rusage all` at tt, 87% of its CPU is device evaluation (about 10 ms a Newton iteration), and 77% of its 13,931 time points fall in the 10 ns after one of the 226 clock edges.
+
+## Model characterisation and linearity
+
+- No `reset` in any characterisation deck, and the comparator's own nets take an operating point guess from a small deck of the comparator alone (48 iterations in place of 163 to 191 in gmin stepping).
+- The leakage table is two dc sweeps out from zero plate difference, and the reset deck runs at a 10 ns step limit.
+- Each trip search runs 10 ns transients and closes on the latch output difference at the 1 mV decision time (secant with the Illinois rule), stopping only when its bracket is no wider than the old bisection's cell. 33 to 37 transients in place of 60 transients and 60 resets.
+- The decks after the comparator's operating point share nothing, so three run side by side, each ngspice on one thread. This leaves the CPU as it was and brings a characterisation from about 65 s to about 31 s of wall time at tt, with the same parameter file to the last digit as the CI run of cd9845d.
+- The converter bench runs its characterisation beside its transient, so its wall time is the transient's.
+- The ladder fault is aimed at the own row dnl_nominal (DNL at tt, nominal sample), one linearity run in place of 25.
+
+| Deck, ff_hot_low sample 1 | CPU s before | after |
+|---|---|---|
+| comparator guess | | 0.8 |
+| ladders and arrays | 31.1 | 7.9 |
+| reset level | 7.1 | 4.4 |
+| trip points and decision time | 92.9 | 35.3 |
+| comparator noise | 4.3 | 1.2 |
+| DAC path noise | 26.9 | 18.8 |
+| bus levels (new model term) | | 3.2 |
+| all | 162.3 | 71.6 |
+
+Every trip point moved by less than its stated resolution (at tt, code 16 from 406.25 uV to 444.40 uV against a 62.5 uV cell, each trim bit within 21 uV against cells of 24 to 29 uV). Decision time moved by 0.25% or less, the group and reset levels and the comparator noise not at all. A linearity run at tt nominal took 250.2 CPU s before and 111.7 s after (characterisation 55.4 s, model 54.4 s). The model's own Icarus run did not get cheaper, and about half of it is the sequencer RTL.
+
+## Droop and tracking
+
+The droop bench drives the buses from ideal sources at the selected ladder node in place of the multiplexers, which after a trial sequence settle over microseconds by tens of microvolts and read as droop in the conversion figure. The hold figure was the same either way (0.472 against 0.474 mV at ff_hot_low on the design of 31e8460). It runs at a 10 ns step limit, which gave 0.4720 against 0.4721 mV at 2 ns. A droop run at ff_hot_low took 85.8 CPU s before and 20.4 s after, although it now also steps through a whole conversion.
+
+The tracking bench reads each level's final value 3.35 us after the edge, since the narrower reset settles slower, at a 3 ns step that gave the 1 ns figures to 0.001 ns at ss_hot. A run at ss_cold took 133 CPU s before and 114 s after.
+
+## Faults
+
+| Fault | Row | Runs before | Runs now |
+|---|---|---|---|
+| tests/faults/ladder_unit_twice_long.patch | dnl before, dnl_nominal now | 25 linearity | 1 linearity |
+| tests/faults/latch_clocked_from_clockb.patch | decision_time before, decision_nominal now | 5 decision | 1 decision, a fifth of the CPU |
+| tests/faults/groups_held_into_tracking.patch | logic_bench | 1 sequencer | 1 sequencer |
+
+With the patch the tt nominal linearity run gave dnl_lsb 2.776 against 0.280 on the clean tree. decision_nominal is the decision row at tt alone, which the run of decision_time at tt serves as well, so it adds no run.
+
+## Order of the work
+
+The tests run beside the sign-off of the comparator rather than before it. The two mismatch samples of the converter come last among the long runs, because their own row follows every locked row, so the converter's wall time sets the end of the spec rows.
