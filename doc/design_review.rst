@@ -39,40 +39,43 @@ is not built yet, the row names the open item in signoff/pending that waits for 
      - serious
      - Two-level decode with three switches in series, each under 4 kOhm at 0.6 V at
        ss_cold from a device sweep.
-     - Own row settling, at most 200 ns at every corner. Not met yet (201 ns at tt, 230 ns
-       at ss_hot), because the tap switches also load the ladder; it stands in
-       signoff/pending with the failure note on DAC settling.
+     - Own row settling, at most 200 ns at every corner, with the worse of a bit-2 step and
+       a bit-4 step onto stale nodes. SETTLING_FIGURE in the CI run of CI_COMMIT (failure
+       note on DAC settling for the attempts that brought it under 200 ns).
    * - 4
      - Five corners of a 55 us whole-circuit transient took more CPU time than the
        30-minute CI run allows.
      - serious
      - A CPU table in the plan, at most 15 CPU minutes per converter corner, faults aimed
        at short benches.
-     - The converter bench prints cpu_seconds at every corner. The README records the CPU
-       time per corner (497 to 542 s in the CI run) and the CI wall time (840 s).
+     - Every bench prints cpu_seconds, and `.ci/run` ends with the CPU by bench, the CPU
+       of all its children and its wall time. CI_FIGURES in the CI run of CI_COMMIT. The
+       converter takes CONVERTER_CPU CPU s a corner (README, CPU time).
    * - 5
      - At ff, 1.08 V and 105 C a top plate near 1.02 V leaves the reset PMOS almost
        unbiased and its leakage drops the held charge by more than a quarter LSB.
      - minor
      - The ff_hot_low corner, and a T-switch for the top-plate reset with its middle node
        held at the tap while open.
-     - The droop bench, own row, 0.379 mV at ff_hot_low in the CI run of ee18d79, listed in
-       signoff/pending. The T-switch does not hold the top-side PMOS off. With its drain
-       0.27 V below its source it leaks about 34 pA at 1.02 V (failure note 'Held top plate
-       drained by the comparator's input pair').
+     - Own row droop, at most 0.3 mV at every corner as the change of the plate difference.
+       0.229 mV at ff_hot_low in the CI run of CI_COMMIT. The T-switch did not hold its
+       top-side PMOS off, which now is 0.15 um wide and 3 um long (failure note 'Held top
+       plate drained by the comparator's input pair', attempt 13).
    * - 6
      - A tracking time constant of 10 ns cannot be met, because the reset path through
        ladder node 160 alone takes about 20 ns.
      - minor
      - The fixed part is a delay. The change of the time constant over 0.3 to 0.9 V is
        held to 3 ns by the sample switch.
-     - The tracking bench waits in signoff/pending (tracking_row).
+     - Own row tracking, at most 3 ns at every corner, the larger change of one side's
+       time constant. 0.587 ns at ss_cold in the CI run of CI_COMMIT.
    * - 7
      - A trim step above 1 LSB lets the model and the transistors settle on different trim
        codes, which alone moves a code by more than 1 LSB.
      - minor
      - The converter bench hands the trim code that the transistors chose to the model.
-     - The converter bench prints trim_code. The row model_agreement waits for the model.
+     - The converter bench prints trim_code. Row model_agreement at every corner, 0 LSB
+       against the model's noise-free codes in the CI run of CI_COMMIT.
    * - 8
      - With 200 uV of comparator noise, a single strobe on the last trim bits often picks
        the wrong side and leaves a whole step of residual.
@@ -97,8 +100,10 @@ is not built yet, the row names the open item in signoff/pending that waits for 
        replica of the latch pair, open loop, so the preamp output common mode follows the
        replica. No loop, so no stability row.
      - The offset bench at ff_hot against ff_hot_low, which differ only in VDD, prints the
-       trim step at both: 2.06 and 2.03 mV at sample 1 in the CI run of ee18d79, and 0.83 to
-       2.06 mV over all five corners. The level shift above the replica is four rppd units, because
+       trim step at both: 2.78 to 2.98 mV and 2.25 to 2.36 mV over 16 samples in the CI run
+       of CI_COMMIT, and 0.83 to 2.98 mV over all five corners. The figures of ee18d79 at the
+       fast corners were clipped by the bench's window (failure note 'Offset bench window
+       clipped the trim ends at ff_hot'). The level shift above the replica is four rppd units, because
        two left the input pair without drain voltage at ff_hot_low.
    * - 11
      - The model's inputs leave out the kT/C noise of the top plates and the top-plate
@@ -329,3 +334,71 @@ at commit 75af0f6 and ran nothing.
      - The plan is a shared document that we do not edit. The README's ports and blocks
        carry the change.
      - The README.
+
+Review of the corners, the model and the drawn comparator
+---------------------------------------------------------
+
+The landed tree was read bench by bench against its logs, with four short runs on copies of
+the benches. The findings follow the review's own numbering, 14 to 18, as rows 34 to 38.
+Figures are from the CI run of CI_COMMIT unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - The tracking bench took the smallest time constant of both sides against the largest,
+       so the difference between the rising and the falling side counted as a change with
+       the input level. A 4 um reset PMOS was dropped on a figure of 4.74 ns.
+     - serious
+     - The figure is the larger of the two per-side changes over 0.3 to 0.9 V, and
+       side_difference_ns prints the split between the sides beside it. The final value is
+       read 3.35 us after the step, since a slower reset settles later.
+     - Own row tracking at every corner, 0.587 ns at ss_cold, with side_difference_ns 0.24
+       to 10.3 ns. tests/test_dac_benches.py runs the bench's arithmetic on
+       tests/cases/tracking_levels.sp.
+   * - 35
+     - The droop bench reported the worse plate. The plates drift toward each other, so the
+       comparator sees more than that, and a held code of 512 over 5.5 us is a bound that
+       no conversion reaches.
+     - serious
+     - top_mv is the change of the plate difference over the held code, still at most
+       0.3 mV. conversion_mv beside it steps through a full-scale conversion's trial codes
+       and compares the plate difference at equal DAC state. The top-side reset switch is
+       0.15 um by 3 um, which met the row with 0.07 mV left at ff_hot_low.
+     - Own row droop at every corner, 0.229 mV at ff_hot_low and 0.168 mV at ff_hot, with
+       conversion_mv 0.037 mV at most. Attempts 11 to 15 are in the failure note 'Held top
+       plate drained by the comparator's input pair'. tests/test_dac_benches.py runs the
+       bench on tests/cases/droop_plates.sp.
+   * - 36
+     - model_agreement held the transistors to the model's noisy codes, while ngspice
+       devices are silent in a transient. The transistors read about half a code low on
+       the first input at ff_hot and ff_hot_low.
+     - medium
+     - model_diff_lsb compares the model's noise-free codes, and model_noisy_diff_lsb gives
+       the noisy ones beside it. The low reading was traced to the bus levels, which the
+       multiplexers' and arrays' leakage lifts at 105 C, and to the top-plate capacitance,
+       which the model took with the plates in phase. Both are now model terms.
+     - Row model_agreement, 0 LSB at all five corners. The failure note 'Model codes a
+       quarter LSB high at ff_hot' has the plate differences trial by trial.
+       tests/test_converter_bench.py checks that the noise-free codes are the ones judged.
+   * - 37
+     - The comparator is drawn large and not as mirror images, with unequal capacitance on
+       its matched nets and no bench of the supply.
+     - medium
+     - Belongs to the next drawing of the comparator, the array and the switch drivers.
+     - Not covered yet. The drawing work that follows this CI work carries it.
+   * - 38
+     - CI took 5416 to 5726 s on eight cores and about 30,000 CPU s, and would take more
+       than five hours on two cores.
+     - serious
+     - Each long bench made cheaper with its figures shown unchanged beside the old ones
+       (doc/ci-time.md), the ladder fault on the one-run row dnl_nominal, the latch fault on
+       the one-run row decision_nominal, block decks side by side, and a CPU table by bench.
+     - CI_FIGURES in the CI run of CI_COMMIT, printed at the end of `.ci/run`, with every
+       row, corner, sample and fault run. The README keeps the CPU table by bench.

@@ -55,7 +55,7 @@ Device sizes come from tables that our scripts make by running ngspice on the ki
 
 The comparator is drawn by layout/comparator.py, a short gdstk script that places the kit's PCells one device at a time and wires them. `make layout` writes build/layout/comparator.gds. The input pair is common-centroid with dummies, the StrongARM and its wiring are mirrored about one axis with vss shields between the pair spines, the trim units are mirrored on the two latch nodes, and the preamp loads and bias resistors are interleaved in one row. The preamp's output clamps sit at the two ends of the tail row, one of each pair on either side.
 
-signoff/comparator.toml judges the cell alone (DRC in the kit's deck, LVS, extraction, the decision row at tt, ss_cold and ff_hot_low, and two of the kit's rules measured by layout/rules.py). In signoff/sar_adc.toml the comparator is a drawn cell, so every bench there simulates its extracted netlist (parasitics "c"). The ladder, multiplexer, array and switch drivers are not drawn yet and are simulated from their schematics with estimated wire loads, so signoff labels those runs schematic.
+signoff/comparator.toml judges the cell alone (DRC in the kit's deck, LVS, extraction, the decision row at tt, ss_cold and ff_hot_low, and two of the kit's rules measured by layout/rules.py). In signoff/sar_adc.toml the comparator is a drawn cell, so every bench there simulates its extracted netlist (parasitics "c"). The ladder, multiplexer, array and switch drivers are not drawn yet and are simulated from their schematics with estimated wire loads, so signoff labels those runs schematic. In signoff/sar_adc.toml the planted fault tests/faults/latch_clocked_from_clockb.patch clocks the latch from clockb in schematic and layout alike, and the one-run row decision_nominal (decision time at tt) catches it.
 
 | Figure | Value | Source |
 |---|---|---|
