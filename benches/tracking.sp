@@ -91,8 +91,9 @@ save v(xdac_pos.bottom0) v(top_pos) v(xdac_neg.bottom0) v(top_neg)
 * The time from the source edge to 63 % of the step across the array. The top
 * plates settle through node 160 and the reset switch at every level alike, so
 * only the change over the levels counts. The final value is read 3.35 us after
-* the edge, over ten time constants of the reset at ss_cold and ss_hot, and steps
-* of 3 ns give the figures of 1 ns steps to 0.001 ns at ss_hot. The positive side
+* the edge, over ten time constants of the reset at ss_cold and ss_hot. Steps of
+* 3 ns gave the figures of 1 ns steps to 0.001 ns at ss_hot, and a 6 ns step limit
+* those of 3 ns steps to 0.002 ns at ss_cold and ss_hot. The positive side
 * steps up and the negative side down, and the reset switch settles the two
 * directions apart, so each side's change is taken on its own.
 * rising[k] and falling[k] belong to the input level k of either side
@@ -102,7 +103,7 @@ let index = 0
 foreach level 0.3 0.45 0.6 0.75 0.9
   alter vinput_pos dc = $level
   alter vinput_neg dc = 1.2 - $level
-  tran 3n 3.5u
+  tran 3n 3.5u 0 6n
   * A transient cut short leaves its windows unmeasured
   let stop_time = time[length(time) - 1]
   if stop_time < 3.49e-6

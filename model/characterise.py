@@ -2,8 +2,6 @@ import math
 import os
 import re
 import subprocess
-import threading
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,11 +22,6 @@ osdi {pdk}/libs.tech/ngspice/osdi/psp103_nqs.osdi
 osdi {pdk}/libs.tech/ngspice/osdi/r3_cmc.osdi
 osdi {pdk}/libs.tech/ngspice/osdi/mosvar.osdi
 """
-
-
-# The trip deck takes about half of the CPU, so three at once keep its length.
-DECKS_AT_ONCE = 3
-RECORD_LOCK = threading.Lock()
 
 
 class CharacterisationError(Exception):
@@ -630,18 +623,15 @@ destroy all
 def run(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    start_file, start_text = folder / ".spiceinit", SPICEINIT.format(pdk=pdk)
-    # rewritten only when it differs, since a deck beside this one may be reading it
-    if not start_file.exists() or start_file.read_text() != start_text:
-        start_file.write_text(start_text)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
     (folder / f"{name}.sp").write_text(text)
     # Notes on stderr break echoed lines when both share one file.
     with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as errors:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=errors)
-        # wait4 gives this run's own CPU while other decks run beside it
+        # wait4 gives this run's own CPU, also while the converter's transient runs beside it
         _, wait_status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(wait_status)
-    with RECORD_LOCK, open(folder / "cpu_seconds.txt", "a") as record:
+    with open(folder / "cpu_seconds.txt", "a") as record:
         record.write(f"{name} {usage.ru_utime + usage.ru_stime:.2f}\n")
     log_text = (folder / f"{name}.log").read_text(errors="replace")
     both = log_text + (folder / f"{name}.err").read_text(errors="replace")
@@ -955,9 +945,9 @@ def characterise(folder):
                                  leave_out="PREAMP GAIN OVER THE TOP-PLATE COMMON MODE"),
              "dacnoise": bench_deck("dacnoise", header, netlist, guess, ["xcomparator", "xcomparator_clean"]),
              "levels": levels_deck(header, netlist)}
-    # The decks share nothing, so they run side by side, each ngspice on one thread.
-    with ThreadPoolExecutor(DECKS_AT_ONCE) as pool:
-        logs = dict(zip(decks, pool.map(lambda deck: run(work, *deck), decks.items())))
+    # One deck at a time. Side by side they raised the linearity bench's CPU by 13%
+    # in a whole run, where every core already has a run of its own.
+    logs = {name: run(work, name, text) for name, text in decks.items()}
     parameters.update(dac_parameters(logs["dac"]))
     parameters.update(reset_parameters(logs["reset"]))
     parameters.update(trip_parameters(logs["trip"]))

@@ -10,7 +10,8 @@ CASES = Path(__file__).parent / "cases"
 
 # BENCH CONTROL ON A SYNTHETIC CIRCUIT
 def control(bench):
-    text = (ROOT / "benches" / bench).read_text()
+    # signoff puts the project's root for $ROOT
+    text = (ROOT / "benches" / bench).read_text().replace("$ROOT", str(ROOT))
     return text[text.index(".control"):text.index(".endc") + len(".endc")]
 
 

@@ -89,7 +89,7 @@ The sequencer has its own bench and flow, both command benches with no corners.
 
 ## Results
 
-Figures are from the CI run (`.ci/run`, which calls `make check`) on a clean clone of commit ee18d79, with logs in build/signoff/sar_adc and build/signoff/comparator. The comparator is its extracted layout in every transistor run. The ladder, multiplexer, array and switch drivers are schematics with estimated wire loads. Model rows come from the real-number model on parameters from block simulations of the same corner, and the logic rows from Icarus and the OpenROAD flow. Margin is the share of the limit left over.
+Figures are from the CI run (`.ci/run`, which calls `make check`) on a clean clone of commit CI_COMMIT, with logs in build/signoff/sar_adc and build/signoff/comparator. The comparator is its extracted layout in every transistor run. The ladder, multiplexer, array and switch drivers are schematics with estimated wire loads. Model rows come from the real-number model on parameters from block simulations of the same corner, and the logic rows from Icarus and the OpenROAD flow. Margin is the share of the limit left over.
 
 | Row | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
@@ -97,54 +97,60 @@ Figures are from the CI run (`.ci/run`, which calls `make check`) on a clean clo
 | Untrimmed offset, beside the residual | reported | 7.50 mV | ff_hot_low | | extracted comparator |
 | Comparator noise, rms, estimate from .noise | at most 350 uV | 115 uV | ff_hot_low | 67% | extracted comparator |
 | Decision time at 1 mV overdrive | at most 20 ns | 1.83 ns | ss_hot | 91% | extracted comparator |
+| Decision time at tt (own row, the latch fault's) | at most 20 ns | 1.12 ns | tt | 94% | extracted comparator |
 | Code error of four DC inputs, tt | at most 2 LSB | 0 LSB | tt | 100% | extracted comparator, schematic DAC |
 | Code error of four DC inputs, every corner | at most 2 LSB | 1 LSB | ff_hot, ff_hot_low | 50% | same |
-| Code error on two mismatch samples (own row) | at most 2 LSB | 1 LSB | tt, sample 1 | 50% | same |
+| Code error on two mismatch samples (own row) | at most 2 LSB | 1 LSB | tt, samples 1 and 2 | 50% | same |
 | Cycles from reset release to cal_done | at most 40 | 29 | every corner | 28% | same |
 | Outputs before cal_done | none | none | every corner | | same |
 | Power from VDD and VREF at 100 kS/s, without the sequencer | at most 100 uW at tt | 80.2 uW | tt (96.2 uW at ff_hot) | 20% | same |
-| Model codes against transistor codes, four DC inputs | at most 1 LSB | 1 LSB | tt, ss_cold, ss_hot, ff_hot | 0% | model against the same transistor run |
-| DNL from a ramp histogram, 5 samples a corner | at most 0.8 LSB | 0.32 LSB | ff_hot_low | 61% | model |
-| SNDR at 47 kHz, 5 samples a corner | at least 57 dB | 59.87 dB | ff_hot_low | 2.87 dB | model |
-| SNDR at 47 kHz, stretch | at least 58 dB | 59.87 dB | ff_hot_low | 1.87 dB | model |
-| INL from a ramp histogram, stretch | at most 1 LSB | 0.41 LSB | tt | 59% | model |
+| Model's noise-free codes against transistor codes, four DC inputs | at most 1 LSB | 0 LSB | every corner | 100% | model against the same transistor run |
+| DNL from a ramp histogram, 5 samples a corner | at most 0.8 LSB | 0.35 LSB | ff_hot | 57% | model |
+| DNL at tt on the nominal sample (own row, the ladder fault's) | at most 0.8 LSB | 0.28 LSB | tt | 65% | model |
+| SNDR at 47 kHz, 5 samples a corner | at least 57 dB | 59.77 dB | ff_hot_low | 2.77 dB | model |
+| SNDR at 47 kHz, stretch | at least 58 dB | 59.77 dB | ff_hot_low | 1.77 dB | model |
+| INL from a ramp histogram, stretch | at most 1 LSB | 0.45 LSB | ff_hot | 55% | model |
 | Sequencer bench failures | none | none | | | RTL and model, Icarus |
 | Unknown outputs after reset | none | none | | | RTL, Icarus |
 | Routing violations | none | none | | | OpenROAD flow |
 | Setup and hold slack, slow corner, 5% derate | at least 0 ns | 17.46 ns and 0.475 ns | slow | | OpenROAD flow |
 | Setup and hold slack, fast corner, 5% derate | at least 0 ns | 18.93 ns and 0.199 ns | fast | | OpenROAD flow |
 | Sequencer power at 2 MHz (own row) | at most 10 uW | 8.28 uW | typical library | 17% | OpenROAD flow |
-| DAC settling, worse of the bit-2 and bit-4 steps (own row) | at most 200 ns | 189.4 ns | ss_hot | 5% | extracted comparator, schematic DAC |
-| DAC-path noise, rms, worst of three taps, estimate (own row) | at most 150 uV | 84.4 uV | ss_hot | 44% | same |
-| Change of the sampling time constant, 0.3 to 0.9 V (own row) | at most 3 ns | 2.43 ns | ss_cold | 19% | same |
-| Top-plate droop over 5.5 us at full scale (own row) | at most 0.3 mV | 0.379 mV, not met | ff_hot_low | | same |
+| DAC settling, worse of the bit-2 and bit-4 steps (own row) | at most 200 ns | SETTLE_WORST | ss_hot | SETTLE_MARGIN | extracted comparator, schematic DAC |
+| DAC-path noise, rms, worst of three taps, estimate (own row) | at most 150 uV | 84.2 uV | ss_hot | 44% | same |
+| Change of one side's sampling time constant, 0.3 to 0.9 V (own row) | at most 3 ns | 0.587 ns | ss_cold | 80% | same |
+| Change of the top-plate difference over 5.5 us at code 512, full-scale input (own row) | at most 0.3 mV | 0.229 mV | ff_hot_low | 24% | same |
 
-Droop is not met. The comparator's input pair is short and clamped, so its gate current at ff_hot_low fell from about 375 pA to about 11 pA and droop from 3.51 mV to 0.379 mV. What is left comes mostly from the reset PMOS of the held plate, about 34 pA at 1.02 V. A longer reset PMOS met the droop row (0.214 mV) but missed the tracking row. Ten attempts are recorded in the failure note 'Held top plate drained by the comparator's input pair', and the row stands in signoff/pending. The shorter pair has a wider untrimmed spread (up to 7.5 mV), which the longer trim capacitors cover with a step of up to 2.06 mV at ff_hot.
+Beside its row the tracking bench prints the split between the rising and the falling side at equal input level, 0.24 to 10.3 ns (largest at ss_hot), and the droop bench the change of the plate difference over a full-scale conversion through its own trial codes, 0.037 mV at most (ff_hot_low). The tracking figure takes each side on its own, since the two sides step in opposite directions and their split is no change with the input level.
+
+Droop is met. The top side of the plate's reset T-switch is a PMOS 0.15 um wide and 3 um long beside an NMOS 0.15 um by 0.5 um. At ff_hot_low that side now leaks about 5.7 pA from the upper plate and 2.1 pA into the lower one, where the 0.4 um by 1 um PMOS leaked about 29 pA, and about two thirds of what is left is the comparator's input pair. The narrow switch slows the plate in track to a time constant of about 330 ns at ss_cold, which the 4.5 us of tracking still covers more than ten times. Its lag is nearly the same at every input level, so it shifts the sampling instant, and a 47 kHz full-scale sine through the arrays at ss_cold had its third harmonic at -76.7 dB (failure note 'Held top plate drained by the comparator's input pair', attempts 11 to 15).
 
 The converter's power in ngspice leaves out the sequencer, which runs in d_cosim as logic with no supply current. The flow gives the sequencer 8.28 uW at 2 MHz on the typical library, with the activity of 20 conversion frames. Their sum at tt is 88.5 uW against the specification's 100 uW. Of the transistor part, 66.7 uW is the two ladders from VREF (55.7 uA at 1.197 V) and 13.5 uW comes from VDD.
 
-The model's codes differ from the transistors' by 1 LSB at tt, ss_cold, ss_hot and ff_hot, each time on one input, and by 0 at ff_hot_low. The model runs with the trim code that the transistors chose, and it draws its noise in the DC bench, which the transistor transient does not have. At tt, ss_cold and ss_hot it reads the third input one code low.
+The model's noise-free codes equal the transistors' at every corner. It runs with the trim code that the transistors chose, and its codes with noise are printed beside, one code apart on one input at four corners. Two terms brought the fast hot corners in line. The multiplexers' and arrays' leakage lifts the bus levels at 105 C, which tilts the DAC by +0.38 mV at the bottom of the range and -0.28 mV at the top at ff_hot, and the top-plate capacitance counts the preamp's Miller gain when the plates move in opposite phase (failure note 'Model codes a quarter LSB high at ff_hot'). The first input at ff_hot stays the nearest to a code edge, about 0.03 LSB in the model.
 
-| Corner | DNL, worst of 5 | INL, worst of 5 | SNDR, worst of 5 | Model codes (transistors) |
+| Corner | DNL, worst of 5 | INL, worst of 5 | SNDR, worst of 5 | Model codes, noise-free (transistors) |
 |---|---|---|---|---|
-| tt | 0.25 LSB | 0.41 LSB | 60.30 dB | 99, 901, 399, 650 (99, 901, 400, 650) |
-| ss_cold | 0.25 LSB | 0.31 LSB | 60.48 dB | 99, 901, 399, 650 (99, 901, 400, 650) |
-| ss_hot | 0.28 LSB | 0.35 LSB | 60.02 dB | 99, 901, 399, 650 (99, 901, 400, 650) |
-| ff_hot | 0.25 LSB | 0.38 LSB | 59.91 dB | 99, 901, 399, 650 (98, 901, 399, 650) |
-| ff_hot_low | 0.32 LSB | 0.40 LSB | 59.87 dB | 99, 901, 399, 650 (the same) |
+| tt | 0.28 LSB | 0.39 LSB | 60.24 dB | 99, 901, 400, 650 (the same) |
+| ss_cold | 0.25 LSB | 0.35 LSB | 60.49 dB | 99, 901, 400, 650 (the same) |
+| ss_hot | 0.32 LSB | 0.37 LSB | 60.00 dB | 99, 901, 400, 650 (the same) |
+| ff_hot | 0.35 LSB | 0.45 LSB | 59.84 dB | 98, 901, 399, 650 (the same) |
+| ff_hot_low | 0.31 LSB | 0.43 LSB | 59.77 dB | 99, 901, 399, 650 (the same) |
 
 The trim and the reference, from the same run:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_low |
 |---|---|---|---|---|---|
-| Trim step, 16 samples | 1.20 to 1.25 mV | 0.83 to 0.88 mV | 1.45 to 1.52 mV | 2.03 to 2.06 mV | 1.82 to 2.06 mV |
-| Trim range, 16 samples | 18.5 to 19.4 mV | 12.8 to 13.7 mV | 22.2 to 23.5 mV | 25.2 to 31.7 mV | 24.5 to 31.7 mV |
+| Trim step, 16 samples | 1.20 to 1.26 mV | 0.83 to 0.89 mV | 1.44 to 1.52 mV | 2.78 to 2.98 mV | 2.25 to 2.36 mV |
+| Trim range, 16 samples | 18.4 to 19.5 mV | 12.8 to 13.8 mV | 22.1 to 23.6 mV | 37.7 to 44.8 mV | 31.9 to 36.0 mV |
 | Untrimmed offset, 16 samples | up to 6.16 mV | up to 6.02 mV | up to 7.17 mV | up to 6.83 mV | up to 7.50 mV |
 | Residual, signed, 16 samples | -0.55 to 0.55 mV | -0.42 to 0.36 mV | -0.52 to 0.64 mV | -0.86 to 0.83 mV | -0.77 to 0.30 mV |
 | Preamp gain at top-plate common mode 0.70, 0.75, 0.80, 0.85 V | 6.5, 6.4, 6.2, 6.1 | 6.6, 6.5, 6.4, 6.2 | 4.7, 4.6, 4.5, 4.4 | 5.5, 5.4, 5.3, 5.2 | 4.5, 4.4, 4.0, 3.0 |
-| Bottom plates against the ideal tap, four codes | 0.025 mV | 0.002 mV | 0.127 mV | 0.433 mV | 0.186 mV |
+| Bottom plates against the ideal tap, four codes | SETTLE_DC_TT | SETTLE_DC_SS_COLD | SETTLE_DC_SS_HOT | SETTLE_DC_FF_HOT | SETTLE_DC_FF_HOT_LOW |
 | Reference input resistance | 21.5 kOhm | 23.4 kOhm | 23.8 kOhm | 19.7 kOhm | 19.7 kOhm |
 | Gain error from the bench's 50 ohm reference source | -0.23% | -0.21% | -0.21% | -0.25% | -0.25% |
+
+The trim step and range at the fast corners are larger than the figures of ee18d79 (2.03 to 2.06 mV, up to 31.7 mV), which were clipped by the offset bench's own window of +-32 mV (failure note 'Offset bench window clipped the trim ends at ff_hot'). The mean step at ff_hot includes the ends of the range, where the preamp reaches its output clamps, so the step at the MSB transition is 0.59 to 0.68 of it there.
 
 The top plates sit at 0.75 V through a conversion when the input common mode is 0.6 V. At ff_hot_low the preamp gain falls above 0.8 V, so the input common mode has about 50 mV of room there before the gain drops below 4.
 
@@ -158,16 +164,16 @@ The converter's codes are read against the reference at the macro pin, since the
 | ff_hot | 98, 901, 399, 650 | 99, 901, 400, 650 | 15 |
 | ff_hot_low | 99, 901, 399, 650 | 99, 901, 400, 650 | 15 |
 | tt, mismatch sample 1 | 99, 901, 400, 651 | 99, 901, 400, 650 | 16 |
-| tt, mismatch sample 2 | 99, 901, 400, 650 | 99, 901, 400, 650 | 15 |
+| tt, mismatch sample 2 | 99, 900, 399, 650 | 99, 901, 400, 650 | 15 |
 
-The bench places its inputs from the 1.2 V source, so with the lower reference at the pin the ideal codes of the outer two inputs are 99 and 901. Rows not met and parts not built are listed in signoff/pending, which CI prints.
+The bench places its inputs from the 1.2 V source, so with the lower reference at the pin the ideal codes of the outer two inputs are 99 and 901. Mismatch sample 2 read the ideal codes in the CI run of ee18d79 and now reads two inputs one code low, within the 2 LSB of its row. The top-plate reset switch is the only circuit that changed between the two runs, and we have not traced the shift further. signoff/pending is empty, and CI prints it.
 
 ## Running
 
 | Command | What it does |
 |---|---|
 | `make converter` | the whole converter at tt: calibration, then four DC inputs, printing the codes |
-| `make check` | the test command: checks the generated netlists, builds the sequencer and the layout, runs the tests and `signoff run` on each configuration in signoff/ |
+| `make check` | the test command: checks the generated netlists, builds the sequencer and the layout, and runs the tests beside `signoff run` on each configuration in signoff/ |
 | `make sim BENCH=offset CORNER=ss_cold` | one bench at one corner |
 | `make layout` | the comparator's GDS into build/layout |
 | `make netlists` | types out the ladder, multiplexer and top level again |
@@ -176,7 +182,7 @@ The bench places its inputs from the 1.2 V source, so with the lower reference a
 | `make linearity-long` | the linearity bench at tt with 256 conversions per code and a 16384-point sine, on two mismatch samples |
 | `make plots` | the datasheet's plots from a whole run in build/signoff/sar_adc |
 
-make installs requirements.txt into build/venv on first use. The sequencer runs inside ngspice through d_cosim. `make sequencer` builds it from source with `ngspice vlnggen` (Verilator) into build/rtl, and nothing built is committed. `make converter` runs the converter bench with its two mismatch samples, so it starts three ngspice runs. On a fresh clone of commit ee18d79 it installed the packages, built the sequencer and the layout, printed the codes 99, 901, 400 and 650 with code_error_lsb = 0 and exited 0 after 948 s, at the lowest priority beside a CI run.
+make installs requirements.txt into build/venv on first use. The sequencer runs inside ngspice through d_cosim. `make sequencer` builds it from source with `ngspice vlnggen` (Verilator) into build/rtl, and nothing built is committed. `make converter` runs the converter bench with its two mismatch samples, so it starts three converter runs, each with its block characterisation beside its transient. MAKE_CONVERTER
 
 ## Tools
 
@@ -184,15 +190,10 @@ The project needs ngspice 45 with the SG13G2 OSDI models, Verilator, Icarus Veri
 
 ## CPU time
 
-The converter bench prints its own CPU seconds, and the linearity bench the model's share. These are from the CI run of ee18d79, with all benches sharing eight cores.
+Every bench prints `cpu_seconds` for its own run, and `.ci/run` ends with a table of CPU by bench (measure/run_cpu.py), the CPU of all its children from the shell's `times`, and its wall time. The aim is 30 minutes on eight cores and 12,000 CPU s in all, so that a machine of two cores still lands within 120 minutes. doc/ci-time.md shows each bench's figures before and after it was made cheaper, side by side at the same corner and sample.
 
-| Corner | Converter CPU | Linearity, model part, worst of 5 |
-|---|---|---|
-| tt | 791 s | 45 s |
-| ss_cold | 772 s | 47 s |
-| ss_hot | 733 s | 46 s |
-| ff_hot | 731 s | 45 s |
-| ff_hot_low | 710 s | 48 s |
-| tt, mismatch samples 1 and 2 | 785 s, 789 s | |
+Before is the fresh clone of 31e8460 that the review of the corners, the model and the drawn comparator measured (finding 18), in seconds of run time with eight cores shared. After is the CI run of CI_COMMIT, in CPU seconds that each run printed.
 
-The converter's budget is 15 CPU minutes a corner, of which the model's characterisation and agreement take about two. Each linearity run spends about two minutes of ngspice on the block characterisation before the model runs. The whole of `.ci/run` took 5416 s of wall time, against an aim of 30 minutes. The spec rows of signoff/sar_adc.toml took 3224 s of it and its planted faults 2009 s, most of that the ladder fault's rerun of the 25 linearity runs. A fresh-clone `make converter` shared the machine for its first 16 minutes. The largest shares of the spec rows are the converter's seven runs, the 80 offset samples, the settling bench's 7 minutes a corner and the 25 linearity runs.
+CPU_TABLE
+
+CPU_SUMMARY

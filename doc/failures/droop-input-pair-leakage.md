@@ -173,7 +173,7 @@ The droop row is met at every corner, with 0.2292 mV at ff_hot_low against 0.3 m
 Two places hold the reset for less than a frame's 4.5 us.
 
 - In calibration the reset closes for 0.5 us between strobes. A deck of the arrays and the comparator at ss_cold with the calibration's timing (build/scratch, not committed) put the plate difference before each strobe at -2.5 uV, against -1.8 uV for ee18d79.
-- The settling bench's second frame tracks for only 1.25 us. At ss_hot that leaves the plates 34 mV apart at its bit-4 step, against 1 mV before, and the step settled in 140.6 ns against 150.7 ns. The bit-2 step sets the figure in both.
+- The settling bench's second frame tracked for only 1.25 us. At ss_hot that left the plates 34 mV apart at its bit-4 step, against 1 mV before, and the step settled in 140.6 ns against 150.7 ns. The bit-2 step set the figure in both. The second frame now tracks 4.5 us, as the sequencer does.
 
 Probes in a copy of the run folder at ff_hot_low put 12.9 pA out of the upper plate and 3.8 pA into the lower one at the comparator's inputs, against 5.7 pA and 2.1 pA at the reset switch. Two thirds of what is left is the comparator's input pair, so a further step needs the comparator or a lower top-plate level.
 
@@ -189,4 +189,4 @@ The leakage costs 2.1 dB of SNDR and 0.6 LSB of INL at ff_hot_low, so the droop 
 
 With attempt 10 the linearity bench of the CI run of ee18d79 gave 59.87 dB of SNDR and 0.40 LSB of INL at ff_hot_low, worst of five samples, against 57.54 dB and 1.05 LSB in the CI run of 62c0da2. Both stretch rows are met there now.
 
-The characterisation reads the reset switch from the netlist, so the model's leakage rows and its tracking delay follow attempt 13 without an edit. The top plate's time constant in track grows from about 56 ns to about 330 ns at ss_cold (tracking bench), and the model's tracking delay, read from an ac run of the arrays, grows with it. The linearity bench has not been run with attempt 13. The converter bench at ff_hot_low (`signoff sim signoff/sar_adc.toml converter --corner ff_hot_low --samples 0 -j 1`) gave the codes 99, 901, 399 and 650 with trim code 15, as in the CI run of ee18d79, and the model's codes agree with them.
+The characterisation reads the reset switch from the netlist, so the model's leakage rows and its tracking delay follow attempt 13 without an edit. The top plate's time constant in track grows from about 56 ns to about 330 ns at ss_cold (tracking bench), and the model's tracking delay, read from an ac run of the arrays, grows with it. In the CI run of CI_COMMIT on attempt 13 the linearity bench gave 59.77 dB of SNDR and 0.43 LSB of INL at ff_hot_low, worst of five samples, and the converter read the codes of ee18d79 at all five corners. Before that CI run, the converter bench at ff_hot_low (`signoff sim signoff/sar_adc.toml converter --corner ff_hot_low --samples 0 -j 1`) gave the codes 99, 901, 399 and 650 with trim code 15, as in the CI run of ee18d79, and the model's codes agree with them.
