@@ -40,7 +40,7 @@ is not built yet, the row names the open item in signoff/pending that waits for 
      - Two-level decode with three switches in series, each under 4 kOhm at 0.6 V at
        ss_cold from a device sweep.
      - Own row settling, at most 200 ns at every corner, with the worse of a bit-2 step and
-       a bit-4 step onto stale nodes. SETTLING_FIGURE in the CI run of CI_COMMIT (failure
+       a bit-4 step onto stale nodes. 188.5 ns at ss_hot in the CI run of a568fce (failure
        note on DAC settling for the attempts that brought it under 200 ns).
    * - 4
      - Five corners of a 55 us whole-circuit transient took more CPU time than the
@@ -49,8 +49,8 @@ is not built yet, the row names the open item in signoff/pending that waits for 
      - A CPU table in the plan, at most 15 CPU minutes per converter corner, faults aimed
        at short benches.
      - Every bench prints cpu_seconds, and `.ci/run` ends with the CPU by bench, the CPU
-       of all its children and its wall time. CI_FIGURES in the CI run of CI_COMMIT. The
-       converter takes CONVERTER_CPU CPU s a corner (README, CPU time).
+       of all its children and its wall time. 1,714 s of wall time and 11,649 CPU s in the CI run of a568fce. The
+       converter takes about 570 CPU s a corner (README, CPU time).
    * - 5
      - At ff, 1.08 V and 105 C a top plate near 1.02 V leaves the reset PMOS almost
        unbiased and its leakage drops the held charge by more than a quarter LSB.
@@ -58,7 +58,7 @@ is not built yet, the row names the open item in signoff/pending that waits for 
      - The ff_hot_low corner, and a T-switch for the top-plate reset with its middle node
        held at the tap while open.
      - Own row droop, at most 0.3 mV at every corner as the change of the plate difference.
-       0.229 mV at ff_hot_low in the CI run of CI_COMMIT. The T-switch did not hold its
+       0.229 mV at ff_hot_low in the CI run of a568fce. The T-switch did not hold its
        top-side PMOS off, which now is 0.15 um wide and 3 um long (failure note 'Held top
        plate drained by the comparator's input pair', attempt 13).
    * - 6
@@ -68,14 +68,14 @@ is not built yet, the row names the open item in signoff/pending that waits for 
      - The fixed part is a delay. The change of the time constant over 0.3 to 0.9 V is
        held to 3 ns by the sample switch.
      - Own row tracking, at most 3 ns at every corner, the larger change of one side's
-       time constant. 0.587 ns at ss_cold in the CI run of CI_COMMIT.
+       time constant. 0.589 ns at ss_cold in the CI run of a568fce.
    * - 7
      - A trim step above 1 LSB lets the model and the transistors settle on different trim
        codes, which alone moves a code by more than 1 LSB.
      - minor
      - The converter bench hands the trim code that the transistors chose to the model.
      - The converter bench prints trim_code. Row model_agreement at every corner, 0 LSB
-       against the model's noise-free codes in the CI run of CI_COMMIT.
+       against the model's noise-free codes in the CI run of a568fce.
    * - 8
      - With 200 uV of comparator noise, a single strobe on the last trim bits often picks
        the wrong side and leaves a whole step of residual.
@@ -101,7 +101,7 @@ is not built yet, the row names the open item in signoff/pending that waits for 
        replica. No loop, so no stability row.
      - The offset bench at ff_hot against ff_hot_low, which differ only in VDD, prints the
        trim step at both: 2.78 to 2.98 mV and 2.25 to 2.36 mV over 16 samples in the CI run
-       of CI_COMMIT, and 0.83 to 2.98 mV over all five corners. The figures of ee18d79 at the
+       of a568fce, and 0.83 to 2.98 mV over all five corners. The figures of ee18d79 at the
        fast corners were clipped by the bench's window (failure note 'Offset bench window
        clipped the trim ends at ff_hot'). The level shift above the replica is four rppd units, because
        two left the input pair without drain voltage at ff_hot_low.
@@ -340,7 +340,7 @@ Review of the corners, the model and the drawn comparator
 
 The landed tree was read bench by bench against its logs, with four short runs on copies of
 the benches. The findings follow the review's own numbering, 14 to 18, as rows 34 to 38.
-Figures are from the CI run of CI_COMMIT unless a row names another run.
+Figures are from the CI run of a568fce unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -359,7 +359,7 @@ Figures are from the CI run of CI_COMMIT unless a row names another run.
      - The figure is the larger of the two per-side changes over 0.3 to 0.9 V, and
        side_difference_ns prints the split between the sides beside it. The final value is
        read 3.35 us after the step, since a slower reset settles later.
-     - Own row tracking at every corner, 0.587 ns at ss_cold, with side_difference_ns 0.24
+     - Own row tracking at every corner, 0.589 ns at ss_cold, with side_difference_ns 0.22
        to 10.3 ns. tests/test_dac_benches.py runs the bench's arithmetic on
        tests/cases/tracking_levels.sp.
    * - 35
@@ -400,5 +400,5 @@ Figures are from the CI run of CI_COMMIT unless a row names another run.
      - Each long bench made cheaper with its figures shown unchanged beside the old ones
        (doc/ci-time.md), the ladder fault on the one-run row dnl_nominal, the latch fault on
        the one-run row decision_nominal, block decks side by side, and a CPU table by bench.
-     - CI_FIGURES in the CI run of CI_COMMIT, printed at the end of `.ci/run`, with every
+     - 1,714 s of wall time and 11,649 CPU s in the CI run of a568fce, printed at the end of `.ci/run`, with every
        row, corner, sample and fault run. The README keeps the CPU table by bench.

@@ -89,7 +89,7 @@ The sequencer has its own bench and flow, both command benches with no corners.
 
 ## Results
 
-Figures are from the CI run (`.ci/run`, which calls `make check`) on a clean clone of commit CI_COMMIT, with logs in build/signoff/sar_adc and build/signoff/comparator. The comparator is its extracted layout in every transistor run. The ladder, multiplexer, array and switch drivers are schematics with estimated wire loads. Model rows come from the real-number model on parameters from block simulations of the same corner, and the logic rows from Icarus and the OpenROAD flow. Margin is the share of the limit left over.
+Figures are from the CI run (`.ci/run`, which calls `make check`) on a clean clone of commit a568fce, with logs in build/signoff/sar_adc and build/signoff/comparator. The comparator is its extracted layout in every transistor run. The ladder, multiplexer, array and switch drivers are schematics with estimated wire loads. Model rows come from the real-number model on parameters from block simulations of the same corner, and the logic rows from Icarus and the OpenROAD flow. Margin is the share of the limit left over.
 
 | Row | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
@@ -116,12 +116,12 @@ Figures are from the CI run (`.ci/run`, which calls `make check`) on a clean clo
 | Setup and hold slack, slow corner, 5% derate | at least 0 ns | 17.46 ns and 0.475 ns | slow | | OpenROAD flow |
 | Setup and hold slack, fast corner, 5% derate | at least 0 ns | 18.93 ns and 0.199 ns | fast | | OpenROAD flow |
 | Sequencer power at 2 MHz (own row) | at most 10 uW | 8.28 uW | typical library | 17% | OpenROAD flow |
-| DAC settling, worse of the bit-2 and bit-4 steps (own row) | at most 200 ns | SETTLE_WORST | ss_hot | SETTLE_MARGIN | extracted comparator, schematic DAC |
+| DAC settling, worse of the bit-2 and bit-4 steps (own row) | at most 200 ns | 188.5 ns | ss_hot | 6% | extracted comparator, schematic DAC |
 | DAC-path noise, rms, worst of three taps, estimate (own row) | at most 150 uV | 84.2 uV | ss_hot | 44% | same |
-| Change of one side's sampling time constant, 0.3 to 0.9 V (own row) | at most 3 ns | 0.587 ns | ss_cold | 80% | same |
+| Change of one side's sampling time constant, 0.3 to 0.9 V (own row) | at most 3 ns | 0.589 ns | ss_cold | 80% | same |
 | Change of the top-plate difference over 5.5 us at code 512, full-scale input (own row) | at most 0.3 mV | 0.229 mV | ff_hot_low | 24% | same |
 
-Beside its row the tracking bench prints the split between the rising and the falling side at equal input level, 0.24 to 10.3 ns (largest at ss_hot), and the droop bench the change of the plate difference over a full-scale conversion through its own trial codes, 0.037 mV at most (ff_hot_low). The tracking figure takes each side on its own, since the two sides step in opposite directions and their split is no change with the input level.
+Beside its row the tracking bench prints the split between the rising and the falling side at equal input level, 0.22 to 10.3 ns (largest at ss_hot), and the droop bench the change of the plate difference over a full-scale conversion through its own trial codes, 0.037 mV at most (ff_hot_low). The tracking figure takes each side on its own, since the two sides step in opposite directions and their split is no change with the input level.
 
 Droop is met. The top side of the plate's reset T-switch is a PMOS 0.15 um wide and 3 um long beside an NMOS 0.15 um by 0.5 um. At ff_hot_low that side now leaks about 5.7 pA from the upper plate and 2.1 pA into the lower one, where the 0.4 um by 1 um PMOS leaked about 29 pA, and about two thirds of what is left is the comparator's input pair. The narrow switch slows the plate in track to a time constant of about 330 ns at ss_cold, which the 4.5 us of tracking still covers more than ten times. Its lag is nearly the same at every input level, so it shifts the sampling instant, and a 47 kHz full-scale sine through the arrays at ss_cold had its third harmonic at -76.7 dB (failure note 'Held top plate drained by the comparator's input pair', attempts 11 to 15).
 
@@ -146,7 +146,7 @@ The trim and the reference, from the same run:
 | Untrimmed offset, 16 samples | up to 6.16 mV | up to 6.02 mV | up to 7.17 mV | up to 6.83 mV | up to 7.50 mV |
 | Residual, signed, 16 samples | -0.55 to 0.55 mV | -0.42 to 0.36 mV | -0.52 to 0.64 mV | -0.86 to 0.83 mV | -0.77 to 0.30 mV |
 | Preamp gain at top-plate common mode 0.70, 0.75, 0.80, 0.85 V | 6.5, 6.4, 6.2, 6.1 | 6.6, 6.5, 6.4, 6.2 | 4.7, 4.6, 4.5, 4.4 | 5.5, 5.4, 5.3, 5.2 | 4.5, 4.4, 4.0, 3.0 |
-| Bottom plates against the ideal tap, four codes | SETTLE_DC_TT | SETTLE_DC_SS_COLD | SETTLE_DC_SS_HOT | SETTLE_DC_FF_HOT | SETTLE_DC_FF_HOT_LOW |
+| Bottom plates against the ideal tap, four codes | 0.025 mV | 0.002 mV | 0.127 mV | 0.433 mV | 0.186 mV |
 | Reference input resistance | 21.5 kOhm | 23.4 kOhm | 23.8 kOhm | 19.7 kOhm | 19.7 kOhm |
 | Gain error from the bench's 50 ohm reference source | -0.23% | -0.21% | -0.21% | -0.25% | -0.25% |
 
@@ -192,8 +192,23 @@ The project needs ngspice 45 with the SG13G2 OSDI models, Verilator, Icarus Veri
 
 Every bench prints `cpu_seconds` for its own run, and `.ci/run` ends with a table of CPU by bench (measure/run_cpu.py), the CPU of all its children from the shell's `times`, and its wall time. The aim is 30 minutes on eight cores and 12,000 CPU s in all, so that a machine of two cores still lands within 120 minutes. doc/ci-time.md shows each bench's figures before and after it was made cheaper, side by side at the same corner and sample.
 
-Before is the fresh clone of 31e8460 that the review of the corners, the model and the drawn comparator measured (finding 18), in seconds of run time with eight cores shared. After is the CI run of CI_COMMIT, in CPU seconds that each run printed.
+Before is the fresh clone of 31e8460 that the review of the corners, the model and the drawn comparator measured (finding 18), in seconds of run time with eight cores shared. After is the CI run of a568fce, in CPU seconds that each run printed.
 
-CPU_TABLE
+| Bench | Runs | Before, seconds a run | Before, total | After, CPU s a run, largest | After, total CPU s |
+|---|---|---|---|---|---|
+| offset | 80 | 96 | 7,655 | 45 | 2,724 |
+| converter | 7 | 925 | 6,476 | 604 | 3,916 |
+| linearity | 25 before, 26 after with dnl_nominal | 203 | 5,078 | 140 | 3,070 |
+| settling | 5 | 454 | 2,272 | 161 | 725 |
+| decision | 5 | 150 | 752 | 43 | 200 |
+| tracking | 5 | 120 | 602 | 51 | 244 |
+| droop | 5 | 82 | 412 | 14 | 65 |
+| flow | 1 | not measured apart | | 215 | 215 |
+| dacnoise | 5 | not measured apart | | 24 | 109 |
+| noise | 5 | not measured apart | | 7 | 29 |
+| sequencer | 1 | not measured apart | | 0 | 0 |
+| decision, signoff/comparator.toml | 3 | not measured apart | | 36 | 104 |
+| ladder fault, linearity | 25 before, 1 after | 203 | 5,078 | | |
+| latch fault, decision | 5 before, 1 after | 150 | 752 | | |
 
-CPU_SUMMARY
+The whole `.ci/run` took 1,714 s of wall time and 11,649 CPU s, where the measurement of 31e8460 took 6,002 s and 29,971 CPU s (and the CI run of ee18d79 5,416 s). Of the wall time, the spec rows of signoff/sar_adc.toml took 1,546 s and its three faults 105 s, and the tests ran beside the comparator's sign-off. The converter's two mismatch samples are the last long runs to start and set the end of the spec rows. On a machine of two cores the run would take about 11,649 / 2 s, about 97 minutes, an estimate that assumes the CPU stays the same and both cores stay busy. The converter transient is still the largest single run, at about 500 CPU s of its 570 s a corner. doc/ci-time.md gives each bench's change and figures, and a trial that ran the block decks side by side, which cost more CPU than it saved.

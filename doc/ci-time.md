@@ -2,7 +2,7 @@
 
 `.ci/run` builds the sequencer and the layout, runs the tests and then `signoff run` on signoff/comparator.toml and signoff/sar_adc.toml, whole. Every row runs at its locked corners and samples, with every own row and every planted fault. We aim at 30 minutes of wall time on eight cores and 12,000 CPU seconds in all, so that a two-core machine still lands within the 120 minutes that a landing allows.
 
-Every bench prints `cpu_seconds` for its own run (decks through benches/cpu_seconds.sh, command benches from their children's rusage). At its end `.ci/run` prints a table of CPU by bench from the run logs (measure/run_cpu.py), the CPU of all its children from the shell's `times`, and the wall time. The README keeps the table of the last CI run.
+Every bench prints `cpu_seconds` for its own run (decks through benches/cpu_seconds.sh, command benches from their children's rusage). At its end `.ci/run` prints a table of CPU by bench from the run logs (measure/run_cpu.py), the CPU of all its children from the shell's `times`, and the wall time. The README keeps the table of the last CI run. The CI run of a568fce took 1,714 s of wall time and 11,649 CPU s with every row, corner, sample and fault.
 
 ## Where the time went
 
@@ -92,8 +92,7 @@ cal_cycles, early_outputs, the reference gain error, current and input resistanc
 - No `reset` in any characterisation deck, and the comparator's own nets take an operating point guess from a small deck of the comparator alone (48 iterations in place of 163 to 191 in gmin stepping).
 - The leakage table is two dc sweeps out from zero plate difference, and the reset deck runs at a 10 ns step limit.
 - Each trip search runs 10 ns transients and closes on the latch output difference at the 1 mV decision time (secant with the Illinois rule), stopping only when its bracket is no wider than the old bisection's cell. 33 to 37 transients in place of 60 transients and 60 resets.
-- The decks after the comparator's operating point share nothing, so three run side by side, each ngspice on one thread. This leaves the CPU as it was and brings a characterisation from about 65 s to about 31 s of wall time at tt, with the same parameter file to the last digit as the CI run of cd9845d.
-- The converter bench runs its characterisation beside its transient, so its wall time is the transient's.
+- The converter bench runs its characterisation beside its transient, so its wall time is the transient's. The converter's two mismatch samples are the last long runs of a whole run, and their wall time sets its end.
 - The ladder fault is aimed at the own row dnl_nominal (DNL at tt, nominal sample), one linearity run in place of 25.
 
 | Deck, ff_hot_low sample 1 | CPU s before | after |
@@ -113,7 +112,18 @@ Every trip point moved by less than its stated resolution (at tt, code 16 from 4
 
 The droop bench drives the buses from ideal sources at the selected ladder node in place of the multiplexers, which after a trial sequence settle over microseconds by tens of microvolts and read as droop in the conversion figure. The hold figure was the same either way (0.472 against 0.474 mV at ff_hot_low on the design of 31e8460). It runs at a 10 ns step limit, which gave 0.4720 against 0.4721 mV at 2 ns. A droop run at ff_hot_low took 85.8 CPU s before and 20.4 s after, although it now also steps through a whole conversion.
 
-The tracking bench reads each level's final value 3.35 us after the edge, since the narrower reset settles slower, at a 3 ns step that gave the 1 ns figures to 0.001 ns at ss_hot. A run at ss_cold took 133 CPU s before and 114 s after.
+The tracking bench reads each level's final value 3.35 us after the edge, since the narrower reset settles slower. A 3 ns step gave the 1 ns figures to 0.001 ns at ss_hot, and a 6 ns step limit then halved the run.
+
+| Corner | Step | delta_tau_ns | side_difference_ns | CPU s |
+|---|---|---|---|---|
+| ss_cold | 3 ns (CI run of cd9845d) | 0.587 | 8.867 | 98.6 |
+| ss_cold | 3 ns, limit 6 ns | 0.589 | 8.866 | 50.0 |
+| ss_cold | 3 ns, limit 10 ns | 0.584 | 8.862 | 33.2 |
+| ss_hot | 3 ns (CI run of cd9845d) | 0.439 | 10.335 | 97.4 |
+| ss_hot | 3 ns, limit 6 ns | 0.441 | 10.349 | 48.1 |
+| ss_hot | 3 ns, limit 10 ns | 0.430 | 10.345 | 32.7 |
+
+A 10 ns limit moved the figure by 2% at ss_hot, so the limit is 6 ns.
 
 ## Faults
 
@@ -124,6 +134,16 @@ The tracking bench reads each level's final value 3.35 us after the edge, since 
 | tests/faults/groups_held_into_tracking.patch | logic_bench | 1 sequencer | 1 sequencer |
 
 With the patch the tt nominal linearity run gave dnl_lsb 2.776 against 0.280 on the clean tree. decision_nominal is the decision row at tt alone, which the run of decision_time at tt serves as well, so it adds no run.
+
+## Side by side, and what it cost
+
+We tried running the characterisation's decks three at a time inside each linearity and converter run, and the tests beside the comparator's sign-off. A single linearity run at tt then took 31 s of wall time for its characterisation in place of 65 s, with the same parameter file. The whole run was worse, though. The CI run of f76e593 took 1,905 s of wall time and 13,143 CPU s, against 1,863 s and 12,404 CPU s for cd9845d with a cheaper settling bench in it. Every core already holds a run of its own, so the extra processes only shared the cores, and the linearity bench took 3,462 CPU s in place of 3,060 s. The decks run one at a time again. The converter keeps its characterisation beside its transient, which costs little, since its mismatch samples run last with cores to spare.
+
+| CI run | Wall time | CPU, all | converter | linearity | offset | settling |
+|---|---|---|---|---|---|---|
+| cd9845d | 1,863 s | 12,404 s | 3,984 s | 3,060 s | 2,657 s | 1,092 s |
+| f76e593, decks side by side | 1,905 s | 13,143 s | 4,424 s | 3,462 s | 2,882 s | 797 s |
+| a568fce, decks one at a time, tracking at a 6 ns limit | 1,714 s | 11,649 s | 3,916 s | 3,070 s | 2,724 s | 725 s |
 
 ## Order of the work
 

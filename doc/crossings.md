@@ -28,6 +28,17 @@ These runs came before the settling bench got its bit-4 step and the dacnoise be
 
 We ran droop again at every crossing once the comparator's input pair was made short and clamped (circuits of commit ee18d79, `signoff sim design/crossings/crossings.toml droop --corner CROSSING`). It gave 0.005 mV at ss_cold_high, 0.050 mV at ff_cold_low, 0.037 mV at ff_cold_high, 0.355 mV at ff_hot_low_wcs and 0.006 mV at ss_cold_bcs. Only ff_hot_low_wcs misses, for the same reason as ff_hot_low, the reset PMOS of the held plate.
 
+With the narrow reset switch of commit a568fce and the droop and tracking benches as they now read (the change of the plate difference, and each side's change on its own) we ran both again at every crossing (`signoff sim design/crossings/crossings.toml droop tracking`). Every crossing meets both rows.
+
+| Bench, figure (limit) | ss_cold_high | ff_cold_low | ff_cold_high | ff_hot_low_wcs | ss_cold_bcs |
+|---|---|---|---|---|---|
+| droop, top_mv (0.3) | 0.006 | 0.062 | 0.069 | 0.198 | 0.007 |
+| droop, conversion_mv | 0.002 | 0.014 | 0.017 | 0.031 | 0.001 |
+| tracking, delta_tau_ns (3) | 0.337 | 0.271 | 0.181 | 0.260 | 0.509 |
+| tracking, side_difference_ns | 2.68 | 4.04 | 0.05 | 2.92 | 7.39 |
+
+Settling and dacnoise were not run again at the crossings after the reset switch changed.
+
 ## Comparator
 
 decision is the comparator's shortest bench. We ran it on the comparator as it stands, with trim capacitors 0.8 um long, and the offset bench beside it before the trim range was widened, with capacitors 0.4 um long. The crossing configuration has no row with mismatch samples, so these are nominal runs.

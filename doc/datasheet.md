@@ -58,7 +58,7 @@ Code N covers v(vinp) - v(vinn) from -VREF/2 + N × VREF/1024 to one LSB above, 
 
 ## Results
 
-Figures are from the CI run on a clean clone of commit CI_COMMIT (`.ci/run`). Transistor rows run at the five corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 105 C), ff_hot (1.32 V, 105 C) and ff_hot_low (1.08 V, 105 C), with the passives at their matching extremes.
+Figures are from the CI run on a clean clone of commit a568fce (`.ci/run`). Transistor rows run at the five corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 105 C), ff_hot (1.32 V, 105 C) and ff_hot_low (1.08 V, 105 C), with the passives at their matching extremes.
 
 | Figure | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -74,9 +74,9 @@ Figures are from the CI run on a clean clone of commit CI_COMMIT (`.ci/run`). Tr
 | DNL, ramp histogram, 5 samples a corner | at most 0.8 LSB | 0.35 LSB | ff_hot | model |
 | INL, ramp histogram, 5 samples a corner | stretch, at most 1 LSB | 0.45 LSB | ff_hot | model |
 | SNDR at 47 kHz, 0.5 dB below full scale, 5 samples a corner | at least 57 dB (stretch 58 dB) | 59.77 dB | ff_hot_low | model |
-| DAC settling to a quarter LSB | at most 200 ns | SETTLE_WORST | ss_hot | transistors |
+| DAC settling to a quarter LSB | at most 200 ns | 188.5 ns | ss_hot | transistors |
 | DAC-path noise, rms, estimate | at most 150 uV | 84.2 uV | ss_hot | transistors |
-| Change of one side's sampling time constant over 0.3 to 0.9 V | at most 3 ns | 0.587 ns | ss_cold | transistors |
+| Change of one side's sampling time constant over 0.3 to 0.9 V | at most 3 ns | 0.589 ns | ss_cold | transistors |
 | Change of the top-plate difference over 5.5 us at code 512, full scale | at most 0.3 mV | 0.229 mV | ff_hot_low | transistors |
 | The same over a full-scale conversion's own trial codes | reported | 0.037 mV | ff_hot_low | transistors |
 | Sequencer setup and hold slack, 5% derate | at least 0 ns | 0.199 ns (hold, fast) | slow and fast | flow |
@@ -120,4 +120,4 @@ The macro has no feedback amplifier and no self-biased block, so it has no stabi
 
 ## Open items
 
-signoff/pending is empty in the CI run of CI_COMMIT. The ladders, multiplexers, arrays and switch drivers are simulated from their schematics with estimated wire loads, since they are not drawn yet.
+signoff/pending is empty in the CI run of a568fce. The ladders, multiplexers, arrays and switch drivers are simulated from their schematics with estimated wire loads, since they are not drawn yet.

@@ -189,4 +189,4 @@ The leakage costs 2.1 dB of SNDR and 0.6 LSB of INL at ff_hot_low, so the droop 
 
 With attempt 10 the linearity bench of the CI run of ee18d79 gave 59.87 dB of SNDR and 0.40 LSB of INL at ff_hot_low, worst of five samples, against 57.54 dB and 1.05 LSB in the CI run of 62c0da2. Both stretch rows are met there now.
 
-The characterisation reads the reset switch from the netlist, so the model's leakage rows and its tracking delay follow attempt 13 without an edit. The top plate's time constant in track grows from about 56 ns to about 330 ns at ss_cold (tracking bench), and the model's tracking delay, read from an ac run of the arrays, grows with it. In the CI run of CI_COMMIT on attempt 13 the linearity bench gave 59.77 dB of SNDR and 0.43 LSB of INL at ff_hot_low, worst of five samples, and the converter read the codes of ee18d79 at all five corners. Before that CI run, the converter bench at ff_hot_low (`signoff sim signoff/sar_adc.toml converter --corner ff_hot_low --samples 0 -j 1`) gave the codes 99, 901, 399 and 650 with trim code 15, as in the CI run of ee18d79, and the model's codes agree with them.
+The characterisation reads the reset switch from the netlist, so the model's leakage rows and its tracking delay follow attempt 13 without an edit. The top plate's time constant in track grows from about 56 ns to about 330 ns at ss_cold (tracking bench), and the model's tracking delay, read from an ac run of the arrays, grows with it. In the CI run of a568fce on attempt 13 the linearity bench gave 59.77 dB of SNDR and 0.43 LSB of INL at ff_hot_low, worst of five samples, and the converter read the codes of ee18d79 at all five corners. Before that CI run, the converter bench at ff_hot_low (`signoff sim signoff/sar_adc.toml converter --corner ff_hot_low --samples 0 -j 1`) gave the codes 99, 901, 399 and 650 with trim code 15, as in the CI run of ee18d79, and the model's codes agree with them.
