@@ -142,7 +142,7 @@ README's results table names, unless a row names another run.
        bench prints residual_signed_mv and trim_msb_ratio, the MSB transition over the mean
        step.
      - Row offset_residual, 16 samples at all five corners on the extracted comparator,
-       with offset_untrimmed beside it. Worst residual 0.86 mV at ff_hot, signed -0.86 to 0.83 mV over all 80 samples in the CI run of ee18d79, trim range 12.8 mV or more at ss_cold against 6.02 mV untrimmed there. trim_msb_ratio 0.82 to 1.04 over the 80 samples. Carry steps at codes 0 to 8 were all positive in 8 samples each at tt and ff_hot, run outside CI with the earlier 0.4 um capacitors. The trim capacitors grew to 0.8 um long, because the drawn latch nodes carry about 42 fF of wiring (failure note on the comparator trim range), and to 1.4 um with the shorter input pair.
+       with offset_untrimmed beside it. Worst residual 0.86 mV at ff_hot, signed -0.86 to 0.83 mV over all 80 samples in the CI run of ee18d79, trim range 12.8 mV or more at ss_cold against 6.02 mV untrimmed there. trim_msb_ratio 0.82 to 1.04 over the 80 samples there, and 0.59 to 1.04 in the CI run of a568fce, once the offset bench's windows no longer clipped the ends of the range (the low end at ff_hot, where the mean step takes in the preamp's clamped ends). Carry steps at codes 0 to 8 were all positive in 8 samples each at tt and ff_hot, run outside CI with the earlier 0.4 um capacitors. The trim capacitors grew to 0.8 um long, because the drawn latch nodes carry about 42 fF of wiring (failure note on the comparator trim range), and to 1.4 um with the shorter input pair.
    * - 13
      - The function rows sat at exactly 2 LSB. About 0.8 LSB was the reference current in
        the bench's 50 ohm source.
@@ -162,7 +162,7 @@ README's results table names, unless a row names another run.
      - Both sides step, wire loads sit on the ladder nodes, and segment gates sit next to
        the ladder so an idle segment hangs nothing on it. The noise bench prints the
        preamp gain at top-plate common modes of 0.70 to 0.85 V.
-     - Row settling at all five corners. The noise bench's preamp_gain figures. Settling 189.2 ns at ss_hot. Preamp gain 4.9 at 0.75 V and 1.7 at 0.85 V at ff_hot_low, so the input common mode has about 50 mV of room there (README).
+     - Row settling at all five corners. The noise bench's preamp_gain figures. Settling 188.5 ns at ss_hot in the CI run of a568fce. Preamp gain 4.4 at 0.75 V and 3.0 at 0.85 V at ff_hot_low, so the input common mode has about 50 mV of room there (README).
    * - 15
      - The latch noise referral counted only the reset kT/C of 10 fF and left out the
        input pair's noise over the integration window.

@@ -110,4 +110,4 @@ Noise drawn at each decision acts as input noise while it stays below about half
 
 ## Runtime
 
-The model's part of a linearity run takes 20 to 23 CPU seconds in Icarus 13 (37 000 frames) on the typed files, and 36 to 46 s in the CI run with a leak table, since the droop is then integrated at every strobe. The block characterisation before it takes about two minutes of ngspice, most of it the comparator's trip-point searches. The long record takes 161 s of model time (281 000 frames). The sequencer alone takes about 0.2 ms of the 0.6 ms of each frame. The DC bench converts 2000 inputs in under 2 s.
+The model's part of a linearity run takes 20 to 23 CPU seconds in Icarus 13 (37 000 frames) on the typed files, and 45 to 53 s in the CI run of a568fce with a leak table, since the droop is then integrated at every strobe. The block characterisation before it takes 55 to 88 CPU s of ngspice in that run, about half of it the comparator's trip-point searches (doc/ci-time.md). The long record takes 161 s of model time (281 000 frames). The sequencer alone takes about 0.2 ms of the 0.6 ms of each frame. The DC bench converts 2000 inputs in under 2 s.
