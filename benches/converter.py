@@ -1,5 +1,4 @@
 import os
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from measure import converter  # noqa: E402
 from measure.waveform import RecordError, read_table  # noqa: E402
 from model import run as model_run  # noqa: E402
-from model.characterise import SPICEINIT, CharacterisationError, characterise  # noqa: E402
+from model.characterise import SPICEINIT, CharacterisationError, characterise, ngspice  # noqa: E402
 
 # SCHEDULE
 PERIOD = 500e-9
@@ -146,17 +145,14 @@ def simulate(folder, text):
         link.unlink()
     link.symlink_to(LIBRARY)
     with open(folder / "converter.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "converter.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        # wait4 gives the transient's own CPU while the characterisation runs beside it
-        _, wait_status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(wait_status)
+        status, seconds = ngspice(folder, "converter.sp", log, subprocess.STDOUT)
     text = (folder / "converter.log").read_text(errors="replace")
     for marker in ("Error", "error:", "Timestep too small", "timestep too small", "aborted"):
         if marker in text:
             raise RecordError(f"ngspice reported '{marker}', see {folder / 'converter.log'}")
-    if process.returncode:
-        raise RecordError(f"ngspice exited with {process.returncode}, see {folder / 'converter.log'}")
-    return usage.ru_utime + usage.ru_stime
+    if status:
+        raise RecordError(f"ngspice exited with {status}, see {folder / 'converter.log'}")
+    return seconds
 
 
 def measure(folder, vdd):
@@ -231,8 +227,7 @@ def main():
         return 1
     figures["transient_cpu_seconds"] = round(seconds, 1)
     # the whole bench: transient, characterisation and model
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_seconds"] = round(own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime, 1)
+    figures["cpu_seconds"] = round(model_run.bench_cpu_seconds(), 1)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

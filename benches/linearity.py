@@ -1,6 +1,5 @@
 import argparse
 import os
-import resource
 import sys
 import traceback
 from pathlib import Path
@@ -74,8 +73,7 @@ def main():
                    "sine_frequency_hz": result["frequency"], "model_cpu_seconds": round(result["cpu_seconds"], 1)})
     if characterise_seconds is not None:
         values["characterise_cpu_seconds"] = round(characterise_seconds, 1)
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    values["cpu_seconds"] = round(own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime, 1)
+    values["cpu_seconds"] = round(run.bench_cpu_seconds(), 1)
     for name, value in values.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

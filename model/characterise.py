@@ -620,6 +620,17 @@ destroy all
 
 # RUNS
 
+def ngspice(folder, deck, log, errors):
+    """Runs ngspice on deck in folder, writing to the open files; its exit code and its own CPU seconds.
+
+    wait4 gives this run's own CPU, also while another ngspice runs beside it.
+    """
+    process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=errors)
+    _, wait_status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(wait_status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def run(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -627,20 +638,17 @@ def run(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     # Notes on stderr break echoed lines when both share one file.
     with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as errors:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=errors)
-        # wait4 gives this run's own CPU, also while the converter's transient runs beside it
-        _, wait_status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(wait_status)
+        status, seconds = ngspice(folder, f"{name}.sp", log, errors)
     with open(folder / "cpu_seconds.txt", "a") as record:
-        record.write(f"{name} {usage.ru_utime + usage.ru_stime:.2f}\n")
+        record.write(f"{name} {seconds:.2f}\n")
     log_text = (folder / f"{name}.log").read_text(errors="replace")
     both = log_text + (folder / f"{name}.err").read_text(errors="replace")
     # a guess on a node that is not there means the deck names the wrong comparator
     for marker in ("Error", "error:", "Timestep too small", "timestep too small", "aborted", "non-existent node"):
         if marker in both:
             raise CharacterisationError(f"ngspice reported '{marker}' in {folder / name}.log or .err")
-    if process.returncode:
-        raise CharacterisationError(f"ngspice exited with {process.returncode} on {folder / name}.log")
+    if status:
+        raise CharacterisationError(f"ngspice exited with {status} on {folder / name}.log")
     return log_text
 
 

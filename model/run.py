@@ -19,6 +19,12 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def bench_cpu_seconds():
+    """CPU of this process and of every child it has waited for, ngspice and Icarus runs included."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def compile_bench(bench, folder):
     """Icarus executable of a model bench ("dc" or "linearity") in folder."""
     folder = Path(folder).resolve()
