@@ -1,10 +1,18 @@
+import atexit
 import json
 import os
+import shutil
 import sys
+import tempfile
 
 kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
 import klayout.db  # noqa: E402
+
+# The kit's PCell library writes and deletes a fixed file in the temporary folder as it is
+# imported, so two builds at once would race. Each build gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="pcells")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 
 # The kit's PCells import pya, which is the GUI's name for klayout.db.
 sys.modules["pya"] = klayout.db
