@@ -96,9 +96,11 @@ clean:
 .PHONY: layout layout-picture
 layout: $(VENV)/installed
 	$(PYTHON) layout/comparator.py build/layout
+	$(PYTHON) layout/switch_driver.py build/layout
 
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/comparator.gds doc/comparator_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/switch_driver.gds doc/switch_driver_layout.png
 
 # DATASHEET PLOTS
 # From a whole run of signoff/sar_adc.toml in build/signoff/sar_adc
