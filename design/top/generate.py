@@ -86,11 +86,12 @@ def netlist():
     out.append("")
 
     out.append("* SWITCH DRIVERS")
+    out.append("* The drivers are drawn, the gate lines from them to the switches are not yet.")
     for line in lines:
         for copy in range(drivers(line)):
             out.append(f"xdrive_{line}_{copy} logic_{line} {line} {line}_b vdd vss switch_driver")
-        out.append(f"cwire_{line} {line} vss {WIRE_FF}f $ wire load estimate")
-        out.append(f"cwire_{line}_b {line}_b vss {WIRE_FF}f $ wire load estimate")
+        out.append(f"cwire_{line} {line} vss {WIRE_FF}f $ undrawn gate line estimate")
+        out.append(f"cwire_{line}_b {line}_b vss {WIRE_FF}f $ undrawn gate line estimate")
     out.append("")
 
     out.append("* SEQUENCER")
