@@ -120,7 +120,6 @@ def main():
 
     # STAGES
     for column, (nmos, pmos) in zip(COLUMN_X, COLUMNS):
-        gate, drain = MOS[nmos][3], MOS[nmos][4]
         top.add(gdstk.Reference(cells[cell_name(*mos_request(nmos))], (column, NMOS_Y)))
         top.add(gdstk.Reference(cells[cell_name(*mos_request(pmos))], (column, pmos_y)))
         # sources to the rails
