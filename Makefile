@@ -96,9 +96,11 @@ clean:
 .PHONY: layout layout-picture
 layout: $(VENV)/installed
 	$(PYTHON) layout/comparator.py build/layout
+	$(PYTHON) layout/cap_dac.py build/layout
 
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/comparator.gds doc/comparator_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/cap_dac.gds doc/cap_dac_layout.png
 
 # DATASHEET PLOTS
 # From a whole run of signoff/sar_adc.toml in build/signoff/sar_adc

@@ -9,11 +9,6 @@ xc1a top bottom1 cap_cmim w=7u l=7u
 xc1b top bottom1 cap_cmim w=7u l=7u
 xc2 top bottom2 cap_cmim w=7u l=7u
 xc3 top bottom3 cap_cmim w=7u l=7u
-ctop top vss 30f ; wire load estimate
-cbottom0 bottom0 vss 8f ; wire load estimate
-cbottom1 bottom1 vss 5f ; wire load estimate
-cbottom2 bottom2 vss 3f ; wire load estimate
-cbottom3 bottom3 vss 3f ; wire load estimate
 
 * SAMPLE SWITCHES
 * per unit N 2/0.5 and P 2/0.3, sample_unit in switch_ron.csv, 8.5 kOhm spread per unit
@@ -26,7 +21,6 @@ xns2 vin sample bottom2 vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4
 xps2 vin sampleb bottom2 vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xns3 vin sample bottom3 vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xps3 vin sampleb bottom3 vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cvin vin vss 10f ; wire load estimate
 
 * GROUP SWITCHES TO EVEN
 * tg_c in switch_ron.csv, 3.3 kOhm at 0.6 V and 3.5 kOhm worst at ss_cold
@@ -38,7 +32,6 @@ xne2 even ge2 bottom2 vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.6
 xpe2 even geb2 bottom2 vdd sg13_lv_pmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xne3 even ge3 bottom3 vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpe3 even geb3 bottom3 vdd sg13_lv_pmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-ceven even vss 20f ; wire load estimate
 
 * GROUP SWITCHES TO ODD
 * same gates as to even
@@ -50,7 +43,6 @@ xno2 odd go2 bottom2 vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68
 xpo2 odd gob2 bottom2 vdd sg13_lv_pmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xno3 odd go3 bottom3 vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpo3 odd gob3 bottom3 vdd sg13_lv_pmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-codd odd vss 20f ; wire load estimate
 
 * TOP-PLATE RESET
 * A held plate near 1.02 V at ff_hot_low leaves the top-side PMOS with 0.06 V of

@@ -1,0 +1,385 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+# DEVICE TABLE
+# Sizes in um and nets as in spice/cap_dac.sp: kind, width, length, drain, gate, source.
+MOS = {
+    "xnr1": ("nmos", 0.15, 0.5, "top", "reset", "middle"),
+    "xnr2": ("nmos", 1.0, 0.5, "middle", "reset", "vcm"),
+    "xnh": ("nmos", 0.3, 0.5, "middle", "resetb", "vcm"),
+    "xpr1": ("pmos", 0.15, 3.0, "top", "resetb", "middle"),
+    "xpr2": ("pmos", 2.0, 0.3, "middle", "resetb", "vcm"),
+    "xph": ("pmos", 0.3, 0.3, "middle", "reset", "vcm"),
+}
+SAMPLE_WIDTHS = [8.0, 4.0, 2.0, 2.0]
+for group, width in enumerate(SAMPLE_WIDTHS):
+    bottom = f"bottom{group}"
+    MOS[f"xns{group}"] = ("nmos", width, 0.5, "vin", "sample", bottom)
+    MOS[f"xps{group}"] = ("pmos", width, 0.3, "vin", "sampleb", bottom)
+    MOS[f"xne{group}"] = ("nmos", 4.0, 0.5, "even", f"ge{group}", bottom)
+    MOS[f"xpe{group}"] = ("pmos", 6.0, 0.3, "even", f"geb{group}", bottom)
+    MOS[f"xno{group}"] = ("nmos", 4.0, 0.5, "odd", f"go{group}", bottom)
+    MOS[f"xpo{group}"] = ("pmos", 6.0, 0.3, "odd", f"gob{group}", bottom)
+
+PORTS = ["vin", "even", "odd", "vcm", "top", "sample", "sampleb", "reset", "resetb"] \
+    + [f"{kind}{group}" for group in range(4) for kind in ("ge", "geb", "go", "gob")] + ["vdd", "vss"]
+
+# SWITCH ROWS
+# From the array down. The reset switch sits at the left end, next to the top plate's spine.
+def row(kind):
+    letter = kind[0]
+    reset = [f"x{letter}r1", f"x{letter}r2", f"x{letter}h"]
+    sample = [f"x{letter}s{group}" for group in range(4)]
+    groups = [name for group in range(4) for name in (f"x{letter}e{group}", f"x{letter}o{group}")]
+    return kind, ["tap"] + reset + ["tap"] + sample + ["tap"] + groups[:4] + ["tap"] + groups[4:] + ["tap"]
+
+
+ROWS = [row("nmos"), row("pmos")]
+
+# ARRAY
+# Core rows from the bottom; each row of groups has its centroid on the array's centre.
+PATTERN = [[3, 0, 1, 0], [0, 1, 0, 2]]
+UNIT = 7.0
+PLATE = 0.6        # Metal5 of the kit's cell beyond the MIM
+CLEARANCE = 0.65   # bottom plate to the vss Metal5 around it, above the 0.6 um wide-line space
+GAP = 2.1          # between the plates of neighbouring units
+CHANNEL = 4.0      # between the core rows, under the top-plate trunk
+BORDER = 2.0       # vss Metal5 beyond the outer plates
+TRUNK = 2.0        # TopMetal1 width of the top-plate trunk and its stubs
+
+DEVICE_GAP = 0.8
+TRACK_PITCH = 0.55
+SPINE_PITCH = 0.6
+COLLECTOR_PITCH = 0.9
+
+# LAYERS
+NWELL = (31, 0)
+POLY, CONT = (5, 0), (6, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
+PIN = 2
+
+GRID = 0.005
+top = gdstk.Cell("cap_dac")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(layer, x0, y0, x1, y1):
+    top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                            layer=layer[0], datatype=layer[1]))
+
+
+def cut(level, x, y):
+    rect(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def topvia(x, y):
+    rect(TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+
+
+# KIT DEVICES
+def cell_name(pcell, parameters):
+    text = "_".join(f"{key}{value}" for key, value in sorted(parameters.items()))
+    return f"{pcell}_{text}".replace(".", "p")
+
+
+def draw_kit_cells(requests, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cap_dac_devices.json").write_text(json.dumps(requests, indent=1))
+    python = os.environ.get("PYTHON_EXE", "python3")
+    script = Path(__file__).with_name("pcells.py")
+    subprocess.run([python, str(script), str(folder / "cap_dac_devices.json"), str(folder / "cap_dac_devices.gds")],
+                   check=True)
+    return {cell.name: cell for cell in gdstk.read_gds(str(folder / "cap_dac_devices.gds")).cells}
+
+
+def request(entry, kind):
+    if entry == "tap":
+        if kind == "nmos":
+            return "ptap1", {"w": "0.78u", "l": "0.78u"}
+        return "ntap1", {"w": "1u", "l": "1u"}
+    device_kind, width, length = MOS[entry][:3]
+    return device_kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": 1}
+
+
+def boxes(cell, layer):
+    return [polygon.bounding_box() for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])]
+
+
+# MOS WIRING
+# Read from the kit's cell: the two contact strips on Metal1, the gate and the active's height.
+# The gate goes up through a poly bar, the source down through a Metal1 bar. The drain goes up
+# from a pad in the middle of its strip, or down on devices narrower than 0.3 um, whose strips
+# are the kit's dog-bone ends.
+def mos_frame(cell, drain, gate, source):
+    strips = sorted({round((x0 + x1) / 2, 3) for (x0, _), (x1, _) in boxes(cell, METAL[1])})
+    (gx0, _), (gx1, gy1) = boxes(cell, POLY)[0]
+    height = max(y1 for (_, _), (_, y1) in boxes(cell, (1, 0)))
+    left, right = strips
+    shapes, terminals = [], []
+
+    # GATE BAR
+    middle = (gx0 + gx1) / 2
+    shapes.append((POLY, gx0, min(gy1, height + 0.16) - 0.02, gx1, height + 0.46))
+    shapes.append((CONT, middle - 0.08, height + 0.23, middle + 0.08, height + 0.39))
+    shapes.append((METAL[1], 0.0, height + 0.18, max(middle + 0.13, 0.40), height + 0.44))
+    terminals.append((gate, left, height + 0.31, 1))
+
+    # SOURCE BAR
+    shapes.append((METAL[1], left - 0.08, -0.18, left + 0.08, 0.1))
+    shapes.append((METAL[1], 0.0, -0.44, 0.40, -0.18))
+    terminals.append((source, left, -0.31, -1))
+
+    # DRAIN
+    if height >= 0.6:
+        shapes.append((METAL[1], right - 0.17, height / 2 - 0.145, right + 0.17, height / 2 + 0.145))
+        shapes.append((VIA[1], right - 0.095, height / 2 - 0.095, right + 0.095, height / 2 + 0.095))
+        shapes.append((METAL[2], right - 0.15, height / 2 - 0.11, right + 0.15, height / 2 + 0.11))
+        terminals.append((drain, right, height / 2, 1))
+    else:
+        shapes.append((METAL[1], right - 0.15, -0.5, right + 0.15, 0.1))
+        terminals.append((drain, right, -0.31, -1))
+    return right + 0.15, height, shapes, terminals
+
+
+def main():
+    output = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
+
+    # KIT CELLS
+    requests = {}
+    for kind, entries in ROWS:
+        for entry in entries:
+            pcell, parameters = request(entry, kind)
+            requests[cell_name(pcell, parameters)] = (pcell, parameters)
+    unit_parameters = {"w": f"{UNIT:g}u", "l": f"{UNIT:g}u"}
+    unit_name = cell_name("cmim", unit_parameters)
+    requests[unit_name] = ("cmim", unit_parameters)
+    cells = draw_kit_cells(requests, output)
+
+    # ARRAY PLACES
+    # Grid of 6 by 4 units, the core 4 by 2 in the middle, dummies around it.
+    pitch = UNIT + 2 * PLATE + GAP
+    xs = [column * pitch for column in range(6)]
+    ys = [0.0, pitch]
+    ys += [ys[1] + UNIT + 2 * PLATE + CHANNEL]
+    ys += [ys[2] + pitch]
+    trunk_y = ys[1] + UNIT + PLATE + CHANNEL / 2
+    left = xs[0] - PLATE - BORDER
+    right = xs[5] + UNIT + PLATE + BORDER
+    bottom = ys[0] - PLATE - BORDER
+    ceiling = ys[3] + UNIT + PLATE + BORDER
+
+    core = {}
+    for r in (1, 2):
+        for c in range(1, 5):
+            core[(r, c)] = PATTERN[r - 1][c - 1]
+
+    # CAPACITORS
+    ground = gdstk.rectangle((left, bottom), (right, ceiling))
+    holes = []
+    for r in range(4):
+        for c in range(6):
+            top.add(gdstk.Reference(cells[unit_name], (xs[c], ys[r])))
+            if (r, c) in core:
+                holes.append(gdstk.rectangle((xs[c] - PLATE - CLEARANCE, ys[r] - PLATE - CLEARANCE),
+                                             (xs[c] + UNIT + PLATE + CLEARANCE, ys[r] + UNIT + PLATE + CLEARANCE)))
+    for polygon in gdstk.boolean(ground, holes, "not", layer=METAL[5][0], datatype=METAL[5][1]):
+        top.add(polygon)
+
+    # DUMMY TOP PLATES
+    # Each dummy's TopMetal1 reaches out over the border to a TopVia1 on the vss Metal5.
+    for r in range(4):
+        for c in range(6):
+            if (r, c) in core:
+                continue
+            cx, cy = xs[c] + UNIT / 2, ys[r] + UNIT / 2
+            if c in (0, 5):
+                sign = -1 if c == 0 else 1
+                edge = xs[c] if c == 0 else xs[c] + UNIT
+                via = edge + sign * 1.6
+                rect(TOPMETAL1, edge - sign * 0.45, cy - TRUNK / 2, via + sign * 0.63, cy + TRUNK / 2)
+                topvia(via, cy)
+            else:
+                sign = -1 if r == 0 else 1
+                edge = ys[r] if r == 0 else ys[r] + UNIT
+                via = edge + sign * 1.6
+                rect(TOPMETAL1, cx - TRUNK / 2, edge - sign * 0.45, cx + TRUNK / 2, via + sign * 0.63)
+                topvia(cx, via)
+
+    # TOP-PLATE TRUNK
+    # TopMetal1 along the channel between the core rows, over vss Metal5 all the way, with a stub
+    # of the same size from every core unit, so each unit sees the same top-plate wiring.
+    top_spine = left - CLEARANCE - 0.6
+    rect(TOPMETAL1, top_spine - 0.7, trunk_y - TRUNK / 2, xs[5] + UNIT, trunk_y + TRUNK / 2)
+    for (r, c) in core:
+        cx = xs[c] + UNIT / 2
+        if r == 1:
+            rect(TOPMETAL1, cx - TRUNK / 2, ys[r] + UNIT - 0.45, cx + TRUNK / 2, trunk_y)
+        else:
+            rect(TOPMETAL1, cx - TRUNK / 2, trunk_y, cx + TRUNK / 2, ys[r] + 0.45)
+    rect(METAL[5], top_spine - 0.5, trunk_y - 1.5, top_spine + 0.5, trunk_y + 0.5)
+    topvia(top_spine, trunk_y)
+    cut(4, top_spine, trunk_y - 1.0)
+
+    # BOTTOM-PLATE LINES
+    # Metal4 from the plate's edge away from the trunk, under the vss Metal5 and the dummies,
+    # to a collector on Metal3 above or below the array.
+    lower = {3: 0, 0: 1, 1: 2}
+    upper = {0: 0, 1: 1, 2: 2}
+    tracks = {}   # (y, net) -> x of the lines that meet it
+    for (r, c), group in core.items():
+        cx = xs[c] + UNIT / 2
+        net = f"bottom{group}"
+        if r == 1:
+            via_y = ys[r] - PLATE / 2
+            track_y = bottom - 1.0 - lower[group] * COLLECTOR_PITCH
+            rect(METAL[4], cx - 0.4, track_y - 0.3, cx + 0.4, via_y + 0.2)
+        else:
+            via_y = ys[r] + UNIT + PLATE / 2
+            track_y = ceiling + 1.0 + upper[group] * COLLECTOR_PITCH
+            rect(METAL[4], cx - 0.4, via_y - 0.2, cx + 0.4, track_y + 0.3)
+        for dx in (-0.205, 0.205):
+            cut(4, cx + dx, via_y)
+            cut(3, cx + dx, track_y)
+        tracks.setdefault((track_y, net), []).append(cx)
+    collector_low = bottom - 1.0 - 2 * COLLECTOR_PITCH - 0.25
+
+    # SWITCH ROWS
+    rows = []
+    for kind, entries in ROWS:
+        placed = []
+        for entry in entries:
+            pcell, parameters = request(entry, kind)
+            cell = cells[cell_name(pcell, parameters)]
+            if entry == "tap":
+                net = "vss" if kind == "nmos" else "vdd"
+                (x0, y0), (x1, y1) = cell.bounding_box()
+                (mx0, my0), (mx1, my1) = boxes(cell, METAL[1])[0]
+                centre = ((mx0 + mx1) / 2, (my0 + my1) / 2)
+                placed.append({"cell": cell, "extent": x1 - x0, "offset": -x0, "height": y1,
+                               "terminals": [(net, centre[0], centre[1], -1)], "shapes": []})
+            else:
+                device_kind, width, length, drain, gate, source = MOS[entry]
+                extent, height, shapes, terminals = mos_frame(cell, drain, gate, source)
+                placed.append({"cell": cell, "extent": extent, "offset": 0.0, "height": height + 0.46,
+                               "terminals": terminals, "shapes": shapes})
+        rows.append((kind, placed))
+
+    # CHANNELS
+    # Each row has a channel above for gates and drains and one below for sources and ties.
+    # The top plate, where it comes down, takes the far track between two vss tracks.
+    def channel_order(nets):
+        plain = sorted(nets - {"top", "vss"})
+        if "vss" in nets or "top" in nets:
+            plain.append("vss")
+        if "top" in nets:
+            plain += ["top", "vss"]
+        return plain
+
+    y = collector_low - 1.0
+    laid = []
+    for kind, placed in rows:
+        up = {net for item in placed for net, _, _, d in item["terminals"] if d > 0}
+        down = {net for item in placed for net, _, _, d in item["terminals"] if d < 0}
+        order_up, order_down = channel_order(up), channel_order(down)
+        height = max(item["height"] for item in placed)
+        row_top = y - 0.45 - len(order_up) * TRACK_PITCH - 0.35
+        base = row_top - height
+        y_up = {i: row_top + 0.35 + 0.45 + i * TRACK_PITCH for i in range(len(order_up))}
+        y_down = {i: base - 0.5 - 0.35 - 0.45 - i * TRACK_PITCH for i in range(len(order_down))}
+        laid.append((kind, placed, base, order_up, y_up, order_down, y_down))
+        y = y_down[len(order_down) - 1] - 0.45 - 1.5
+
+    # DEVICES
+    x_start = left
+    rows_right = x_start
+    ends = {}
+    for kind, placed, base, order_up, y_up, order_down, y_down in laid:
+        x = x_start
+        for item in placed:
+            top.add(gdstk.Reference(item["cell"], (x + item["offset"], base)))
+            for layer, x0, y0, x1, y1 in item["shapes"]:
+                rect(layer, x + x0, base + y0, x + x1, base + y1)
+            for net, tx, ty, direction in item["terminals"]:
+                order, levels = (order_up, y_up) if direction > 0 else (order_down, y_down)
+                track = levels[order.index(net)]
+                px, py = x + item["offset"] + tx, base + ty
+                rect(METAL[2], px - 0.11, min(py, track) - 0.15, px + 0.11, max(py, track) + 0.15)
+                cut(1, px, py)
+                cut(2, px, track)
+                ends.setdefault((track, net), []).append(px)
+            x += item["extent"] + DEVICE_GAP
+        row_end = x - DEVICE_GAP
+        rows_right = max(rows_right, row_end)
+
+        # WELL
+        if kind == "pmos":
+            height = max(item["height"] for item in placed)
+            rect(NWELL, x_start - 0.31, base - 0.31, row_end + 0.31, base + height - 0.46 + 0.31)
+
+        # SHIELD TRACKS
+        for order, levels in ((order_up, y_up), (order_down, y_down)):
+            for i, net in enumerate(order):
+                if net == "vss" and (levels[i], net) not in ends:
+                    ends[(levels[i], net)] = []
+    for key, found in tracks.items():
+        ends.setdefault(key, []).extend(found)
+
+    # SPINES
+    # vss nearest the array, where a Metal5 tab reaches it; the top plate alone on the left.
+    first = max(right, rows_right) + 1.0
+    nets = sorted({net for _, net in ends} - {"top", "vss"})
+    spines = {"vss": first, "top": top_spine}
+    for k, net in enumerate(nets):
+        spines[net] = first + (k + 1) * SPINE_PITCH
+    low, high = {}, {}
+    for (track, net), found in ends.items():
+        x = spines[net]
+        span = found + [x]
+        if net == "vss":
+            span += [top_spine - 0.6]
+        a, b = min(span), max(span)
+        if b - a < 0.8:
+            b = a + 0.8
+        width = 0.25 if net.startswith("bottom") and track > collector_low - 0.5 else 0.11
+        rect(METAL[3], a - 0.15, track - width, b + 0.15, track + width)
+        cut(3, x, track)
+        low[net], high[net] = min(low.get(net, track), track), max(high.get(net, track), track)
+
+    # vss tab to the array's Metal5 and the top plate's pad
+    tab_y = bottom + 1.0
+    rect(METAL[5], right - 0.5, tab_y - 0.5, first + 0.5, tab_y + 0.5)
+    cut(4, first, tab_y)
+    high["vss"] = max(high["vss"], tab_y)
+    high["top"] = trunk_y - 1.0
+
+    for net, x in spines.items():
+        a, b = low[net], high[net]
+        if b - a < 1.0:
+            b = a + 1.0
+        rect(METAL[4], x - 0.11, a - 0.15, x + 0.11, b + 0.15)
+
+    # LABELS
+    for net in PORTS:
+        x, middle = spines[net], (low[net] + high[net]) / 2
+        rect((METAL[4][0], PIN), x - 0.11, middle - 0.3, x + 0.11, middle + 0.3)
+        top.add(gdstk.Label(net, (x, middle), layer=METAL[4][0], texttype=PIN))
+
+    library = gdstk.Library("cap_dac", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    library.write_gds(str(output / "cap_dac.gds"))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"cap_dac: {x1 - x0:.2f} um by {y1 - y0:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
