@@ -74,6 +74,14 @@ xdac_pos vinp even_pos odd_pos lp160 top_pos vss high vss high high vss high vss
 + vss high vss high vss high vss high vdd vss cap_dac
 xdac_neg vinn even_neg odd_neg ln160 top_neg vss high vss high high vss high vss high vss high vss
 + vss high vss high vss high vss high vdd vss cap_dac
+* UNDRAWN ROUTES
+* estimates of the wiring outside the array: buses from the multiplexers, input lines
+cbus_even_pos even_pos vss 20f ; undrawn route, bus from the multiplexer
+cbus_odd_pos odd_pos vss 20f ; undrawn route, bus from the multiplexer
+cbus_even_neg even_neg vss 20f ; undrawn route, bus from the multiplexer
+cbus_odd_neg odd_neg vss 20f ; undrawn route, bus from the multiplexer
+cinput_pos vinp vss 10f ; undrawn route, input line
+cinput_neg vinn vss 10f ; undrawn route, input line
 vinput_pos vinp 0 0.6
 vinput_neg vinn 0 0.6
 
@@ -88,8 +96,8 @@ rhold_neg hold top_neg 1e9
 * COMPARATOR
 * strobe low and trim at mid code
 xcomparator top_pos top_neg vss vss vss vss vss high vss comp vdd vss comparator
-ctop_pos top_pos vss 15f ; wire load estimate
-ctop_neg top_neg vss 15f ; wire load estimate
+ctop_pos top_pos vss 15f ; undrawn route to the comparator
+ctop_neg top_neg vss 15f ; undrawn route to the comparator
 
 * REFERENCE COMPARATOR
 * The same comparator fed from noiseless array capacitance alone. Its output noise is

@@ -79,12 +79,20 @@ xdac_pos vinp even_pos odd_pos pos160 top_pos sample sample_b reset reset_b
 xdac_neg vinn even_neg odd_neg neg160 top_neg sample sample_b reset reset_b
 + group_neg0 group_neg0_b group_neg1 group_neg1_b group_neg2 group_neg2_b group_neg3 group_neg3_b
 + vss high vss high vss high vss high vdd vss cap_dac
+* UNDRAWN ROUTES
+* estimates of the wiring outside the array: buses from the multiplexers, input lines
+cbus_even_pos even_pos vss 20f ; undrawn route, bus from the multiplexer
+cbus_odd_pos odd_pos vss 20f ; undrawn route, bus from the multiplexer
+cbus_even_neg even_neg vss 20f ; undrawn route, bus from the multiplexer
+cbus_odd_neg odd_neg vss 20f ; undrawn route, bus from the multiplexer
+cinput_pos vinp vss 10f ; undrawn route, input line
+cinput_neg vinn vss 10f ; undrawn route, input line
 
 * COMPARATOR
 * strobe low and trim at mid code, as the latch sits while the DAC settles
 xcomparator top_pos top_neg vss vss vss vss vss high vss comp vdd vss comparator
-ctop_pos top_pos vss 15f ; wire load estimate
-ctop_neg top_neg vss 15f ; wire load estimate
+ctop_pos top_pos vss 15f ; undrawn route to the comparator
+ctop_neg top_neg vss 15f ; undrawn route to the comparator
 
 * CONTROL SEQUENCE
 * reset opens at 1.5 us, sample at 1.75 us, groups close at 2 us on code 512 (tap index 64).

@@ -75,8 +75,16 @@ xdac_pos vinp even_pos odd_pos lp160 top_pos high vss high vss vss high vss high
 + vss high vss high vss high vss high vdd vss cap_dac
 xdac_neg vinn even_neg odd_neg ln160 top_neg high vss high vss vss high vss high vss high vss high
 + vss high vss high vss high vss high vdd vss cap_dac
-ctop_pos top_pos vss 15f ; wire load estimate
-ctop_neg top_neg vss 15f ; wire load estimate
+* UNDRAWN ROUTES
+* estimates of the wiring outside the array: buses from the multiplexers, input lines
+cbus_even_pos even_pos vss 20f ; undrawn route, bus from the multiplexer
+cbus_odd_pos odd_pos vss 20f ; undrawn route, bus from the multiplexer
+cbus_even_neg even_neg vss 20f ; undrawn route, bus from the multiplexer
+cbus_odd_neg odd_neg vss 20f ; undrawn route, bus from the multiplexer
+cinput_pos vinp vss 10f ; undrawn route, input line
+cinput_neg vinn vss 10f ; undrawn route, input line
+ctop_pos top_pos vss 15f ; undrawn route to the comparator
+ctop_neg top_neg vss 15f ; undrawn route to the comparator
 
 * COMPARATOR
 * strobe low and trim at mid code

@@ -324,7 +324,9 @@ def main():
         # WELL
         if kind == "pmos":
             height = max(item["height"] for item in placed)
-            rect(NWELL, x_start - 0.31, base - 0.31, row_end + 0.31, base + height - 0.46 + 0.31)
+            # The well reaches 1 um past the end ties, so that the buried layer that the deck
+            # derives from it covers them and leaves no notch at their corners (NBL.a).
+            rect(NWELL, x_start - 1.31, base - 0.31, row_end + 1.31, base + height - 0.46 + 0.31)
 
         # SHIELD TRACKS
         for order, levels in ((order_up, y_up), (order_down, y_down)):
@@ -350,8 +352,9 @@ def main():
         a, b = min(span), max(span)
         if b - a < 0.8:
             b = a + 0.8
-        width = 0.25 if net.startswith("bottom") and track > collector_low - 0.5 else 0.11
-        rect(METAL[3], a - 0.15, track - width, b + 0.15, track + width)
+        collector = net.startswith("bottom") and track > collector_low - 0.5
+        width, reach = (0.25, 0.45) if collector else (0.11, 0.15)
+        rect(METAL[3], a - reach, track - width, b + reach, track + width)
         cut(3, x, track)
         low[net], high[net] = min(low.get(net, track), track), max(high.get(net, track), track)
 
@@ -363,10 +366,9 @@ def main():
     high["top"] = trunk_y - 1.0
 
     for net, x in spines.items():
-        a, b = low[net], high[net]
-        if b - a < 1.0:
-            b = a + 1.0
-        rect(METAL[4], x - 0.11, a - 0.15, x + 0.11, b + 0.15)
+        if high[net] - low[net] < 1.0:
+            high[net] = low[net] + 1.0
+        rect(METAL[4], x - 0.11, low[net] - 0.15, x + 0.11, high[net] + 0.15)
 
     # LABELS
     for net in PORTS:

@@ -41,7 +41,10 @@ def array(side, prefix, vin, state):
     odd = " ".join(f"{state}_odd{g} {state}_odd{g}_b" for g in range(4))
     return (f"xdac_{side} {vin} even_{side} odd_{side} {prefix}160 top_{side} sample sample_b reset reset_b "
             f"{groups} {odd} vdd vss cap_dac\n"
-            f"cwire_top_{side} top_{side} vss 15f ; wire load estimate as in the top level\n")
+            f"cwire_top_{side} top_{side} vss 15f ; undrawn route to the comparator, as in the top level\n"
+            f"cwire_even_{side} even_{side} vss 20f ; undrawn route, bus from the multiplexer\n"
+            f"cwire_odd_{side} odd_{side} vss 20f ; undrawn route, bus from the multiplexer\n"
+            f"cwire_input_{side} {vin} vss 10f ; undrawn route, input line\n")
 
 
 def group_controls(state):

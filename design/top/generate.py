@@ -27,6 +27,8 @@ DRIVERS = {"sample": 4, "reset": 2}
 GROUP_DRIVERS = 1
 WIRE_FF = 10
 TOP_WIRE_FF = 15
+BUS_WIRE_FF = 20
+INPUT_WIRE_FF = 10
 
 
 def drivers(line):
@@ -77,12 +79,15 @@ def netlist():
         groups = " ".join(group_controls(side))
         out.append(f"xdac_{side} {vin} {side}_even {side}_odd ladder_{label}160 top_{side} "
                    f"sample sample_b reset reset_b {groups} vdd vss cap_dac")
+        out.append(f"cwire_{side}_even {side}_even vss {BUS_WIRE_FF}f $ undrawn route, bus from the multiplexer")
+        out.append(f"cwire_{side}_odd {side}_odd vss {BUS_WIRE_FF}f $ undrawn route, bus from the multiplexer")
+        out.append(f"cwire_{vin} {vin} vss {INPUT_WIRE_FF}f $ undrawn route, input line")
     out.append("")
 
     out.append("* COMPARATOR")
     out.append("xcomparator top_pos top_neg strobe trim0 trim1 trim2 trim3 trim4 trim_half comp vdd vss comparator")
-    out.append(f"cwire_top_pos top_pos vss {TOP_WIRE_FF}f $ wire load estimate")
-    out.append(f"cwire_top_neg top_neg vss {TOP_WIRE_FF}f $ wire load estimate")
+    out.append(f"cwire_top_pos top_pos vss {TOP_WIRE_FF}f $ undrawn route to the comparator")
+    out.append(f"cwire_top_neg top_neg vss {TOP_WIRE_FF}f $ undrawn route to the comparator")
     out.append("")
 
     out.append("* SWITCH DRIVERS")
