@@ -31,12 +31,13 @@ PORTS = ["vin", "even", "odd", "vcm", "top", "sample", "sampleb", "reset", "rese
 
 # SWITCH ROWS
 # From the array down. The reset switch sits at the left end, next to the top plate's spine.
+# Each group's three switches stand together, so that its plate's tracks stay short.
 def row(kind):
     letter = kind[0]
-    reset = [f"x{letter}r1", f"x{letter}r2", f"x{letter}h"]
-    sample = [f"x{letter}s{group}" for group in range(4)]
-    groups = [name for group in range(4) for name in (f"x{letter}e{group}", f"x{letter}o{group}")]
-    return kind, ["tap"] + reset + ["tap"] + sample + ["tap"] + groups[:4] + ["tap"] + groups[4:] + ["tap"]
+    entries = ["tap", f"x{letter}r1", f"x{letter}r2", f"x{letter}h", "tap"]
+    for group in range(4):
+        entries += [f"x{letter}s{group}", f"x{letter}e{group}", f"x{letter}o{group}", "tap"]
+    return kind, entries
 
 
 ROWS = [row("nmos"), row("pmos")]
@@ -46,16 +47,20 @@ ROWS = [row("nmos"), row("pmos")]
 PATTERN = [[3, 0, 1, 0], [0, 1, 0, 2]]
 UNIT = 7.0
 PLATE = 0.6        # Metal5 of the kit's cell beyond the MIM
-CLEARANCE = 0.65   # bottom plate to the vss Metal5 around it, above the 0.6 um wide-line space
+CLEARANCE = 1.5   # bottom plate to the vss Metal5 around it, above the 0.6 um wide-line space
 GAP = 2.1          # between the plates of neighbouring units
 CHANNEL = 4.0      # between the core rows, under the top-plate trunk
 BORDER = 2.0       # vss Metal5 beyond the outer plates
 TRUNK = 2.0        # TopMetal1 width of the top-plate trunk and its stubs
 
+# Tracks and spines are spaced wider than the rules ask, to keep the coupling of the long
+# bus and plate lines to their neighbours low: every fF there slows the DAC's settling.
 DEVICE_GAP = 0.8
-TRACK_PITCH = 0.55
-SPINE_PITCH = 0.6
-COLLECTOR_PITCH = 0.9
+TRACK_PITCH = 0.9
+SPINE_PITCH = 1.2
+COLLECTOR_PITCH = 1.2
+QUIET = ("even", "odd", "vin")   # lines kept apart from their neighbours
+LINE = 0.3         # Metal4 width of a plate's line, narrow because it runs under vss Metal5
 
 # LAYERS
 NWELL = (31, 0)
@@ -194,6 +199,8 @@ def main():
                                              (xs[c] + UNIT + PLATE + CLEARANCE, ys[r] + UNIT + PLATE + CLEARANCE)))
     for polygon in gdstk.boolean(ground, holes, "not", layer=METAL[5][0], datatype=METAL[5][1]):
         top.add(polygon)
+    # The channel under the trunk keeps vss Metal5 up to the wide-line space from the plates.
+    rect(METAL[5], left, trunk_y - CHANNEL / 2 + 0.65, right, trunk_y + CHANNEL / 2 - 0.65)
 
     # DUMMY TOP PLATES
     # Each dummy's TopMetal1 reaches out over the border to a TopVia1 on the vss Metal5.
@@ -231,27 +238,22 @@ def main():
     cut(4, top_spine, trunk_y - 1.0)
 
     # BOTTOM-PLATE LINES
-    # Metal4 from the plate's edge away from the trunk, under the vss Metal5 and the dummies,
-    # to a collector on Metal3 above or below the array.
-    lower = {3: 0, 0: 1, 1: 2}
-    upper = {0: 0, 1: 1, 2: 2}
+    # Metal4 down from each plate's lower edge to a collector on Metal3 below the array, under
+    # vss Metal5, other plates and the dummies. A line from the upper row crosses the channel
+    # 2.5 um off the unit's middle, clear of the stubs, and under the trunk's shield.
     tracks = {}   # (y, net) -> x of the lines that meet it
+    lines = []
     for (r, c), group in core.items():
-        cx = xs[c] + UNIT / 2
+        x = xs[c] + UNIT / 2 + (2.5 if r == 2 else -2.5)
         net = f"bottom{group}"
-        if r == 1:
-            via_y = ys[r] - PLATE / 2
-            track_y = bottom - 1.0 - lower[group] * COLLECTOR_PITCH
-            rect(METAL[4], cx - 0.4, track_y - 0.3, cx + 0.4, via_y + 0.2)
-        else:
-            via_y = ys[r] + UNIT + PLATE / 2
-            track_y = ceiling + 1.0 + upper[group] * COLLECTOR_PITCH
-            rect(METAL[4], cx - 0.4, via_y - 0.2, cx + 0.4, track_y + 0.3)
-        for dx in (-0.205, 0.205):
-            cut(4, cx + dx, via_y)
-            cut(3, cx + dx, track_y)
-        tracks.setdefault((track_y, net), []).append(cx)
-    collector_low = bottom - 1.0 - 2 * COLLECTOR_PITCH - 0.25
+        via_y = ys[r] - PLATE / 2
+        track_y = bottom - 1.0 - group * COLLECTOR_PITCH
+        rect(METAL[4], x - LINE / 2, track_y - 0.2, x + LINE / 2, via_y + 0.2)
+        cut(4, x, via_y)
+        cut(3, x, track_y)
+        tracks.setdefault((track_y, net), []).append(x)
+        lines.append(x)
+    collector_low = bottom - 1.0 - 3 * COLLECTOR_PITCH - 0.15
 
     # SWITCH ROWS
     rows = []
@@ -277,8 +279,15 @@ def main():
     # CHANNELS
     # Each row has a channel above for gates and drains and one below for sources and ties.
     # The top plate, where it comes down, takes the far track between two vss tracks.
+    # The buses and the input line have an empty lane on each side (None).
     def channel_order(nets):
-        plain = sorted(nets - {"top", "vss"})
+        plain = []
+        for net in sorted(nets - {"top", "vss"}):
+            if net in QUIET:
+                plain += [None, net] if plain and plain[-1] is not None else [net]
+                plain.append(None)
+            else:
+                plain.append(net)
         if "vss" in nets or "top" in nets:
             plain.append("vss")
         if "top" in nets:
@@ -337,12 +346,30 @@ def main():
         ends.setdefault(key, []).extend(found)
 
     # SPINES
-    # vss nearest the array, where a Metal5 tab reaches it; the top plate alone on the left.
-    first = max(right, rows_right) + 1.0
-    nets = sorted({net for _, net in ends} - {"top", "vss"})
-    spines = {"vss": first, "top": top_spine}
-    for k, net in enumerate(nets):
-        spines[net] = first + (k + 1) * SPINE_PITCH
+    # Metal4 is free over the switch rows, so each net's spine stands on the free slot nearest
+    # the middle of its risers. Spines that reach the collectors or the array keep clear of
+    # the plate lines, and the buses and the input line keep a slot free on each side.
+    # The top plate's spine stands alone on the left.
+    slots = [left + 0.6 + k * SPINE_PITCH for k in range(int((max(right, rows_right) - left) / SPINE_PITCH))]
+    spines = {"top": top_spine}
+    taken = []
+
+    def middle_of(net):
+        found = [x for (track, name), xs_found in ends.items() if name == net and track < collector_low
+                 for x in xs_found]
+        return sum(found) / len(found) if found else (left + right) / 2
+
+    nets = sorted({net for _, net in ends} - {"top"},
+                  key=lambda net: (net != "vss", not net.startswith("bottom"), net not in QUIET, net))
+    for net in nets:
+        reach_up = net == "vss" or net.startswith("bottom")
+        room = 2 * SPINE_PITCH if net in QUIET else SPINE_PITCH
+        free = [x for x in slots
+                if all(abs(x - t) > room - 0.01 for t, _ in taken)
+                and all(abs(x - t) > 2 * SPINE_PITCH - 0.01 for t, quiet in taken if quiet)
+                and not (reach_up and any(abs(x - line) < 1.0 for line in lines))]
+        spines[net] = min(free, key=lambda x: abs(x - middle_of(net)))
+        taken.append((spines[net], net in QUIET))
     low, high = {}, {}
     for (track, net), found in ends.items():
         x = spines[net]
@@ -353,15 +380,14 @@ def main():
         if b - a < 0.8:
             b = a + 0.8
         collector = net.startswith("bottom") and track > collector_low - 0.5
-        width, reach = (0.25, 0.45) if collector else (0.11, 0.15)
+        width, reach = (0.15, 0.3) if collector else (0.11, 0.15)
         rect(METAL[3], a - reach, track - width, b + reach, track + width)
         cut(3, x, track)
         low[net], high[net] = min(low.get(net, track), track), max(high.get(net, track), track)
 
-    # vss tab to the array's Metal5 and the top plate's pad
+    # vss up to the array's Metal5, the top plate up to its pad
     tab_y = bottom + 1.0
-    rect(METAL[5], right - 0.5, tab_y - 0.5, first + 0.5, tab_y + 0.5)
-    cut(4, first, tab_y)
+    cut(4, spines["vss"], tab_y)
     high["vss"] = max(high["vss"], tab_y)
     high["top"] = trunk_y - 1.0
 
