@@ -43,11 +43,12 @@ def row(kind):
 ROWS = [row("nmos"), row("pmos")]
 
 # ARRAY
-# Core rows from the bottom; each row of groups has its centroid on the array's centre.
+# Core rows from the bottom. Groups 0 and 1 have their centroids on the array's centre, and
+# the two single units stand mirrored about it.
 PATTERN = [[3, 0, 1, 0], [0, 1, 0, 2]]
 UNIT = 7.0
 PLATE = 0.6        # Metal5 of the kit's cell beyond the MIM
-CLEARANCE = 1.5   # bottom plate to the vss Metal5 around it, above the 0.6 um wide-line space
+CLEARANCE = 1.5    # bottom plate to the vss Metal5 around it; wider than GAP, so neighbouring plates face each other
 GAP = 2.1          # between the plates of neighbouring units
 CHANNEL = 4.0      # between the core rows, under the top-plate trunk
 BORDER = 2.0       # vss Metal5 beyond the outer plates
@@ -123,8 +124,8 @@ def boxes(cell, layer):
 # MOS WIRING
 # Read from the kit's cell: the two contact strips on Metal1, the gate and the active's height.
 # The gate goes up through a poly bar, the source down through a Metal1 bar. The drain goes up
-# from a pad in the middle of its strip, or down on devices narrower than 0.3 um, whose strips
-# are the kit's dog-bone ends.
+# from a pad in the middle of its strip, or down on devices under 0.6 um, where that pad would
+# crowd the gate bar (the 0.15 um ones are the kit's dog-bones).
 def mos_frame(cell, drain, gate, source):
     strips = sorted({round((x0 + x1) / 2, 3) for (x0, _), (x1, _) in boxes(cell, METAL[1])})
     (gx0, _), (gx1, gy1) = boxes(cell, POLY)[0]
