@@ -92,14 +92,17 @@ clean:
 	rm -rf build
 
 # LAYOUT
-# The comparator's GDS from its gdstk script; the kit's PCells are drawn in $(PYTHON_EXE).
+# The comparator's, the array's and the switch driver's GDS from their gdstk scripts, one after the other;
+# the kit's PCells are drawn in $(PYTHON_EXE).
 .PHONY: layout layout-picture
 layout: $(VENV)/installed
 	$(PYTHON) layout/comparator.py build/layout
+	$(PYTHON) layout/cap_dac.py build/layout
 	$(PYTHON) layout/switch_driver.py build/layout
 
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/comparator.gds doc/comparator_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/cap_dac.gds doc/cap_dac_layout.png
 	$(PYTHON_EXE) layout/picture.py build/layout/switch_driver.gds doc/switch_driver_layout.png
 
 # DATASHEET PLOTS
