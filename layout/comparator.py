@@ -55,8 +55,8 @@ MOS = {
     "xmon": ("nmos", 0.5, 0.13, 1, "comp", "held", "vss"),
     "xmop": ("pmos", 1.0, 0.13, 1, "comp", "held", "vdd"),
     # dummies, every terminal on vss, so LVS drops them as shorted
-    "dummy.pair_left": ("nmos", 6.0, 0.5, 1, "vss", "vss", "vss"),
-    "dummy.pair_right": ("nmos", 6.0, 0.5, 1, "vss", "vss", "vss"),
+    "dummy.pair_left": ("nmos", 3.0, 0.5, 1, "vss", "vss", "vss"),
+    "dummy.pair_right": ("nmos", 3.0, 0.5, 1, "vss", "vss", "vss"),
 }
 
 # TRIM UNITS
@@ -83,21 +83,23 @@ for bit, fingers in enumerate(TRIM_FINGERS):
     MOS[f"xtrim.xsp{bit}"] = ("nmos", width, switch, fingers, f"platep{bit}", f"trimb{bit}", "vss")
     MOS[f"xtrim.xup{bit}"] = ("pmos", width, switch, fingers, f"platep{bit}", f"trimb{bit}", "vdd")
 
-# rppd: width, length, net at the lower end, net at the upper end
+# rppd: width, segment length, bends, and the nets at its two ends. Folded into six legs,
+# which gives the 88 um of the unfolded unit (the model adds the bends to the length).
+FOLD = (0.5, 14.06, 5)
 RPPD = {
-    "xbias.xrb1": (0.5, 88.0, "vdd", "top1"),
-    "xbias.xrb2": (0.5, 88.0, "top2", "top1"),
-    "xbias.xrb3": (0.5, 88.0, "top2", "top3"),
-    "xbias.xrb4": (0.5, 88.0, "nbias", "top3"),
-    "xbias.xrs1": (0.5, 88.0, "source", "shift1"),
-    "xbias.xrs2": (0.5, 88.0, "shift2", "shift1"),
-    "xbias.xrs3": (0.5, 88.0, "shift2", "shift3"),
-    "xbias.xrs4": (0.5, 88.0, "vss", "shift3"),
-    "xpreamp.xrl1": (0.5, 88.0, "vdd", "loadn"),
-    "xpreamp.xrl2": (0.5, 88.0, "pren", "loadn"),
-    "xpreamp.xrl3": (0.5, 88.0, "vdd", "loadp"),
-    "xpreamp.xrl4": (0.5, 88.0, "prep", "loadp"),
-    "xpreamp.xrt1": (0.5, 88.0, "degen", "vss"),
+    "xbias.xrb1": ("vdd", "top1"),
+    "xbias.xrb2": ("top1", "top2"),
+    "xbias.xrb3": ("top2", "top3"),
+    "xbias.xrb4": ("top3", "nbias"),
+    "xbias.xrs1": ("source", "shift1"),
+    "xbias.xrs2": ("shift1", "shift2"),
+    "xbias.xrs3": ("shift2", "shift3"),
+    "xbias.xrs4": ("shift3", "vss"),
+    "xpreamp.xrl1": ("vdd", "loadn"),
+    "xpreamp.xrl2": ("loadn", "pren"),
+    "xpreamp.xrl3": ("vdd", "loadp"),
+    "xpreamp.xrl4": ("loadp", "prep"),
+    "xpreamp.xrt1": ("degen", "vss"),
 }
 
 # cap_cmim: width, length, top plate; the bottom plate is vss
@@ -108,34 +110,102 @@ CMIM = {
 
 PORTS = ["inp", "inn", "strobe", "trim0", "trim1", "trim2", "trim3", "trim4", "trim_half", "comp", "vdd", "vss"]
 PROBES = ["setp", "setn"]
-PAIRS = [("inp", "inn"), ("pren", "prep"), ("latchn", "latchp"), ("outn", "outp"), ("setn", "setp")]
+# Signal pairs, the left net first. Each gets mirrored spines between vss shields.
+PAIRS = [("inn", "inp"), ("pren", "prep"), ("latchn", "latchp"), ("outn", "outp"), ("setn", "setp")]
+# Every net and its image in the mirror
+MIRROR = dict(PAIRS + [("hold", "held"), ("hstack", "dstack"), ("loadn", "loadp"), ("platehalf", "vss")]
+              + [(f"platen{bit}", f"platep{bit}") for bit in range(5)] + [(f"trim{bit}", f"trimb{bit}") for bit in range(5)])
+MIRROR.update({b: a for a, b in list(MIRROR.items()) if b != "vss"})
+# Devices drawn without an image: the complement inverters, the output driver, the bias replica
+# and the half-step unit, whose image is a dummy.
+UNPAIRED = {"xbias.xmr", "xmon", "xmop", "xtrim.xch", "dummy.cap", "xtrim.xsh", "dummy.switch", "xtrim.xuh",
+            "dummy.pullup"} | {f"xtrim.xmin{bit}" for bit in range(5)} | {f"xtrim.xmip{bit}" for bit in range(5)}
+
+
+def image(name):
+    """The device drawn at the mirrored place."""
+    swaps = {"xpreamp.xm1": "xpreamp.xm2", "xpreamp.xmf1": "xpreamp.xmf2", "xpreamp.xmd1": "xpreamp.xmd2",
+             "xlatch.xm1": "xlatch.xm2", "xlatch.xm3": "xlatch.xm4", "xlatch.xm5": "xlatch.xm6",
+             "xlatch.xm7": "xlatch.xm8", "xlatch.xm9": "xlatch.xm10", "xlatch.xmln": "xlatch.xmlp",
+             "xmbnn": "xmbpn", "xmbnp": "xmbpp", "xmdn1": "xmhn1", "xmdn2": "xmhn2", "xmdp1": "xmhp1",
+             "xmdp2": "xmhp2", "xtrim.xch": "dummy.cap", "xtrim.xsh": "dummy.switch", "xtrim.xuh": "dummy.pullup",
+             "dummy.pair_left": "dummy.pair_right", "xpreamp.xrl1": "xpreamp.xrl3", "xpreamp.xrl2": "xpreamp.xrl4"}
+    swaps.update({f"xtrim.x{kind}n{bit}": f"xtrim.x{kind}p{bit}" for kind in "csu" for bit in range(5)})
+    swaps.update({b: a for a, b in list(swaps.items())})
+    return swaps.get(name, name)
+
+
+# COMMON CENTROID TRIM CAPACITORS
+# Four rows of eight units a side. Units pair up point-symmetrically about the middle of the
+# block, the pairs nearest the middle going to the smallest bits, so every bit has its centroid there.
+def trim_grid(rows=4, columns=8):
+    places = [(r, c) for r in range(rows) for c in range(columns)]
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+    pairs = sorted({tuple(sorted([p, (rows - 1 - p[0], columns - 1 - p[1])])) for p in places},
+                   key=lambda pair: (abs(pair[0][0] - centre[0]) * 5) ** 2 + (abs(pair[0][1] - centre[1]) * 2.9) ** 2)
+    outer = ["xtrim.xcn4", "xtrim.xcn3", "xtrim.xcn4"] * 4
+    names = [("xtrim.xcn0", "xtrim.xch"), "xtrim.xcn1", "xtrim.xcn2", "xtrim.xcn2"] + outer
+    grid = [[None] * columns for _ in range(rows)]
+    for (a, b), name in zip(pairs, names):
+        first, second = name if isinstance(name, tuple) else (name, name)
+        grid[a[0]][a[1]], grid[b[0]][b[1]] = first, second
+    return grid
+
 
 # FLOORPLAN
-# Rows from the bottom: kind, flipped (gates and drains face down), mirrored about the axis, devices.
+# Rows from the bottom: kind, flipped (gates and drains face down), outer part of the left half
+# (the trim bank), and the middle part, whole. The right half is the image of the left.
 # "tap" is a substrate tie in an nmos row and a well tie in a pmos row.
-ROWS = [
-    ("nmos", True, True, ["tap", "dummy.pair_left", "xpreamp.xm1", "xpreamp.xm2",
-                          "xpreamp.xm2", "xpreamp.xm1", "dummy.pair_right", "tap"]),
-    ("nmos", True, False, ["tap", "xpreamp.xmf1", "xpreamp.xmd1", "xpreamp.xmt1", "xpreamp.xmt2", "xbias.xmr",
-                           "xpreamp.xmt3", "xpreamp.xmt4", "xpreamp.xmd2", "xpreamp.xmf2", "tap"]),
-    ("nmos", False, True, ["tap", "xlatch.xmln", "xlatch.xm3", "xlatch.xm1", "xlatch.xmt", "xlatch.xm2", "xlatch.xm4",
-                           "xlatch.xmlp", "tap"]),
-    ("pmos", False, True, ["tap", "xlatch.xm9", "xlatch.xm7", "xlatch.xm5", "xlatch.xm6", "xlatch.xm8", "xlatch.xm10", "tap"]),
-    ("pmos", False, True, ["tap", "xtrim.xuh"] + [f"xtrim.xun{bit}" for bit in (4, 3, 2, 1, 0)] + ["tap"]
-     + [f"xtrim.xup{bit}" for bit in (0, 1, 2, 3, 4)] + ["dummy.pullup", "tap"]),
-    ("nmos", False, True, ["tap", "xtrim.xsh"] + [f"xtrim.xsn{bit}" for bit in (4, 3, 2, 1, 0)] + ["tap"]
-     + [f"xtrim.xsp{bit}" for bit in (0, 1, 2, 3, 4)] + ["dummy.switch", "tap"]),
-    ("nmos", False, True, ["tap", "xtrim.xch", "xtrim.xcn4", "tap"] + [f"xtrim.xcn{bit}" for bit in (3, 2, 1, 0)] + ["tap"]
-     + [f"xtrim.xcp{bit}" for bit in (0, 1, 2, 3)] + ["tap", "xtrim.xcp4", "dummy.cap", "tap"]),
-    ("pmos", False, False, ["tap", "xmsp1", "xmsp2", "xmbpp", "xmbnp", "xmhp1", "xmhp2", "xmdp1", "xmdp2", "xmop"]
-     + [f"xtrim.xmip{bit}" for bit in range(5)] + ["tap"]),
-    ("nmos", True, False, ["tap", "xmsn1", "xmsn2", "xmbpn", "xmbnn", "xmhn1", "xmhn2", "xmdn1", "xmdn2", "xmon"]
-     + [f"xtrim.xmin{bit}" for bit in range(5)] + ["tap"]),
+A, B = "xpreamp.xm1", "xpreamp.xm2"
+CAPS = trim_grid()
+SIDE_SWITCHES = ["xtrim.xsh"] + [f"xtrim.xsn{bit}" for bit in (4, 3, 2, 1, 0)]
+SIDE_PULLUPS = ["xtrim.xuh"] + [f"xtrim.xun{bit}" for bit in (4, 3, 2, 1, 0)]
+FLOOR = [
+    ("nmos", True, [], ["tap", "dummy.pair_left", A, B, B, A, B, A, A, B, "dummy.pair_right", "tap"]),
+    ("nmos", True, [], ["tap", "xpreamp.xmf1", "xpreamp.xmf1", "xpreamp.xmd1", "xpreamp.xmt1", "xpreamp.xmt2",
+                        "xbias.xmr", "xpreamp.xmt3", "xpreamp.xmt4", "xpreamp.xmd2", "xpreamp.xmf2", "xpreamp.xmf2",
+                        "tap"]),
+    ("nmos", False, CAPS[0], ["xlatch.xmln", "xlatch.xm3", "xlatch.xm1", "xlatch.xmt", "xlatch.xmt", "xlatch.xm2",
+                              "xlatch.xm4", "xlatch.xmlp"]),
+    ("nmos", True, CAPS[1], ["xmbnn", "xmsn2", "xmsn2", "xmbpn"]),
+    ("nmos", False, CAPS[2], ["xmdn1", "xmdn2", "xmsn1", "xmhn2", "xmhn1"]),
+    ("nmos", True, CAPS[3], [f"xtrim.xmin{bit}" for bit in range(3)] + ["xmon"]
+     + [f"xtrim.xmin{bit}" for bit in (3, 4)]),
+    ("nmos", False, SIDE_SWITCHES, []),
+    ("pmos", False, SIDE_PULLUPS, ["xlatch.xm9", "xlatch.xm7", "xlatch.xm5", "xlatch.xm6", "xlatch.xm8",
+                                   "xlatch.xm10"]),
+    ("pmos", True, [], ["tap"] + [f"xtrim.xmip{bit}" for bit in range(3)]
+     + ["xmbnp", "xmdp1", "xmdp2", "xmsp2", "xmsp1", "xmsp2", "xmhp2", "xmhp1", "xmbpp"]
+     + [f"xtrim.xmip{bit}" for bit in (3, 4)] + ["xmop", "tap"]),
 ]
-# interleaved so that each load pair and each bias string shares one centroid
-RESISTOR_ORDER = ["xbias.xrs1", "xbias.xrs2", "xbias.xrb1", "xpreamp.xrl1", "xpreamp.xrl3", "xbias.xrb2", "xpreamp.xrt1",
-                  "xbias.xrb3", "xpreamp.xrl4", "xpreamp.xrl2", "xbias.xrb4", "xbias.xrs3", "xbias.xrs4"]
-RESISTOR_PITCH = 1.4
+
+
+def full_rows(floor):
+    rows = []
+    for kind, flipped, side, middle in floor:
+        if side:
+            entries = ["tap"] + side + ["tap"] + middle + ["tap"] + [image(name) for name in reversed(side)] + ["tap"]
+        else:
+            entries = middle if middle[0] == "tap" else ["tap"] + middle + ["tap"]
+        rows.append((kind, flipped, True, entries))
+    return rows
+
+
+def check_mirror(rows):
+    """Each device faces its image, with every net swapped, unless it is one of the few unpaired."""
+    for _, _, _, entries in rows:
+        for left, right in zip(entries, reversed(entries)):
+            if "tap" in (left, right) or left in UNPAIRED or right in UNPAIRED:
+                continue
+            kind, width, length, fingers, *nets = MOS[left]
+            assert MOS[right] == (kind, width, length, fingers, *[MIRROR.get(net, net) for net in nets]), (left, right)
+
+
+ROWS = full_rows(FLOOR)
+check_mirror(ROWS)
+RESISTOR_ORDER = ["xbias.xrs1", "xbias.xrb1", "xbias.xrs2", "xbias.xrb2", "xpreamp.xrl1", "xpreamp.xrl4", "xpreamp.xrt1",
+                  "xpreamp.xrl2", "xpreamp.xrl3", "xbias.xrb3", "xbias.xrs3", "xbias.xrb4", "xbias.xrs4"]
+RESISTOR_GAP = 0.5
 DEVICE_GAP = 0.8
 TRACK_PITCH = 0.55
 SPINE_PITCH = 0.6
@@ -254,21 +324,20 @@ def row_devices(rows):
                 continue
             device_kind, width, length, fingers, drain, gate, source = MOS[entry]
             count = units(entry, rows)
-            frame = mos_frame(width / count, length, fingers // count, drain, gate, source)
-            pcell, parameters = mos_parameters(device_kind, width / count, length, fingers // count)
+            each = max(fingers // count, 1)
+            frame = mos_frame(width / count, length, each, drain, gate, source)
+            pcell, parameters = mos_parameters(device_kind, width / count, length, each)
             placed.append((entry, pcell, parameters, frame))
         yield kind, flipped, mirrored, placed
 
 
-def apart(net):
-    """Track order in a channel: the two nets of a pair go to opposite ends in mirrored order,
-    with vss and vdd next to them, so they never run side by side or beside a switching net."""
-    for index, (first, second) in enumerate(PAIRS):
-        if net == first:
+def order(net):
+    """Track order in a channel: signal pairs first, each beside its image, then vss, other nets and vdd."""
+    for index, pair in enumerate(PAIRS):
+        if net in pair:
             return 0, index, net
-        if net == second:
-            return 4, -index, net
-    return {"vss": 1, "vdd": 3}.get(net, 2), 0, net
+    base = min(net, MIRROR.get(net, net))
+    return {"vss": 1, "vdd": 3}.get(net, 2), base, net
 
 
 def tap_centre(cell):
@@ -276,6 +345,13 @@ def tap_centre(cell):
     (x0, y0), (x1, y1) = gdstk.Polygon([p for polygon in cell.get_polygons(layer=8, datatype=0)
                                         for p in polygon.points]).bounding_box()
     return (x0 + x1) / 2, (y0 + y1) / 2
+
+
+def resistor_ends(cell):
+    """Centres of the two Metal1 heads of a folded rppd, both at its lower end, left one first."""
+    heads = sorted(((x0 + x1) / 2, (y0 + y1) / 2) for (x0, y0), (x1, y1)
+                   in (polygon.bounding_box() for polygon in cell.get_polygons(layer=8, datatype=0)) if y1 < 0)
+    return heads[0], heads[-1]
 
 
 def main():
@@ -287,13 +363,14 @@ def main():
     for _, _, _, placed in rows:
         for _, pcell, parameters, _ in placed:
             requests[cell_name(pcell, parameters)] = (pcell, parameters)
-    for width, length, _, _ in RPPD.values():
-        parameters = {"w": f"{width:g}u", "l": f"{length:g}u", "b": 0}
-        requests[cell_name("rppd", parameters)] = ("rppd", parameters)
+    width, length, bends = FOLD
+    fold = {"w": f"{width:g}u", "l": f"{length:g}u", "b": bends}
+    requests[cell_name("rppd", fold)] = ("rppd", fold)
     for width, length, _ in CMIM.values():
         parameters = {"w": f"{width:g}u", "l": f"{length:g}u"}
         requests[cell_name("cmim", parameters)] = ("cmim", parameters)
     cells = draw_kit_cells(requests, output)
+    resistor = cells[cell_name("rppd", fold)]
 
     # ROW WIDTHS
     widths = []
@@ -306,10 +383,11 @@ def main():
             else:
                 total += frame[0]
         widths.append(total + DEVICE_GAP * (len(placed) - 1))
-    resistors_width = RESISTOR_PITCH * len(RESISTOR_ORDER)
-    rows_left = resistors_width + 2.0
-    rows_width = max(widths)
-    axis = rows_left + rows_width / 2
+    (r0, r_low), (r1, r_high) = resistor.bounding_box()
+    resistor_pitch = r1 - r0 + RESISTOR_GAP
+    resistors_width = resistor_pitch * len(RESISTOR_ORDER) - RESISTOR_GAP
+    rows_width = max(widths + [resistors_width])
+    axis = rows_width / 2
 
     # DEVICE X AND RISERS
     # risers[channel] lists (net, x, from below); channel k lies below row k.
@@ -340,43 +418,157 @@ def main():
             row.append(item)
         laid.append(row)
 
+    # RESISTOR ENDS
+    # The folded resistors stand upside down under the first channel, both heads facing it.
+    # Right of the axis the ends swap, so that each resistor is the image of its partner.
+    heads = resistor_ends(resistor)
+    resistor_x = []
     for position, name in enumerate(RESISTOR_ORDER):
-        width, _, lower, upper = RPPD[name]
-        x = position * RESISTOR_PITCH + width / 2
-        risers[0].append((lower, x, False))
-        risers[len(rows)].append((upper, x, True))
+        x = axis - resistors_width / 2 + position * resistor_pitch - r0
+        nets = RPPD[name] if position < len(RESISTOR_ORDER) // 2 else RPPD[name][::-1]
+        ends = [(net, x + hx, hy) for net, (hx, hy) in zip(nets, heads)]
+        resistor_x.append((name, x, ends))
+        for net, ex, _ in ends:
+            risers[0].append((net, ex, True))
+
+    # SPINES
+    # Metal4 runs over the whole block. A net on more than one track, or a port, gets vertical
+    # spines: a pair's two nets on mirrored slots between vss shields, any other net on the axis
+    # or on a mirrored pair of slots, so that every net loads both halves alike.
+    reach = int(rows_width / 2 / SPINE_PITCH)
+    slots = [axis + k * SPINE_PITCH for k in range(-reach, reach + 1)]
+    spines = {}
+    signal = {net for pair in PAIRS for net in pair}
+
+    def taken(slot):
+        return any(abs(slot - t) < 0.3 for xs in spines.values() for t in xs)
+
+    def riser_xs(net):
+        return [x for items in risers.values() for name, x, _ in items if name == net]
+
+    def shield(slot):
+        for side in (slot - SPINE_PITCH, slot + SPINE_PITCH):
+            if slots[0] - 0.01 < side < slots[-1] + 0.01 and not taken(side):
+                spines.setdefault("vss", []).append(side)
+
+    def free_pair(x, quiet):
+        """The free slot nearest x, left of the axis, whose image is free too."""
+        def fits(s):
+            around = [s - SPINE_PITCH, s + SPINE_PITCH] if quiet else []
+            return all(not taken(t) and not taken(2 * axis - t) for t in [s] + around)
+        choices = [s for s in slots if s < axis - 1.0 and fits(s)]
+        return min(choices, key=lambda s: abs(s - x))
+
+    def add_spines(net):
+        if net in spines:
+            return
+        mate = MIRROR.get(net)
+        xs = riser_xs(net)
+        middle = sum(xs) / len(xs) if xs else axis
+        if mate and mate != "vss":
+            left_net = net if middle < axis or net in (pair[0] for pair in PAIRS) else mate
+            if mate in spines:
+                spines[net] = [2 * axis - x for x in spines[mate]]
+                return
+            left_xs = riser_xs(left_net)
+            slot = free_pair(sum(left_xs) / len(left_xs) if left_xs else axis - 2, net in signal)
+            spines[left_net], spines[MIRROR[left_net]] = [slot], [2 * axis - slot]
+            if net in signal:
+                shield(slot)
+                shield(2 * axis - slot)
+            return
+        if not taken(axis) and not taken(axis - SPINE_PITCH) and not taken(axis + SPINE_PITCH):
+            spines[net] = [axis]
+            return
+        left = [x for x in xs if x < axis]
+        slot = free_pair(sum(left) / len(left) if left else axis, False)
+        spines[net] = [slot, 2 * axis - slot]
+
+    # The two capacitors sit at the outer ends, each island on the far side of its plate.
+    (left, left_net), (right, right_net) = [(name, CMIM[name][2]) for name in sorted(CMIM)]
+    spines[left_net], spines[right_net] = [slots[1]], [slots[-2]]
+    cap_places = {left: (slots[1] + 1.2, slots[1]), right: (slots[-2] - 9.4, slots[-2])}
+    spines["vss"] = []
+    for name, (x, _) in sorted(cap_places.items()):
+        ground = min((s for s in slots if not taken(s)), key=lambda s: abs(s - x - CMIM[name][0] / 2))
+        spines["vss"].append(ground)
+    shield(slots[1])
+    shield(slots[-2])
+
+    channels_of = {}
+    for channel, items in risers.items():
+        for net, _, _ in items:
+            channels_of.setdefault(net, set()).add(channel)
+    for net in sorted(channels_of, key=order):
+        if len(channels_of[net]) > 1 or net in PORTS:
+            add_spines(net)
 
     # TRACKS
     # Nets reached from both sides share a track in the middle of the channel, ordered so
-    # that a riser from below never passes one from above at the same place.
-    tracks = {}
-    for channel, items in risers.items():
-        below = {net for net, _, up in items if up}
-        above = {net for net, _, up in items if not up}
-        shared = sorted(below & above)
-        while True:
-            after = {net: set() for net in shared}
-            for net, x, up in items:
-                if not up or net not in after:
+    # that a riser from below never passes one from above at the same place. A net and its
+    # image share one track when their spans do not meet.
+    def span(channel, net):
+        xs = [x for name, x, _ in risers[channel] if name == net] + spines.get(net, [])
+        return min(xs) - 0.6, max(xs) + 0.6
+
+    def group(channel, nets):
+        done, groups = set(), []
+        for net in sorted(nets, key=order):
+            if net in done:
+                continue
+            mate = MIRROR.get(net)
+            if mate in nets and mate not in done and mate != net:
+                (a0, a1), (b0, b1) = span(channel, net), span(channel, mate)
+                if a1 < b0 or b1 < a0:
+                    groups.append((net, mate))
+                    done |= {net, mate}
                     continue
-                for other, x2, up2 in items:
-                    if not up2 and other != net and other in after and abs(x - x2) < 0.45:
-                        after[net].add(other)
-            order, cycle = [], None
-            while len(order) < len(shared):
-                left = [n for n in shared if n not in order]
-                ready = [n for n in left if not any(n in after[m] for m in left)]
-                if not ready:
-                    cycle = max(left, key=lambda n: len(after[n]))
+            groups.append((net,))
+            done.add(net)
+        return groups
+
+    while True:
+        tracks = {}
+        for channel, items in risers.items():
+            below = {net for net, _, up in items if up}
+            above = {net for net, _, up in items if not up}
+            shared = group(channel, below & above)
+            while True:
+                after = {g: set() for g in shared}
+                for g in shared:
+                    for net, x, up in items:
+                        if not up or net not in g:
+                            continue
+                        for h in shared:
+                            if h != g and any(other in h and not up2 and abs(x - x2) < 0.45
+                                              for other, x2, up2 in items):
+                                after[g].add(h)
+                ordered, cycle = [], None
+                while len(ordered) < len(shared):
+                    left_over = [g for g in shared if g not in ordered]
+                    ready = [g for g in left_over if not any(g in after[m] for m in left_over)]
+                    if not ready:
+                        cycle = max(left_over, key=lambda g: len(after[g]))
+                        break
+                    ordered.append(ready[0])
+                if cycle is None:
                     break
-                order.append(ready[0])
-            if cycle is None:
-                break
-            shared.remove(cycle)
-        lower = sorted(below - set(shared), key=apart)
-        upper = sorted(above - set(shared), key=apart)
-        tracks[channel] = [(net, "below") for net in lower] + [(net, "both") for net in order] \
-            + [(net, "above") for net in upper]
+                shared.remove(cycle)
+            both = {net for g in shared for net in g}
+            tracks[channel] = [[(net, "below") for net in g] for g in group(channel, below - both)] \
+                + [[(net, "both") for net in g] for g in ordered] \
+                + [[(net, "above") for net in g] for g in group(channel, above - both)]
+        # A net on two tracks anywhere needs a spine to join them.
+        count = {}
+        for channel, slots_here in tracks.items():
+            for track in slots_here:
+                for net, _ in track:
+                    count[net] = count.get(net, 0) + 1
+        missing = [net for net, n in count.items() if n > 1 and net not in spines]
+        if not missing:
+            break
+        for net in sorted(missing, key=order):
+            add_spines(net)
 
     # HEIGHTS
     def row_extent(row):
@@ -390,23 +582,20 @@ def main():
                 low, high = min(low, -0.46), max(high, finger + 0.46)
         return low, high
 
+    resistor_y = r_high - r_low
     channel_bottom, channel_top, row_y = {}, {}, {}
-    y = 0.0
+    y = resistor_y + 0.3
     for index in range(len(rows)):
         channel_bottom[index] = y
         channel_top[index] = y + 0.9 + (max(len(tracks[index]), 1) - 1) * TRACK_PITCH
         low, high = row_extent(laid[index])
         row_y[index] = channel_top[index] + 0.35 - low
         y = row_y[index] + high + 0.35
-
-    # The resistors stand on the first channel and reach the last one.
-    resistor_y = channel_top[0] + 0.8
-    longest = max(length for _, length, _, _ in RPPD.values())
-    channel_bottom[len(rows)] = max(y, resistor_y + longest + 0.93)
+    channel_bottom[len(rows)] = y
 
     def track_y(channel, net, side):
-        for i, (name, where) in enumerate(tracks[channel]):
-            if name == net and where in ("both", side):
+        for i, track in enumerate(tracks[channel]):
+            if any(name == net and where in ("both", side) for name, where in track):
                 return channel_bottom[channel] + 0.45 + i * TRACK_PITCH
         raise KeyError((channel, net, side))
 
@@ -460,99 +649,35 @@ def main():
             rect(NWELL, x0, y0, x1, y1)
 
     # RESISTORS
-    for position, name in enumerate(RESISTOR_ORDER):
-        width, length, lower, upper = RPPD[name]
-        x = position * RESISTOR_PITCH
-        parameters = {"w": f"{width:g}u", "l": f"{length:g}u", "b": 0}
-        top.add(gdstk.Reference(cells[cell_name("rppd", parameters)], (x, resistor_y)))
-        riser(lower, x + width / 2, resistor_y - 0.28, 0, False)
-        riser(upper, x + width / 2, resistor_y + length + 0.28, len(rows), True)
+    for name, x, resistor_ends_here in resistor_x:
+        top.add(gdstk.Reference(resistor, (x, resistor_y + r_low), x_reflection=True))
+        for net, ex, hy in resistor_ends_here:
+            riser(net, ex, resistor_y + r_low - hy, 0, True)
 
-    # SPINES
-    # Metal4 is free over the whole block, so a net on more than one track, or a port,
-    # gets a vertical spine near the middle of its risers. vss has one more under each capacitor.
+    # SPINE CONNECTIONS
     by_net = {}
     for (channel, y_track, net), xs in ends.items():
         by_net.setdefault(net, []).append((channel, y_track, xs))
-    needs = sorted(net for net, found in by_net.items() if len(found) > 1 or net in PORTS)
-    # Slots lie symmetric about the axis, so each pair can take mirrored spines.
-    reach = int(rows_width / 2 / SPINE_PITCH)
-    slots = [axis + k * SPINE_PITCH for k in range(-reach, reach + 1)]
-    spines = {}
-
-    partner = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
-
-    def taken(slot, besides=None):
-        """A spine of any net but besides already sits at the slot."""
-        return any(abs(slot - t) < 0.3 for net, xs in spines.items() if net != besides for t in xs)
-
-    def nearest(x, net=None):
-        """Free slot nearest x, at least 2.4 um from the spine of the net's partner."""
-        away = spines.get(partner.get(net), [])
-        free = [s for s in slots if not taken(s) and all(abs(s - t) > 2.4 for t in away)]
-        return min(free, key=lambda s: abs(s - x))
-
-    def shield(slot):
-        """vss spines on both sides of a pair's spine, so that no signal runs beside it."""
-        for side in (slot - SPINE_PITCH, slot + SPINE_PITCH):
-            if slots[0] - 0.01 < side < slots[-1] + 0.01 and not taken(side):
-                spines["vss"].append(side)
-
-    def quiet(slot):
-        """A slot whose neighbours are free or vss."""
-        sides = [slot - SPINE_PITCH, slot, slot + SPINE_PITCH]
-        return not any(taken(side, besides="vss") for side in sides) and not taken(slot)
-
-    # The two capacitors sit left and right of the input pair, each island on the far side,
-    # so the two preamp outputs never run side by side.
-    (left, left_net), (right, right_net) = [(name, CMIM[name][2]) for name in sorted(CMIM)]
-    spines[left_net] = [slots[1]]
-    spines[right_net] = [slots[-2]]
-    cap_places = {left: (slots[1] + 1.2, spines[left_net][0]), right: (slots[-2] - 9.4, spines[right_net][0])}
-    spines["vss"] = [nearest(x + CMIM[name][0] / 2) for name, (x, _) in sorted(cap_places.items())]
-    shield(slots[1])
-    shield(slots[-2])
-
-    # PAIR SPINES
-    # The two nets of a pair get spines mirrored about the axis, each between vss shields,
-    # so that both see the same wiring load and neither couples to the clock or a trim line.
-    def middle_of(net):
-        xs = [x for _, _, found in by_net[net] for x in found]
-        return sum(xs) / len(xs)
-
-    for first, second in PAIRS:
-        if first in spines or second in spines or not {first, second} & set(needs):
-            continue
-        x_first, x_second = middle_of(first), middle_of(second)
-        choices = [s for s in slots if abs(s - axis) > 1.2 and quiet(s) and quiet(2 * axis - s)]
-        slot = min(choices, key=lambda s: abs(s - x_first) + abs(2 * axis - s - x_second))
-        spines[first], spines[second] = [slot], [2 * axis - slot]
-        shield(slot)
-        shield(2 * axis - slot)
-
-    for net in sorted(needs, key=lambda n: -sum(len(xs) for _, _, xs in by_net[n])):
-        if net in partner and net in spines:
-            continue
-        spines.setdefault(net, []).append(nearest(middle_of(net), net))
-
     spine_low, spine_high = {}, {}
     for net, xs in spines.items():
-        ys = [y_track for _, y_track, _ in by_net[net]]
+        ys = [y_track for _, y_track, _ in by_net.get(net, [])]
+        if not ys:
+            continue
         for x in xs:
             for y_track in ys:
                 cut(3, x, y_track)
         spine_low[net], spine_high[net] = min(ys), max(ys)
 
     for (channel, y_track, net), xs in ends.items():
-        span = xs + spines.get(net, [])
-        middle, half = (min(span) + max(span)) / 2, max((max(span) - min(span)) / 2 + 0.15, 0.4)
+        reach_xs = xs + spines.get(net, [])
+        middle, half = (min(reach_xs) + max(reach_xs)) / 2, max((max(reach_xs) - min(reach_xs)) / 2 + 0.15, 0.4)
         rect(METAL[3], middle - half, y_track - 0.11, middle + half, y_track + 0.11)
 
     # PREAMP OUTPUT CAPACITORS
     # Each top plate goes on TopMetal1 to a Metal5 island on its own spine; the bottom plate sits on a vss spine.
-    for name, (cx, xi) in sorted(cap_places.items()):
+    for (name, (cx, xi)), ground in zip(sorted(cap_places.items()), spines["vss"]):
         width, length, net = CMIM[name]
-        cy = channel_bottom[0] + 0.6
+        cy = channel_bottom[1]
         top.add(gdstk.Reference(cells[cell_name("cmim", {"w": f"{width:g}u", "l": f"{length:g}u"})], (cx, cy)))
         middle = cy + length / 2
         rect(TOPMETAL1, cx + width / 2, middle - 0.82, xi + (0.63 if xi > cx else -0.63), middle + 0.82)
@@ -560,12 +685,14 @@ def main():
         rect(METAL[5], xi - 0.31, middle - 0.31, xi + 0.31, middle + 0.31)
         cut(4, xi, middle)
         spine_low[net], spine_high[net] = min(spine_low[net], middle), max(spine_high[net], middle)
-        ground = min(spines["vss"], key=lambda x: abs(x - cx - width / 2))
         for k in range(5):
             cut(4, ground, cy + 1.5 + k * 1.3)
         spine_low["vss"] = min(spine_low["vss"], cy + 1.5)
+        spine_high["vss"] = max(spine_high["vss"], cy + 1.5 + 4 * 1.3)
 
     for net, xs in spines.items():
+        if net not in spine_low:
+            continue
         middle = (spine_low[net] + spine_high[net]) / 2
         half = max((spine_high[net] - spine_low[net]) / 2 + 0.15, 0.5)
         for x in xs:
@@ -584,7 +711,8 @@ def main():
     library.add(top, *top.dependencies(True))
     library.write_gds(str(output / "comparator.gds"))
     (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"comparator: {x1 - x0:.2f} um by {y1 - y0:.2f} um, {sum(map(len, spines.values()))} spines")
+    print(f"comparator: {x1 - x0:.2f} um by {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2, "
+          f"{sum(map(len, spines.values()))} spines")
 
 
 if __name__ == "__main__":

@@ -12,14 +12,14 @@ xmt1 tail nbias degen vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.6
 xmt2 tail nbias degen vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmt3 tail nbias degen vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmt4 tail nbias degen vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrt1 degen vss vss rppd w=0.5u l=88u b=0
+xrt1 degen vss vss rppd w=0.5u l=14.06u b=5
 
 * LOADS
 * two bias units each, so half the tail current drops what the bias resistor drops
-xrl1 vdd loadn vss rppd w=0.5u l=88u b=0
-xrl2 loadn outn vss rppd w=0.5u l=88u b=0
-xrl3 vdd loadp vss rppd w=0.5u l=88u b=0
-xrl4 loadp outp vss rppd w=0.5u l=88u b=0
+xrl1 vdd loadn vss rppd w=0.5u l=14.06u b=5
+xrl2 loadn outn vss rppd w=0.5u l=14.06u b=5
+xrl3 vdd loadp vss rppd w=0.5u l=14.06u b=5
+xrl4 loadp outp vss rppd w=0.5u l=14.06u b=5
 
 * OUTPUT CAPACITORS
 * 100 fF each keeps kT/C at the output small against the gain
