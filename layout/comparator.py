@@ -111,7 +111,7 @@ CMIM = {
 PORTS = ["inp", "inn", "strobe", "trim0", "trim1", "trim2", "trim3", "trim4", "trim_half", "comp", "vdd", "vss"]
 PROBES = ["setp", "setn"]
 # Signal pairs, the left net first. Each gets mirrored spines between vss shields.
-PAIRS = [("inn", "inp"), ("pren", "prep"), ("latchn", "latchp"), ("outn", "outp"), ("setn", "setp")]
+PAIRS = [("inp", "inn"), ("pren", "prep"), ("latchp", "latchn"), ("outp", "outn"), ("setp", "setn")]
 # Every net and its image in the mirror
 MIRROR = dict(PAIRS + [("hold", "held"), ("hstack", "dstack"), ("loadn", "loadp"), ("platehalf", "vss")]
               + [(f"platen{bit}", f"platep{bit}") for bit in range(5)] + [(f"trim{bit}", f"trimb{bit}") for bit in range(5)])
@@ -157,25 +157,25 @@ def trim_grid(rows=4, columns=8):
 # (the trim bank), and the middle part, whole. The right half is the image of the left.
 # "tap" is a substrate tie in an nmos row and a well tie in a pmos row.
 A, B = "xpreamp.xm1", "xpreamp.xm2"
-CAPS = trim_grid()
-SIDE_SWITCHES = ["xtrim.xsh"] + [f"xtrim.xsn{bit}" for bit in (4, 3, 2, 1, 0)]
-SIDE_PULLUPS = ["xtrim.xuh"] + [f"xtrim.xun{bit}" for bit in (4, 3, 2, 1, 0)]
+CAPS = [[image(name) for name in row] for row in trim_grid()]
+SIDE_SWITCHES = ["dummy.switch"] + [f"xtrim.xsp{bit}" for bit in (4, 3, 2, 1, 0)]
+SIDE_PULLUPS = ["dummy.pullup"] + [f"xtrim.xup{bit}" for bit in (4, 3, 2, 1, 0)]
 FLOOR = [
-    ("nmos", True, [], ["tap", "dummy.pair_left", A, B, B, A, B, A, A, B, "dummy.pair_right", "tap"]),
-    ("nmos", True, [], ["tap", "xpreamp.xmf1", "xpreamp.xmf1", "xpreamp.xmd1", "xpreamp.xmt1", "xpreamp.xmt2",
-                        "xbias.xmr", "xpreamp.xmt3", "xpreamp.xmt4", "xpreamp.xmd2", "xpreamp.xmf2", "xpreamp.xmf2",
+    ("nmos", True, [], ["tap", "dummy.pair_left", A, A, A, A, B, B, B, B, "dummy.pair_right", "tap"]),
+    ("nmos", True, [], ["tap", "xpreamp.xmf2", "xpreamp.xmf2", "xpreamp.xmd2", "xpreamp.xmt1", "xpreamp.xmt2",
+                        "xbias.xmr", "xpreamp.xmt3", "xpreamp.xmt4", "xpreamp.xmd1", "xpreamp.xmf1", "xpreamp.xmf1",
                         "tap"]),
-    ("nmos", False, CAPS[0], ["xlatch.xmln", "xlatch.xm3", "xlatch.xm1", "xlatch.xmt", "xlatch.xmt", "xlatch.xm2",
-                              "xlatch.xm4", "xlatch.xmlp"]),
-    ("nmos", True, CAPS[1], ["xmbnn", "xmsn2", "xmsn2", "xmbpn"]),
-    ("nmos", False, CAPS[2], ["xmdn1", "xmdn2", "xmsn1", "xmhn2", "xmhn1"]),
+    ("nmos", False, CAPS[0], ["xlatch.xmlp", "xlatch.xm4", "xlatch.xm2", "xlatch.xmt", "xlatch.xmt", "xlatch.xm1",
+                              "xlatch.xm3", "xlatch.xmln"]),
+    ("nmos", True, CAPS[1], ["xmbpn", "xmsn2", "xmsn2", "xmbnn"]),
+    ("nmos", False, CAPS[2], ["xmhn1", "xmhn2", "xmsn1", "xmdn2", "xmdn1"]),
     ("nmos", True, CAPS[3], [f"xtrim.xmin{bit}" for bit in range(3)] + ["xmon"]
      + [f"xtrim.xmin{bit}" for bit in (3, 4)]),
     ("nmos", False, SIDE_SWITCHES, []),
-    ("pmos", False, SIDE_PULLUPS, ["xlatch.xm9", "xlatch.xm7", "xlatch.xm5", "xlatch.xm6", "xlatch.xm8",
-                                   "xlatch.xm10"]),
+    ("pmos", False, SIDE_PULLUPS, ["xlatch.xm10", "xlatch.xm8", "xlatch.xm6", "xlatch.xm5", "xlatch.xm7",
+                                   "xlatch.xm9"]),
     ("pmos", True, [], ["tap"] + [f"xtrim.xmip{bit}" for bit in range(3)]
-     + ["xmbnp", "xmdp1", "xmdp2", "xmsp2", "xmsp1", "xmsp2", "xmhp2", "xmhp1", "xmbpp"]
+     + ["xmbpp", "xmhp1", "xmhp2", "xmsp2", "xmsp1", "xmsp2", "xmdp2", "xmdp1", "xmbnp"]
      + [f"xtrim.xmip{bit}" for bit in (3, 4)] + ["xmop", "tap"]),
 ]
 
@@ -203,8 +203,8 @@ def check_mirror(rows):
 
 ROWS = full_rows(FLOOR)
 check_mirror(ROWS)
-RESISTOR_ORDER = ["xbias.xrs1", "xbias.xrb1", "xbias.xrs2", "xbias.xrb2", "xpreamp.xrl1", "xpreamp.xrl4", "xpreamp.xrt1",
-                  "xpreamp.xrl2", "xpreamp.xrl3", "xbias.xrb3", "xbias.xrs3", "xbias.xrb4", "xbias.xrs4"]
+RESISTOR_ORDER = ["xbias.xrs1", "xbias.xrb1", "xbias.xrs2", "xbias.xrb2", "xpreamp.xrl1", "xpreamp.xrl2", "xpreamp.xrt1",
+                  "xpreamp.xrl4", "xpreamp.xrl3", "xbias.xrb3", "xbias.xrs3", "xbias.xrb4", "xbias.xrs4"]
 RESISTOR_GAP = 0.5
 DEVICE_GAP = 0.8
 TRACK_PITCH = 0.55
@@ -466,7 +466,7 @@ def main():
         xs = riser_xs(net)
         middle = sum(xs) / len(xs) if xs else axis
         if mate and mate != "vss":
-            left_net = net if middle < axis or net in (pair[0] for pair in PAIRS) else mate
+            left_net = net if middle < axis else mate
             if mate in spines:
                 spines[net] = [2 * axis - x for x in spines[mate]]
                 return
@@ -507,8 +507,12 @@ def main():
     # Nets reached from both sides share a track in the middle of the channel, ordered so
     # that a riser from below never passes one from above at the same place. A net and its
     # image share one track when their spans do not meet.
+    def reach(xs, net):
+        """A net that is its own image runs as far on both sides of the axis."""
+        return xs + [2 * axis - x for x in xs] if MIRROR.get(net, net) == net else xs
+
     def span(channel, net):
-        xs = [x for name, x, _ in risers[channel] if name == net] + spines.get(net, [])
+        xs = reach([x for name, x, _ in risers[channel] if name == net] + spines.get(net, []), net)
         return min(xs) - 0.6, max(xs) + 0.6
 
     def group(channel, nets):
@@ -526,6 +530,19 @@ def main():
             groups.append((net,))
             done.add(net)
         return groups
+
+    def shielded(listed):
+        """A signal pair that cannot share a track gets a vss track on each outer side."""
+        result = []
+        for track in listed:
+            net = track[0][0]
+            if len(track) == 1 and net in signal and result and result[-1][0][0] == MIRROR[net]:
+                result.insert(len(result) - 1, [("vss", "shield")])
+                result.append(track)
+                result.append([("vss", "shield")])
+            else:
+                result.append(track)
+        return result
 
     while True:
         tracks = {}
@@ -555,9 +572,9 @@ def main():
                     break
                 shared.remove(cycle)
             both = {net for g in shared for net in g}
-            tracks[channel] = [[(net, "below") for net in g] for g in group(channel, below - both)] \
-                + [[(net, "both") for net in g] for g in ordered] \
-                + [[(net, "above") for net in g] for g in group(channel, above - both)]
+            tracks[channel] = shielded([[(net, "below") for net in g] for g in group(channel, below - both)]
+                                       + [[(net, "both") for net in g] for g in ordered]
+                                       + [[(net, "above") for net in g] for g in group(channel, above - both)])
         # A net on two tracks anywhere needs a spine to join them.
         count = {}
         for channel, slots_here in tracks.items():
@@ -654,6 +671,15 @@ def main():
         for net, ex, hy in resistor_ends_here:
             riser(net, ex, resistor_y + r_low - hy, 0, True)
 
+    # SHIELD TRACKS
+    for channel, listed in tracks.items():
+        for i, track in enumerate(listed):
+            if track == [("vss", "shield")]:
+                pair = [net for net, _ in listed[i + 1 if i + 1 < len(listed) and listed[i + 1][0][0] in signal
+                                                  else i - 1]]
+                xs = [x for net in pair + [MIRROR[pair[0]]] for x in span(channel, net)]
+                ends[(channel, channel_bottom[channel] + 0.45 + i * TRACK_PITCH, "vss")] = [min(xs), max(xs)]
+
     # SPINE CONNECTIONS
     by_net = {}
     for (channel, y_track, net), xs in ends.items():
@@ -669,7 +695,7 @@ def main():
         spine_low[net], spine_high[net] = min(ys), max(ys)
 
     for (channel, y_track, net), xs in ends.items():
-        reach_xs = xs + spines.get(net, [])
+        reach_xs = reach(xs + spines.get(net, []), net)
         middle, half = (min(reach_xs) + max(reach_xs)) / 2, max((max(reach_xs) - min(reach_xs)) / 2 + 0.15, 0.4)
         rect(METAL[3], middle - half, y_track - 0.11, middle + half, y_track + 0.11)
 
