@@ -206,7 +206,7 @@ check_mirror(ROWS)
 RESISTOR_ORDER = ["xbias.xrs1", "xbias.xrb1", "xbias.xrs2", "xbias.xrb2", "xpreamp.xrl1", "xpreamp.xrl2", "xpreamp.xrt1",
                   "xpreamp.xrl4", "xpreamp.xrl3", "xbias.xrb3", "xbias.xrs3", "xbias.xrb4", "xbias.xrs4"]
 RESISTOR_GAP = 0.5
-DEVICE_GAP = 0.8
+DEVICE_GAP = 0.7
 TRACK_PITCH = 0.55
 SPINE_PITCH = 0.6
 
