@@ -165,17 +165,17 @@ FLOOR = [
     ("nmos", True, [], ["tap", "xpreamp.xmf2", "xpreamp.xmf2", "xpreamp.xmd2", "xpreamp.xmt1", "xpreamp.xmt2",
                         "xbias.xmr", "xpreamp.xmt3", "xpreamp.xmt4", "xpreamp.xmd1", "xpreamp.xmf1", "xpreamp.xmf1",
                         "tap"]),
-    ("nmos", False, CAPS[0], ["xlatch.xmlp", "xlatch.xm4", "xlatch.xm2", "xlatch.xmt", "xlatch.xmt", "xlatch.xm1",
+    ("nmos", True, CAPS[0], ["xmbpn", "xmsn2", "xmsn1", "xmsn2", "xmbnn"]),
+    ("nmos", False, CAPS[1], ["xlatch.xmlp", "xlatch.xm4", "xlatch.xm2", "xlatch.xmt", "xlatch.xmt", "xlatch.xm1",
                               "xlatch.xm3", "xlatch.xmln"]),
-    ("nmos", True, CAPS[1], ["xmbpn", "xmsn2", "xmsn2", "xmbnn"]),
-    ("nmos", False, CAPS[2], ["xmhn1", "xmhn2", "xmsn1", "xmdn2", "xmdn1"]),
+    ("pmos", True, SIDE_PULLUPS, ["xlatch.xm10", "xlatch.xm8", "xlatch.xm6", "xmsp2", "xmsp1", "xmsp2", "xlatch.xm5",
+                                  "xlatch.xm7", "xlatch.xm9"]),
+    ("nmos", False, CAPS[2], ["xmhn1", "xmhn2", "xmdn2", "xmdn1"]),
     ("nmos", True, CAPS[3], [f"xtrim.xmin{bit}" for bit in range(3)] + ["xmon"]
      + [f"xtrim.xmin{bit}" for bit in (3, 4)]),
-    ("nmos", False, SIDE_SWITCHES, []),
-    ("pmos", False, SIDE_PULLUPS, ["xlatch.xm10", "xlatch.xm8", "xlatch.xm6", "xlatch.xm5", "xlatch.xm7",
-                                   "xlatch.xm9"]),
-    ("pmos", True, [], ["tap"] + [f"xtrim.xmip{bit}" for bit in range(3)]
-     + ["xmbpp", "xmhp1", "xmhp2", "xmsp2", "xmsp1", "xmsp2", "xmdp2", "xmdp1", "xmbnp"]
+    ("nmos", True, SIDE_SWITCHES, []),
+    ("pmos", False, [], ["tap"] + [f"xtrim.xmip{bit}" for bit in range(3)]
+     + ["xmbpp", "xmhp1", "xmhp2", "xmdp2", "xmdp1", "xmbnp"]
      + [f"xtrim.xmip{bit}" for bit in (3, 4)] + ["xmop", "tap"]),
 ]
 
