@@ -165,15 +165,15 @@ FLOOR = [
     ("nmos", True, [], ["tap", "xpreamp.xmf2", "xpreamp.xmf2", "xpreamp.xmd2", "xpreamp.xmt1", "xpreamp.xmt2",
                         "xbias.xmr", "xpreamp.xmt3", "xpreamp.xmt4", "xpreamp.xmd1", "xpreamp.xmf1", "xpreamp.xmf1",
                         "tap"]),
-    ("nmos", True, CAPS[0], ["xmbpn", "xmsn2", "xmsn1", "xmsn2", "xmbnn"]),
+    ("nmos", True, CAPS[0], ["xmsn2", "xmsn1", "xmsn2"]),
     ("nmos", False, CAPS[1], ["xlatch.xmlp", "xlatch.xm4", "xlatch.xm2", "xlatch.xmt", "xlatch.xmt", "xlatch.xm1",
                               "xlatch.xm3", "xlatch.xmln"]),
     ("pmos", True, SIDE_PULLUPS, ["xlatch.xm10", "xlatch.xm8", "xlatch.xm6", "xmsp2", "xmsp1", "xmsp2", "xlatch.xm5",
                                   "xlatch.xm7", "xlatch.xm9"]),
-    ("nmos", False, CAPS[2], ["xmhn1", "xmhn2", "xmdn2", "xmdn1"]),
+    ("nmos", False, CAPS[2], []),
     ("nmos", True, CAPS[3], [f"xtrim.xmin{bit}" for bit in range(3)] + ["xmon"]
      + [f"xtrim.xmin{bit}" for bit in (3, 4)]),
-    ("nmos", True, SIDE_SWITCHES, []),
+    ("nmos", True, SIDE_SWITCHES, ["xmbpn", "xmhn1", "xmhn2", "xmdn2", "xmdn1", "xmbnn"]),
     ("pmos", False, [], ["tap"] + [f"xtrim.xmip{bit}" for bit in range(3)]
      + ["xmbpp", "xmhp1", "xmhp2", "xmdp2", "xmdp1", "xmbnp"]
      + [f"xtrim.xmip{bit}" for bit in (3, 4)] + ["xmop", "tap"]),
@@ -184,7 +184,8 @@ def full_rows(floor):
     rows = []
     for kind, flipped, side, middle in floor:
         if side:
-            entries = ["tap"] + side + ["tap"] + middle + ["tap"] + [image(name) for name in reversed(side)] + ["tap"]
+            middle = ["tap"] + middle + ["tap"] if middle else ["tap"]
+            entries = ["tap"] + side + middle + [image(name) for name in reversed(side)] + ["tap"]
         else:
             entries = middle if middle[0] == "tap" else ["tap"] + middle + ["tap"]
         rows.append((kind, flipped, True, entries))
