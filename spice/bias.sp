@@ -2,6 +2,8 @@
 * The current is (VDD - replica)/R with no loop, so the preamp output common mode
 * tracks the latch pair threshold at every corner. The branch holds eight rppd
 * units, each half a preamp load.
+* A unit is folded into six legs of 14.06 um. The model adds its five bends, which
+* gives the 88 um of an unfolded unit, and the drawn cell keeps these l and b.
 
 * TOP RESISTOR
 * four units make twice the preamp load, which matches the 4:1 tail mirror

@@ -15,6 +15,7 @@ xmt4 tail nbias degen vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.6
 xrt1 degen vss vss rppd w=0.5u l=14.06u b=5
 
 * LOADS
+* rppd units folded as in bias.sp, 88 um each once the bends are counted
 * two bias units each, so half the tail current drops what the bias resistor drops
 xrl1 vdd loadn vss rppd w=0.5u l=14.06u b=5
 xrl2 loadn outn vss rppd w=0.5u l=14.06u b=5
