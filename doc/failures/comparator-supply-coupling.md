@@ -16,7 +16,7 @@ The row supply_ripple allows 0.15%. The schematic alone gives 0.001% at tt, so t
 ## Cause
 The extracted netlist held 13.30 fF from prep to VDD and 1.25 fF from pren. Spines took the free slot nearest their risers, and the tracks of a pair lay at opposite ends of a channel, next to different neighbours. prep ran beside VDD, and pren beside the tail, degeneration and bias nodes, which carry VDD through the bias resistors.
 
-A first mirrored drawing gave 0.17% at tt. Two causes were left. The pair nets crossed the axis: the load resistors were interleaved for a common centroid, and the latch's left input device took prep. And a net that is its own image, such as nbias, ran only towards its risers on one side, so prep saw 2.99 fF of nbias and pren 0.30 fF.
+A first mirrored drawing gave 0.17% at tt. Two causes were left. The pair nets crossed the axis: the load resistors were interleaved for a common centroid, and the latch's left input device took prep. And a net that is its own image, such as nbias, ran only towards its risers on one side, so prep saw 2.43 fF of nbias and pren 0.46 fF.
 
 ## Fix
 - Each half carries its own pair nets. The input pair is four units a side, the loads of each output stand on its own side, and the left latch device is the one driven by pren.
