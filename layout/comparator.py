@@ -516,7 +516,16 @@ def main():
         xs = reach([x for name, x, _ in risers[channel] if name == net] + spines.get(net, []), net)
         return min(xs) - 0.6, max(xs) + 0.6
 
-    def group(channel, nets):
+    def meets(a, b, items):
+        """A riser of a from below meets one of b from above, so a's track must lie lower."""
+        return any(net == a and up and other == b and not up2 and abs(x - x2) < 0.45
+                   for net, x, up in items for other, x2, up2 in items)
+
+    def group(channel, nets, shared=False):
+        """Tracks that stay together: a net alone, a net and its image on one track where their
+        spans do not meet, or a signal pair on two tracks between two vss tracks. Among the
+        shared nets, a signal pair whose risers meet both ways is left out, for a pair of
+        tracks below and another above."""
         done, groups = set(), []
         for net in sorted(nets, key=order):
             if net in done:
@@ -525,42 +534,39 @@ def main():
             if mate in nets and mate not in done and mate != net:
                 (a0, a1), (b0, b1) = span(channel, net), span(channel, mate)
                 if a1 < b0 or b1 < a0:
-                    groups.append((net, mate))
+                    groups.append(((net, mate),))
                     done |= {net, mate}
                     continue
-            groups.append((net,))
+                first, second = (mate, net) if shared and meets(mate, net, risers[channel]) else (net, mate)
+                if net in signal:
+                    if not (shared and meets(second, first, risers[channel])):
+                        shield = (f"shield {first} {second}",)
+                        groups.append((shield, (first,), (second,), shield))
+                    done |= {net, mate}
+                    continue
+            groups.append(((net,),))
             done.add(net)
         return groups
 
-    def shielded(listed):
-        """A signal pair that cannot share a track gets a vss track on each outer side."""
-        result = []
-        for track in listed:
-            net = track[0][0]
-            if len(track) == 1 and net in signal and result and result[-1][0][0] == MIRROR[net]:
-                result.insert(len(result) - 1, [("vss", "shield")])
-                result.append(track)
-                result.append([("vss", "shield")])
-            else:
-                result.append(track)
-        return result
+    def nets_of(g):
+        return {net for track in g for net in track if not net.startswith("shield")}
+
+    def laid_out(groups, where):
+        return [[("vss", net) if net.startswith("shield") else (net, where) for net in track]
+                for g in groups for track in g]
 
     while True:
         tracks = {}
         for channel, items in risers.items():
             below = {net for net, _, up in items if up}
             above = {net for net, _, up in items if not up}
-            shared = group(channel, below & above)
+            shared = group(channel, below & above, shared=True)
             while True:
                 after = {g: set() for g in shared}
                 for g in shared:
-                    for net, x, up in items:
-                        if not up or net not in g:
-                            continue
-                        for h in shared:
-                            if h != g and any(other in h and not up2 and abs(x - x2) < 0.45
-                                              for other, x2, up2 in items):
-                                after[g].add(h)
+                    for h in shared:
+                        if h != g and any(meets(a, b, items) for a in nets_of(g) for b in nets_of(h)):
+                            after[g].add(h)
                 ordered, cycle = [], None
                 while len(ordered) < len(shared):
                     left_over = [g for g in shared if g not in ordered]
@@ -572,10 +578,9 @@ def main():
                 if cycle is None:
                     break
                 shared.remove(cycle)
-            both = {net for g in shared for net in g}
-            tracks[channel] = shielded([[(net, "below") for net in g] for g in group(channel, below - both)]
-                                       + [[(net, "both") for net in g] for g in ordered]
-                                       + [[(net, "above") for net in g] for g in group(channel, above - both)])
+            both = {net for g in shared for net in nets_of(g)}
+            tracks[channel] = laid_out(group(channel, below - both), "below") + laid_out(ordered, "both") \
+                + laid_out(group(channel, above - both), "above")
         # A net on two tracks anywhere needs a spine to join them.
         count = {}
         for channel, slots_here in tracks.items():
@@ -675,10 +680,8 @@ def main():
     # SHIELD TRACKS
     for channel, listed in tracks.items():
         for i, track in enumerate(listed):
-            if track == [("vss", "shield")]:
-                pair = [net for net, _ in listed[i + 1 if i + 1 < len(listed) and listed[i + 1][0][0] in signal
-                                                  else i - 1]]
-                xs = [x for net in pair + [MIRROR[pair[0]]] for x in span(channel, net)]
+            if track[0][1].startswith("shield"):
+                xs = [x for net in track[0][1].split()[1:] for x in span(channel, net)]
                 ends[(channel, channel_bottom[channel] + 0.45 + i * TRACK_PITCH, "vss")] = [min(xs), max(xs)]
 
     # SPINE CONNECTIONS
@@ -725,6 +728,9 @@ def main():
         for x in xs:
             rect(METAL[4], x - 0.11, middle - half, x + 0.11, middle + half)
 
+    if os.environ.get("TRACKS"):
+        for channel, listed in tracks.items():
+            print(channel, [[net[:8] + " " + where[:6] for net, where in track] for track in listed])
     # LABELS
     for net in PORTS:
         x, y_label = spines[net][-1], (spine_low[net] + spine_high[net]) / 2
