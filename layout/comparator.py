@@ -546,7 +546,23 @@ def main():
                     continue
             groups.append(((net,),))
             done.add(net)
-        return groups
+        if shared:
+            return groups
+        # Tracks that are their own image and whose spans do not meet share a y, first fit.
+        def plain(g):
+            return len(g) == 1 and not set(g[0]) & signal and {MIRROR.get(n, n) for n in g[0]} == set(g[0])
+
+        packed = []
+        for g in groups:
+            nets = g[0]
+            fits = [h for h in packed if plain(g) and plain(h)
+                    and all(span(channel, a)[1] < span(channel, b)[0] or span(channel, b)[1] < span(channel, a)[0]
+                            for a in nets for b in h[0])]
+            if fits:
+                packed[packed.index(fits[0])] = (fits[0][0] + nets,)
+            else:
+                packed.append(g)
+        return packed
 
     def nets_of(g):
         return {net for track in g for net in track if not net.startswith("shield")}
