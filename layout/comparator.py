@@ -83,8 +83,8 @@ for bit, fingers in enumerate(TRIM_FINGERS):
     MOS[f"xtrim.xsp{bit}"] = ("nmos", width, switch, fingers, f"platep{bit}", f"trimb{bit}", "vss")
     MOS[f"xtrim.xup{bit}"] = ("pmos", width, switch, fingers, f"platep{bit}", f"trimb{bit}", "vdd")
 
-# rppd: width, segment length, bends, and the nets at its two ends. Folded into six legs,
-# which gives the 88 um of the unfolded unit (the model adds the bends to the length).
+# rppd: width, leg length and bends of every unit, six legs of 14.06 um, which the model
+# counts as the 88 um of an unfolded unit. Then each unit's nets at its two heads.
 FOLD = (0.5, 14.06, 5)
 RPPD = {
     "xbias.xrb1": ("vdd", "top1"),
@@ -138,11 +138,16 @@ def image(name):
 # COMMON CENTROID TRIM CAPACITORS
 # Four rows of eight units a side. Units pair up point-symmetrically about the middle of the
 # block, the pairs nearest the middle going to the smallest bits, so every bit has its centroid there.
+# about 5 um between capacitor rows and 2.9 um between units
+ROW_PITCH, UNIT_PITCH = 5.0, 2.9
+
+
 def trim_grid(rows=4, columns=8):
     places = [(r, c) for r in range(rows) for c in range(columns)]
     centre = ((rows - 1) / 2, (columns - 1) / 2)
     pairs = sorted({tuple(sorted([p, (rows - 1 - p[0], columns - 1 - p[1])])) for p in places},
-                   key=lambda pair: (abs(pair[0][0] - centre[0]) * 5) ** 2 + (abs(pair[0][1] - centre[1]) * 2.9) ** 2)
+                   key=lambda pair: (abs(pair[0][0] - centre[0]) * ROW_PITCH) ** 2
+                   + (abs(pair[0][1] - centre[1]) * UNIT_PITCH) ** 2)
     outer = ["xtrim.xcn4", "xtrim.xcn3", "xtrim.xcn4"] * 4
     names = [("xtrim.xcn0", "xtrim.xch"), "xtrim.xcn1", "xtrim.xcn2", "xtrim.xcn2"] + outer
     grid = [[None] * columns for _ in range(rows)]
@@ -199,11 +204,13 @@ def check_mirror(rows):
             if "tap" in (left, right) or left in UNPAIRED or right in UNPAIRED:
                 continue
             kind, width, length, fingers, *nets = MOS[left]
-            assert MOS[right] == (kind, width, length, fingers, *[MIRROR.get(net, net) for net in nets]), (left, right)
+            if MOS[right] != (kind, width, length, fingers, *[MIRROR.get(net, net) for net in nets]):
+                sys.exit(f"{right} is no image of {left}")
 
 
 ROWS = full_rows(FLOOR)
 check_mirror(ROWS)
+# each output's two loads on its own side of the axis, the bias strings interleaved around them
 RESISTOR_ORDER = ["xbias.xrs1", "xbias.xrb1", "xbias.xrs2", "xbias.xrb2", "xpreamp.xrl1", "xpreamp.xrl2", "xpreamp.xrt1",
                   "xpreamp.xrl4", "xpreamp.xrl3", "xbias.xrb3", "xbias.xrs3", "xbias.xrb4", "xbias.xrs4"]
 RESISTOR_GAP = 0.5
@@ -744,9 +751,6 @@ def main():
         for x in xs:
             rect(METAL[4], x - 0.11, middle - half, x + 0.11, middle + half)
 
-    if os.environ.get("TRACKS"):
-        for channel, listed in tracks.items():
-            print(channel, [[net[:8] + " " + where[:6] for net, where in track] for track in listed])
     # LABELS
     for net in PORTS:
         x, y_label = spines[net][-1], (spine_low[net] + spine_high[net]) / 2
