@@ -53,19 +53,19 @@ Device sizes come from tables that our scripts make by running ngspice on the ki
 
 ![Comparator layout](doc/comparator_layout.png)
 
-The comparator is drawn by layout/comparator.py, a short gdstk script that places the kit's PCells one device at a time and wires them in rows, with channels of Metal3 tracks between the rows and Metal4 spines across them. `make layout` writes build/layout/comparator.gds. The two halves are mirror images about one vertical axis, device for device and wire for wire: the left half carries inp, pren, latchp, outp and setp, the right half their partners. The script checks that each device faces its image with the nets swapped, except the complement inverters, the output driver, the bias replica and the half-step unit, whose image is a dummy. The pair nets take mirrored spines between vss spines. Where a pair's two tracks would meet at the axis they lie one above the other between two vss tracks, and a net that is its own image runs as far on both sides. The input pair is four units a side with a dummy at each end. The trim bank stands beside the latch in four common-centroid rows a side, each bit's units paired about the middle of the bank, with the pull-up row between them. The thirteen rppd units are folded into six legs each (l=14.06u b=5, which the model counts as the 88 um of an unfolded unit) and stand in one row under the block, the preamp loads in the middle.
+The comparator is drawn by layout/comparator.py, a short gdstk script that places the kit's PCells one device at a time and wires them in rows, with channels of Metal3 tracks between the rows and Metal4 spines across them. `make layout` writes build/layout/comparator.gds. The two halves are mirror images about one vertical axis, device for device and wire for wire: the left half carries inp, pren, latchp, outp and setp, the right half their partners. The script checks that each device faces its image with the nets swapped, except the complement inverters, the output driver, the bias replica and the half-step unit, whose image is a dummy. The pair nets take mirrored spines between vss spines. Where a pair's two tracks would meet at the axis they lie one above the other between two vss tracks, and a net that is its own image runs as far on both sides. Tracks that are their own image share a height where they do not meet. The input pair is four units a side with a dummy at each end. The trim bank stands beside the latch in four common-centroid rows a side, each bit's units paired about the middle of the bank, with the pull-up row between them. The thirteen rppd units are folded into six legs each (l=14.06u b=5, which the model counts as the 88 um of an unfolded unit) and stand in one row under the block, the preamp loads in the middle.
 
 signoff/comparator.toml judges the cell alone (DRC in the kit's deck, LVS, extraction, the decision row at tt, ss_cold and ff_hot_low, and two of the kit's rules measured by layout/rules.py). In signoff/sar_adc.toml the comparator is a drawn cell, so every bench there simulates its extracted netlist (parasitics "c"). The ladder, multiplexer, array and switch drivers are not drawn yet and are simulated from their schematics with estimated wire loads, so signoff labels those runs schematic. In signoff/sar_adc.toml the planted fault tests/faults/latch_clocked_from_clockb.patch clocks the latch from clockb in schematic and layout alike, and the one-run row decision_nominal (decision time at tt) catches it.
 
 | Figure | Value | Source |
 |---|---|---|
-| Size | 67.06 um by 116.38 um, 7,804 um2 | `make layout` |
-| DRC, LVS, extraction | pass, 101 devices and 12 ports match | `signoff run signoff/comparator.toml` on branch comparator |
-| Extracted wiring capacitance | 895.1 fF | same run |
+| Size | 67.06 um by 113.62 um, 7,620 um2 | `make layout` |
+| DRC, LVS, extraction | pass, 100 devices and 12 ports match | `signoff run signoff/comparator.toml` on branch comparator |
+| Extracted wiring capacitance | 903.6 fF | same run |
 | Largest distance to a substrate tie (LU.b, at most 20 um) | 11.54 um | same run, layout/rules.py |
 | Spaces below the wide-line rules (none allowed) | 0 | same run, layout/rules.py |
-| Decision time at tt, ss_cold, ff_hot_low (at most 20 ns) | 1.25 to 1.86 ns | same run |
-| VDD ripple at 100 MHz on the preamp output difference, input referred (at most 0.15%) | 0.0105 to 0.0180% | `signoff sim signoff/sar_adc.toml supply --corner X`, five corners |
+| Decision time at tt, ss_cold, ff_hot_low (at most 20 ns) | 1.23 to 1.85 ns | same run |
+| VDD ripple at 100 MHz on the preamp output difference, input referred (at most 0.15%) | 0.0125 to 0.0209% | `signoff sim signoff/sar_adc.toml supply --corner X`, five corners |
 | Planted missing via on latchp | caught by LVS | same run |
 
 ## Model

@@ -9,5 +9,8 @@ The latch pmos and the strobe buffer's pmos stood five rows above the latch nmos
 ## Fix
 - The pull-up row with the latch pmos and the strobe buffer's pmos sits right above the latch nmos, between the capacitor rows, which keeps the trim bank's centroid.
 - The output buffers and the SR latch's nmos share the switch row, next to their pmos row.
+- Tracks that are their own image share a height where their spans do not meet, which shortens the channels and the spines across them.
 
-clock then held 24.5 fF, clockb 21.4 fF and setp 9.4 fF, and the decision took 1.25 ns at tt and 2.06 ns at ss_hot. It is still a little slower than the old drawing, which the 20 ns limit leaves far behind.
+Extracted, clock then held 22.0 fF, clockb 20.2 fF and setp 8.7 fF. The decision took 1.23 ns at tt and 2.04 ns at ss_hot, still a little slower than the old drawing, which the 20 ns limit leaves far behind.
+
+Between these steps the latch outputs were uneven, outp 28.45 fF and outn 30.20 fF, since the cross-coupled pair took one track and the other net two. Both now lie on two tracks below and two above, each pair between vss tracks, and hold 27.77 fF and 28.03 fF.

@@ -23,4 +23,4 @@ A first mirrored drawing gave 0.17% at tt. Two causes were left. The pair nets c
 - A net and its image share one track where their spans do not meet. A pair that must cross the axis, such as the clamps' sources and the latch outputs, lies on two tracks between two vss tracks.
 - A net that is its own image runs as far on both sides of the axis, and takes a spine on the axis or two mirrored spines.
 
-The bench then gave 0.0115% at tt and at most 0.0180% (ff_hot_low), with prep and pren at 1.53 fF to VDD each.
+The bench then gave 0.0136% at tt and at most 0.0209% (ff_hot_low), with prep and pren at 1.53 fF to VDD each.
