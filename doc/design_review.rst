@@ -391,8 +391,11 @@ Figures are from the CI run of a568fce unless a row names another run.
      - The comparator is drawn large and not as mirror images, with unequal capacitance on
        its matched nets and no bench of the supply.
      - medium
-     - Belongs to the next drawing of the comparator, the array and the switch drivers.
-     - Not covered yet. The drawing work that follows this CI work carries it.
+     - The two halves are drawn as mirror images wire for wire, the pair nets between vss
+       shields, the trim bank in common-centroid rows beside the latch and the resistors
+       folded, in 7,620 um2 (failure note 'Comparator outputs coupled unequally to VDD').
+     - Own row supply_ripple from benches/supply.sp at every corner, 0.0209% at most
+       (ff_hot_low) against 0.15%, where the old drawing gave 1.15%.
    * - 38
      - CI took 5416 to 5726 s on eight cores and about 30,000 CPU s, and would take more
        than five hours on two cores.
