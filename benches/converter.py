@@ -213,15 +213,20 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
+    sample = int(os.environ.get("SIGNOFF_SEED") or 0)
     try:
         # The model's block decks do not depend on the transient, so they run beside it.
+        # On a mismatch sample they would draw other mismatch than the converter, and
+        # model_agreement is judged on the nominal sample alone, so the model is not run there.
         with ThreadPoolExecutor(1) as pool:
-            parameters = pool.submit(characterise, folder)
+            parameters = None if sample else pool.submit(characterise, folder)
             seconds = simulate(folder, deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vref))
             figures, differentials, measured = measure(folder, vdd)
-            figures["model_diff_lsb"], figures["model_noisy_diff_lsb"] = agreement(
-                folder, parameters.result(), differentials, measured, figures["trim_code"],
-                int(os.environ.get("SIGNOFF_SEED") or 0))
+            if parameters is None:
+                print(f"model not run on mismatch sample {sample}")
+            else:
+                figures["model_diff_lsb"], figures["model_noisy_diff_lsb"] = agreement(
+                    folder, parameters.result(), differentials, measured, figures["trim_code"], sample)
     except (RecordError, CharacterisationError) as error:
         print(f"converter bench failed: {error}", file=sys.stderr)
         return 1

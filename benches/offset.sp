@@ -20,6 +20,8 @@ xcinn inn vss cap_cmim w=20u l=20u
 * which rises at 0.5 ns. comp is read at 6.5 ns. A run ends in a decision
 * when the latch outputs lie more than half the supply apart and comp is within
 * a quarter of the supply of a rail, and any other run stops the bench.
+* Steps of up to 1 ns let the solver stride over the quiet tail after a decision.
+* Every trip point came out in the same cell as with 0.1 ns at tt, ss_hot and ff_hot.
 vstrobe strobesrc 0 pulse(0 {vdd} 0.5n 1n 1n 40n 100n)
 rstrobe strobesrc strobein 100
 xstrobe strobein strobe strobeb vdd vss switch_driver
@@ -117,7 +119,7 @@ foreach code $codes
         let level = supply*(floor($trial/2^$line)%2)
         alter vcode$line dc = $&level
       end
-      tran 0.1n 6.5n
+      tran 0.1n 6.5n 0 1n
       let last = length(time) - 1
       let split = abs(v(xdut.outp)[last] - v(xdut.outn)[last])
       if split lt v(vdd)[last]/2
@@ -154,7 +156,7 @@ foreach code $codes
     let side = $middle/2
     alter vinp dc = $&side
     alter vinn dc = $&side
-    tran 0.1n 6.5n
+    tran 0.1n 6.5n 0 1n
     let last = length(time) - 1
     let split = abs(v(xdut.outp)[last] - v(xdut.outn)[last])
     if split lt v(vdd)[last]/2

@@ -1,10 +1,9 @@
-import json
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import gdstk
+
+from kit import CONT, METAL, NWELL, PIN, POLY, TOPMETAL1, TOPVIA1, VIA, cell_name, draw_kit_cells, rectangle, write
 
 # DEVICE TABLE
 # Sizes in um and nets as in spice/cap_dac.sp: kind, width, length, drain, gate, source.
@@ -63,25 +62,11 @@ COLLECTOR_PITCH = 1.2
 QUIET = ("even", "odd", "vin")   # lines kept apart from their neighbours
 LINE = 0.3         # Metal4 width of a plate's line, narrow because it runs under vss Metal5
 
-# LAYERS
-NWELL = (31, 0)
-POLY, CONT = (5, 0), (6, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
-TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
-PIN = 2
-
-GRID = 0.005
 top = gdstk.Cell("cap_dac")
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
 def rect(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
-                            layer=layer[0], datatype=layer[1]))
+    rectangle(top, layer, x0, y0, x1, y1)
 
 
 def cut(level, x, y):
@@ -93,21 +78,6 @@ def topvia(x, y):
 
 
 # KIT DEVICES
-def cell_name(pcell, parameters):
-    text = "_".join(f"{key}{value}" for key, value in sorted(parameters.items()))
-    return f"{pcell}_{text}".replace(".", "p")
-
-
-def draw_kit_cells(requests, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cap_dac_devices.json").write_text(json.dumps(requests, indent=1))
-    python = os.environ.get("PYTHON_EXE", "python3")
-    script = Path(__file__).with_name("pcells.py")
-    subprocess.run([python, str(script), str(folder / "cap_dac_devices.json"), str(folder / "cap_dac_devices.gds")],
-                   check=True)
-    return {cell.name: cell for cell in gdstk.read_gds(str(folder / "cap_dac_devices.gds")).cells}
-
-
 def request(entry, kind):
     if entry == "tap":
         if kind == "nmos":
@@ -169,7 +139,7 @@ def main():
     unit_parameters = {"w": f"{UNIT:g}u", "l": f"{UNIT:g}u"}
     unit_name = cell_name("cmim", unit_parameters)
     requests[unit_name] = ("cmim", unit_parameters)
-    cells = draw_kit_cells(requests, output)
+    cells = draw_kit_cells(requests, output, "cap_dac_devices")
 
     # ARRAY PLACES
     # Grid of 6 by 4 units, the core 4 by 2 in the middle, dummies around it.
@@ -403,11 +373,8 @@ def main():
         rect((METAL[4][0], PIN), x - 0.11, middle - 0.3, x + 0.11, middle + 0.3)
         top.add(gdstk.Label(net, (x, middle), layer=METAL[4][0], texttype=PIN))
 
-    library = gdstk.Library("cap_dac", unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    library.write_gds(str(output / "cap_dac.gds"))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"cap_dac: {x1 - x0:.2f} um by {y1 - y0:.2f} um")
+    width, height = write(top, output)
+    print(f"cap_dac: {width:.2f} um by {height:.2f} um")
 
 
 if __name__ == "__main__":

@@ -1,11 +1,10 @@
-import json
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import gdstk
+
+from kit import CONT, METAL, NWELL, PIN, POLY, TEXT, TOPMETAL1, TOPVIA1, VIA, cell_name, draw_kit_cells, rectangle, write
 
 # DEVICE TABLE
 # Sizes in um and nets as in spice/comparator.sp and its blocks, flattened.
@@ -218,24 +217,11 @@ DEVICE_GAP = 0.7
 TRACK_PITCH = 0.55
 SPINE_PITCH = 0.6
 
-# LAYERS
-ACTIV, POLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
-TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
-PIN, TEXT = 2, 25
-
-GRID = 0.005
 top = gdstk.Cell("comparator")
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
 def rect(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
-                            layer=layer[0], datatype=layer[1]))
+    rectangle(top, layer, x0, y0, x1, y1)
 
 
 def cut(level, x, y):
@@ -243,22 +229,8 @@ def cut(level, x, y):
 
 
 # KIT DEVICES
-def cell_name(pcell, parameters):
-    text = "_".join(f"{key}{value}" for key, value in sorted(parameters.items()))
-    return f"{pcell}_{text}".replace(".", "p")
-
-
 def mos_parameters(kind, width, length, fingers):
     return kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers}
-
-
-def draw_kit_cells(requests, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "devices.json").write_text(json.dumps(requests, indent=1))
-    python = os.environ.get("PYTHON_EXE", "python3")
-    script = Path(__file__).with_name("pcells.py")
-    subprocess.run([python, str(script), str(folder / "devices.json"), str(folder / "devices.gds")], check=True)
-    return {cell.name: cell for cell in gdstk.read_gds(str(folder / "devices.gds")).cells}
 
 
 # MOS WIRING
@@ -377,7 +349,7 @@ def main():
     for width, length, _ in CMIM.values():
         parameters = {"w": f"{width:g}u", "l": f"{length:g}u"}
         requests[cell_name("cmim", parameters)] = ("cmim", parameters)
-    cells = draw_kit_cells(requests, output)
+    cells = draw_kit_cells(requests, output, "comparator_devices")
     resistor = cells[cell_name("rppd", fold)]
 
     # ROW WIDTHS
@@ -760,11 +732,8 @@ def main():
         _, y_track, xs = by_net[net][0]
         top.add(gdstk.Label(net, (xs[0], y_track), layer=METAL[3][0], texttype=TEXT))
 
-    library = gdstk.Library("comparator", unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    library.write_gds(str(output / "comparator.gds"))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"comparator: {x1 - x0:.2f} um by {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2, "
+    width, height = write(top, output)
+    print(f"comparator: {width:.2f} um by {height:.2f} um, {width * height:.0f} um2, "
           f"{sum(map(len, spines.values()))} spines")
 
 

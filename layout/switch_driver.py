@@ -1,10 +1,9 @@
-import json
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import gdstk
+
+from kit import CONT, METAL, NWELL, PIN, POLY, PSD, VIA, cell_name, draw_kit_cells, rectangle, write
 
 # DEVICE TABLE
 # Sizes in um as in spice/switch_driver.sp: kind, width, length, gate, drain.
@@ -27,22 +26,12 @@ COLUMN_X = [0.8, 2.0]
 WIDTH = 3.6
 PIN_LENGTH = 0.8
 
-# LAYERS
-ACTIV, POLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
-METAL1, METAL2, VIA1 = (8, 0), (10, 0), (19, 0)
-PIN = 2
-
-GRID = 0.005
+METAL1, METAL2, VIA1 = METAL[1], METAL[2], VIA[1]
 top = gdstk.Cell("switch_driver")
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
 def rect(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
-                            layer=layer[0], datatype=layer[1]))
+    rectangle(top, layer, x0, y0, x1, y1)
 
 
 def via(x, y):
@@ -57,21 +46,6 @@ def pin(net, layer, x0, y0, x1, y1):
 
 
 # KIT DEVICES
-def cell_name(pcell, parameters):
-    text = "_".join(f"{key}{value}" for key, value in sorted(parameters.items()))
-    return f"{pcell}_{text}".replace(".", "p")
-
-
-def draw_kit_cells(requests, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "switch_driver_devices.json").write_text(json.dumps(requests, indent=1))
-    python = os.environ.get("PYTHON_EXE", "python3")
-    script = Path(__file__).with_name("pcells.py")
-    subprocess.run([python, str(script), str(folder / "switch_driver_devices.json"),
-                    str(folder / "switch_driver_devices.gds")], check=True)
-    return {cell.name: cell for cell in gdstk.read_gds(str(folder / "switch_driver_devices.gds")).cells}
-
-
 def mos_request(name):
     kind, width, length, _, _ = MOS[name]
     return kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": 1}
@@ -89,7 +63,7 @@ def main():
     ntap = ("ntap1", {"w": "1u", "l": "1u"})
     for pcell, parameters in (ptap, ntap):
         requests[cell_name(pcell, parameters)] = (pcell, parameters)
-    cells = draw_kit_cells(requests, output)
+    cells = draw_kit_cells(requests, output, "switch_driver_devices")
 
     # HEIGHTS
     nmos_width, pmos_width = MOS["xmn1"][1], MOS["xmp1"][1]
@@ -154,11 +128,8 @@ def main():
     rect(METAL2, right + 0.515, out_y - 0.11, WIDTH - 0.2, out_y + 0.11)
     pin("out", METAL2, WIDTH - 0.2 - PIN_LENGTH, out_y - 0.11, WIDTH - 0.2, out_y + 0.11)
 
-    library = gdstk.Library("switch_driver", unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    library.write_gds(str(output / "switch_driver.gds"))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"switch_driver: {x1 - x0:.2f} um by {y1 - y0:.2f} um")
+    width, height = write(top, output)
+    print(f"switch_driver: {width:.2f} um by {height:.2f} um")
 
 
 if __name__ == "__main__":
