@@ -37,36 +37,102 @@ The DAC is hybrid. A 256-unit rppd ladder on each side gives the coarse taps, an
 | sar_adc | spice/sar_adc.sp | top level, typed out by design/top/generate.py |
 | ref_ladder | spice/ref_ladder.sp | 256 rppd units of 168 ohm, typed out by design/dac/generate.py |
 | tap_mux | spice/tap_mux.sp | even and odd tap sets, segment gate at the ladder then a tap gate per group of three segments, typed out by design/dac/generate.py |
-| cap_dac | spice/cap_dac.sp | groups 4 2 1 1, sample, group and top-plate reset switches |
+| cap_dac | spice/cap_dac.sp | groups 4 2 1 1, sample, group and top-plate reset switches, drawn by layout/cap_dac.py |
 | comparator | spice/comparator.sp | bias, preamp, StrongARM, trim bank, strobe and output buffers, SR latch, drawn by layout/comparator.py |
 | bias | spice/bias.sp | rppd from VDD into a latch pair replica, no loop |
 | preamp | spice/preamp.sp | NMOS pair, rppd loads, mirrored tail, output clamps |
 | strongarm | spice/strongarm.sp | StrongARM latch |
 | trim_bank | spice/trim_bank.sp | 5-bit binary MOS capacitors on the latch nodes, every plate driven both ways, and a half-step unit on trim_half |
-| switch_driver | spice/switch_driver.sp | two inverters giving true and complement gate lines |
+| switch_driver | spice/switch_driver.sp | two inverters giving true and complement gate lines, drawn by layout/switch_driver.py |
 | sar_sequencer | rtl/sar_sequencer.sv | calibration, SAR search, tap decode, clock gates on idle registers |
 | sar_adc_model | model/sar_adc_model.sv | real-number model of the converter around the sequencer |
 
 Device sizes come from tables that our scripts make by running ngspice on the kit: design/gmid/gmid.py (gm/ID of sg13_lv devices), design/dac/rppd_sweep.py (ladder unit value and matching) and design/dac/switch_sweep.py (switch resistance at ss_cold and leakage at ff_hot_low). `make tables` runs them again.
 
-## Comparator layout
+## Layout
+
+Three blocks are drawn, each by a short gdstk script that places the kit's PCells one device at a time and wires them. layout/kit.py holds what the three scripts share. `make layout` writes build/layout/comparator.gds, cap_dac.gds and switch_driver.gds, one after the other. Each block has a configuration of its own (signoff/comparator.toml, cap_dac.toml and switch_driver.toml, kind analog), where signoff judges DRC in the kit's deck, LVS and extraction, one row on the block alone, and two of the kit's rules that layout/rules.py measures. In signoff/sar_adc.toml the three are drawn cells, so every bench there simulates their extracted netlists (parasitics "c"). The ladders and the multiplexers are not drawn yet and are simulated from their schematics with estimated wire loads. So are the routes between blocks, which the level that instantiates the blocks carries as estimates (the buses from the multiplexers, the input lines, the top plates to the comparator and the gate lines from the drivers).
+
+| Block | Size | Devices and ports matched in LVS | Extracted wiring | Own row | Source |
+|---|---|---|---|---|---|
+| comparator | 67.06 um by 113.62 um, 7,620 um2 | 100 devices, 12 ports | 903.6 fF | decision time at 1 mV overdrive, 1.23 to 1.85 ns (at most 20 ns) | CI_RUN, signoff/comparator.toml |
+| cap_dac | 66.55 um by 125.27 um, 8,337 um2 | 30 devices, 27 ports | 233.5 fF | largest group ratio error, 0.029% (at most 0.5%) | CI_RUN, signoff/cap_dac.toml |
+| switch_driver | 3.60 um by 6.74 um, 24 um2 | 4 devices, 5 ports | 2.5 fF | slowest 10 to 90% edge into nine group switches, 0.74 ns (at most 3 ns) | CI_RUN, signoff/switch_driver.toml |
+
+### Comparator
 
 ![Comparator layout](doc/comparator_layout.png)
 
-The comparator is drawn by layout/comparator.py, a short gdstk script that places the kit's PCells one device at a time and wires them in rows, with channels of Metal3 tracks between the rows and Metal4 spines across them. `make layout` writes build/layout/comparator.gds. The two halves are mirror images about one vertical axis, device for device and wire for wire: the left half carries inp, pren, latchp, outp and setp, the right half their partners. The script checks that each device faces its image with the nets swapped, except the complement inverters, the output driver, the bias replica and the half-step unit, whose image is a dummy. The pair nets take mirrored spines between vss spines. Where a pair's two tracks would meet at the axis they lie one above the other between two vss tracks, and a net that is its own image runs as far on both sides. Tracks that are their own image share a height where they do not meet. The input pair is four units a side with a dummy at each end. The trim bank stands beside the latch in four common-centroid rows a side, each bit's units paired about the middle of the bank, with the pull-up row between them. The thirteen rppd units are folded into six legs each (l=14.06u b=5, which the model counts as the 88 um of an unfolded unit) and stand in one row under the block, the preamp loads in the middle.
+The two halves are mirror images about one vertical axis, device for device and wire for wire. The left half carries inp, pren, latchp, outp and setp, and the right half their partners. layout/comparator.py stops when a device does not face its image with every net swapped. Only the complement inverters, the output driver, the bias replica and the half-step unit have a dummy for an image.
 
-signoff/comparator.toml judges the cell alone (DRC in the kit's deck, LVS, extraction, the decision row at tt, ss_cold and ff_hot_low, and two of the kit's rules measured by layout/rules.py). In signoff/sar_adc.toml the comparator is a drawn cell, so every bench there simulates its extracted netlist (parasitics "c"). The ladder, multiplexer, array and switch drivers are not drawn yet and are simulated from their schematics with estimated wire loads, so signoff labels those runs schematic. In signoff/sar_adc.toml the planted fault tests/faults/latch_clocked_from_clockb.patch clocks the latch from clockb in schematic and layout alike, and the one-run row decision_nominal (decision time at tt) catches it.
+- The pair nets take mirrored Metal4 spines between vss spines. A pair that must cross the axis, such as the clamps' sources and the latch outputs, lies on two Metal3 tracks between two vss tracks.
+- A net that is its own image, such as nbias, runs as far on both sides of the axis.
+- The input pair is four units a side with a dummy at each end. It is mirrored, not common-centroid. The two centroids lie 7.5 um apart (four units of 1.88 um pitch), so a gradient of 1 mV/mm in threshold gives about 8 uV, which the trim takes out with the rest.
+- The trim bank stands beside the latch in four rows a side, each bit's units paired about the middle of the bank, with the pull-up row between them.
+- The thirteen rppd units are folded into six legs each (l=14.06u b=5, which the model counts as the 88 um of an unfolded unit) and stand in one row under the block, each output's loads on its own side.
 
-| Figure | Value | Source |
+The matched nets before and after the redraw, extracted at tt with `signoff extract signoff/comparator.toml comparator` on df04af0 and on the commit of CI_RUN, in fF summed over each net's wiring capacitors:
+
+| Nets | Before | Difference | After | Difference | To VDD before | To VDD after |
+|---|---|---|---|---|---|---|
+| inp, inn | 4.48, 2.86 | 1.61 | 4.23, 4.23 | 0.00 | 0.01, 0.00 | 0.00, 0.00 |
+| prep, pren | 66.45, 58.55 | 7.90 | 54.50, 55.02 | 0.52 | 13.30, 1.25 | 1.53, 1.53 |
+| latchp, latchn | 54.75, 53.64 | 1.11 | 55.63, 56.33 | 0.69 | 2.84, 0.80 | 0.55, 0.55 |
+| inp to pren, inn to prep | 1.93, 0.92 | 1.01 | 0.95, 0.95 | 0.00 | | |
+
+latchn keeps 0.7 fF more than latchp from the half-step unit. prep and pren now couple to each other by 6.29 fF, where they coupled by 2.00 fF, since they run on neighbouring tracks, which loads both alike.
+
+benches/supply.sp holds the comparator in reset at trim code 16, puts an ac source on VDD and reads the preamp output difference, over the differential gain at 1 kHz. Its own row supply_ripple in signoff/sar_adc.toml allows 0.15% at 100 MHz at every corner.
+
+| Corner | Gain | 1 MHz before | 1 MHz after | 100 MHz before | 100 MHz after |
+|---|---|---|---|---|---|
+SUPPLY_TABLE
+
+Before is the old drawing at df04af0 with the same bench (failure note 'Comparator outputs coupled unequally to VDD'). After is CI_RUN.
+
+### Capacitor array
+
+![Capacitor array layout](doc/cap_dac_layout.png)
+
+layout/cap_dac.py draws one side, and the positive and negative arrays are the same cell.
+
+- Six by four units of 7 um by 7 um. The two by four core stands in the middle, ringed by sixteen dummy units with both plates on vss. The core rows read 3 0 1 0 and 0 1 0 2 from the bottom, so groups 0 and 1 have their centroids on the array's centre and the two single units stand mirrored about it.
+- The top plate is a TopMetal1 trunk in the channel between the core rows, over a vss Metal5 shield, with the same stub to every core unit. It drops to the reset switch through a spine of its own, between vss tracks.
+- Each bottom plate leaves on Metal4 under vss Metal5 and the dummies, to Metal3 collectors below the array.
+- The sample, group and reset switches stand in an NMOS row and a PMOS row below the array, each group's three switches together.
+
+benches/cap_groups.sp holds the top plate at 0.75 V through a source and drives each group in turn from the even bus, the others on the odd bus at ac ground. The current into the top plate gives each group's capacitance. Extracted array, CI_RUN:
+
+| Corner | Group 0 | Group 1 | Group 2 | Group 3 | Ratios against 4:2:1:1 | Largest error | Top plate to ground |
+|---|---|---|---|---|---|---|---|
+CAP_TABLE
+
+The top plate to ground is the whole plate's capacitance less the four groups. The ratio error is that of the extracted wiring alone, since the kit's MIM model draws no mismatch in an ac run. Its row allows 0.5%, where it would move bit 9 or bit 10 by at most 0.01 LSB against the 0.8 LSB of the DNL row.
+
+Wiring added to each plate and bus by the drawing, from the extracted netlist of the same run, in fF. The schematic's estimates before the drawing stand beside it.
+
+| Net | Wiring | Of it to vss | Estimate before |
+|---|---|---|---|
+| bottom0 (group 0) | 35.58 | 20.36 | 8 |
+| bottom1 (group 1) | 24.30 | 13.36 | 5 |
+| bottom2 (group 2) | 17.97 | 8.85 | 3 |
+| bottom3 (group 3) | 17.18 | 9.10 | 3 |
+| top | 32.91 | 25.56 | 30 |
+| even bus inside the cell | 18.46 | 3.46 | 20 for the whole bus |
+| odd bus inside the cell | 25.98 | 7.55 | 20 for the whole bus |
+| vin inside the cell | 34.07 | 8.47 | 10 for the whole line |
+
+The bus and input estimates now stand for the routes outside the cell alone, 20 fF a bus, 10 fF an input line and 15 fF from each top plate to the comparator, at the level that instantiates the array. The wiring on the bottom plates slows the DAC's settling, which a first drawing took to 198.75 ns at ss_hot (failure note 'Capacitor array wiring and DAC settling').
+
+### Switch driver
+
+![Switch driver layout](doc/switch_driver_layout.png)
+
+layout/switch_driver.py draws the two inverters like a standard cell, NMOS at the bottom and PMOS at the top, one column a stage. The vss and vdd rails run on Metal1 from edge to edge, so copies abut side by side and in mirrored rows that share a rail. in is on Metal2 at the left, out and outb at the right. benches/driver_edge.sp drives the gates of nine tg_c group switches and the undrawn gate line estimate of spice/sar_adc.sp with the extracted driver, from a 1 ns input edge, with the switches' sides at 0.3 V or at 0.9 V.
+
+| Corner | Edge, sides at 0.3 V | Edge, sides at 0.9 V |
 |---|---|---|
-| Size | 67.06 um by 113.62 um, 7,620 um2 | `make layout` |
-| DRC, LVS, extraction | pass, 100 devices and 12 ports match | `signoff run signoff/comparator.toml` on branch comparator |
-| Extracted wiring capacitance | 903.6 fF | same run |
-| Largest distance to a substrate tie (LU.b, at most 20 um) | 11.54 um | same run, layout/rules.py |
-| Spaces below the wide-line rules (none allowed) | 0 | same run, layout/rules.py |
-| Decision time at tt, ss_cold, ff_hot_low (at most 20 ns) | 1.23 to 1.85 ns | same run |
-| VDD ripple at 100 MHz on the preamp output difference, input referred (at most 0.15%) | 0.0125 to 0.0209% | `signoff sim signoff/sar_adc.toml supply --corner X`, five corners |
-| Planted missing via on latchp | caught by LVS | same run |
+EDGE_TABLE
 
 ## Model
 
@@ -75,7 +141,7 @@ model/sar_adc_model.sv is a real-number SystemVerilog model of the converter. It
 Its parameters come from block simulations at the bench's own corner and sample (model/characterise.py), run through signoff's models and netlists: an operating point of both ladders, ac runs of the arrays for the group capacitances, the top-plate capacitance with the plates driven in opposite phase and the tracking delay, the bus levels of ladders, multiplexers and arrays together at nine tap indexes, a dc sweep of the plate leakage, a transient of the reset level, searches of the comparator's trip point at the mid trim code 16, with each lower bit and the half step added to it, and at code 15, two decision times, and the noise and DAC-noise decks. Nothing is kept between benches.
 
 - The linearity bench runs the model in Icarus on a ramp of 32 conversions per code and a coherent 47 kHz sine of 4096 samples, at every corner with five mismatch samples.
-- The converter bench runs the model on its own four inputs with the trim code that the transistors chose. ngspice devices are silent in a transient, so model_diff_lsb holds the transistors to the model's noise-free codes, and model_noisy_diff_lsb gives the codes with noise beside it. On a mismatch sample the block decks hold other draws than the converter (failure note 'Model codes off by five on a mismatch sample'), so the model calibrates itself there.
+- The converter bench runs the model on its own four inputs with the trim code that the transistors chose. ngspice devices are silent in a transient, so model_diff_lsb holds the transistors to the model's noise-free codes, and model_noisy_diff_lsb gives the codes with noise beside it. On a mismatch sample the block decks would hold other draws than the converter (failure note 'Model codes off by five on a mismatch sample'), and model_agreement is judged on the nominal sample, so the bench runs neither the block decks nor the model there.
 - tests/test_model.py shows that the model's noise total matches the budget's terms (comparator, DAC path, kT/C, quantisation), each alone and together.
 - The planted fault tests/faults/ladder_unit_twice_long.patch draws one ladder unit twice as long, and the own row dnl_nominal (DNL at tt on the nominal sample, one linearity run) catches it.
 
@@ -176,7 +242,7 @@ The bench places its inputs from the 1.2 V source, so with the lower reference a
 | `make converter` | the whole converter at tt: calibration, then four DC inputs, printing the codes |
 | `make check` | the test command: checks the generated netlists, builds the sequencer and the layout, and runs the tests beside `signoff run` on each configuration in signoff/ |
 | `make sim BENCH=offset CORNER=ss_cold` | one bench at one corner |
-| `make layout` | the comparator's GDS into build/layout |
+| `make layout` | the GDS of the comparator, the array and the switch driver into build/layout |
 | `make netlists` | types out the ladder, multiplexer and top level again |
 | `make tables` | the device sweeps behind the sizes |
 | `make flow` | the sequencer through the stock OpenROAD flow, printing violations, slack and power |

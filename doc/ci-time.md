@@ -125,6 +125,31 @@ The tracking bench reads each level's final value 3.35 us after the edge, since 
 
 A 10 ns limit moved the figure by 2% at ss_hot, so the limit is 6 ns.
 
+## Drawn blocks
+
+Drawing the array and the switch driver and redrawing the comparator added to the run:
+
+- two configurations of kind analog, signoff/cap_dac.toml and signoff/switch_driver.toml, each with DRC, LVS, extraction, one row at three corners and the rules bench,
+- the supply bench at five corners in signoff/sar_adc.toml,
+- extraction of the three blocks into every bench of signoff/sar_adc.toml. The mirrored comparator has 657 wiring capacitors where the old one had 468, and six more devices.
+
+On the nominal sample at tt, in one ngspice run each with `rusage all`, the offset bench took 25,038 Newton iterations at 1.28 ms on the mirrored comparator against 23,844 at 1.15 ms on the old one (36.9 against 31.2 CPU s). The converter's transient took 538.8 s at tt with all three blocks drawn, against 520.5 s with the old comparator beside the drawn array and driver, in runs beside other work.
+
+Two changes pay for most of it.
+
+- The offset bench's transients take steps of up to 1 ns where they took 0.1 ns, so the solver strides over the quiet tail after each decision. Every trip point came out in the same cell.
+- The converter bench runs the model's block decks and the model on the nominal sample only, since model_agreement is judged there alone. On a mismatch sample the decks would draw other mismatch than the converter's. This saves about 65 CPU s on each of the two samples and no wall time.
+
+| Offset run | residual_signed_mv | trim_code | trim_step_mv | CPU s, 0.1 ns step | CPU s, 1 ns step |
+|---|---|---|---|---|---|
+| tt, nominal, with `rusage all` | 0.390625 both | 15 both | 1.21474 both | 36.9 | 35.2 |
+| ss_hot, sample 1 | -0.171875 both | 16 both | 1.45665 both | 33.4 | 30.7 |
+| ss_hot, sample 2 | -0.359375 both | 14 both | 1.4758 both | 34.7 | 33.5 |
+| ff_hot, sample 1 | 0.453125 both | 16 both | 2.54433 both | 37.2 | 33.0 |
+| ff_hot, sample 2 | -0.515625 both | 14 both | 2.60282 both | 35.5 | 32.2 |
+
+The sample runs are `signoff sim signoff/sar_adc.toml offset --corner ss_hot,ff_hot --samples 2 -j 6`, before and after the change, on the mirrored comparator.
+
 ## Faults
 
 | Fault | Row | Runs before | Runs now |

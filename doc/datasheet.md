@@ -2,7 +2,7 @@
 
 sar_adc is a 10-bit, 100 kS/s fully differential SAR converter for IHP SG13G2, built from sg13_lv devices. Each side samples its input on the bottom plates of a binary cap_cmim array (groups of 4, 2, 1 and 1 units of 74 fF) while the top plate is held at a 0.75 V ladder tap. A 256-unit rppd ladder on each side gives the coarse levels, and both sides move together for the first seven bits. Bits 8 and 10 move only the positive array and bit 9 only the negative one. The comparator is a resistively loaded preamp, a StrongARM latch and an SR latch, with a 5-bit capacitive trim on the latch nodes that the converter sets itself at power-up. A SystemVerilog sequencer runs the calibration and the conversions.
 
-Figures below name their source. Transistors means the whole converter in ngspice with the comparator's extracted layout and the other blocks as schematics with estimated wire loads. Model means the real-number model in model/sar_adc_model.sv, with parameters from block simulations at the same corner. Flow means the sequencer through the stock OpenROAD flow.
+Figures below name their source. Transistors means the whole converter in ngspice with the extracted layouts of the comparator, the capacitor arrays and the switch drivers, and the ladders and multiplexers as schematics with estimated wire loads. Model means the real-number model in model/sar_adc_model.sv, with parameters from block simulations at the same corner. Flow means the sequencer through the stock OpenROAD flow.
 
 ## Operating conditions
 
@@ -105,9 +105,19 @@ The transistor figure is the mean over whole frames of the converter bench at tt
 
 ## Layout
 
-The comparator with its trim bank is drawn (layout/comparator.py), 155.01 um by 107.41 um, and is clean in the kit's DRC and matches its schematic in LVS. The ladders, multiplexers, arrays and switch drivers are not drawn yet.
+The comparator, the capacitor array and the switch driver are drawn, each clean in the kit's DRC and matching its schematic in LVS. One array cell serves both sides. The ladders and multiplexers are not drawn yet.
+
+| Block | Script | Size |
+|---|---|---|
+| Comparator with its trim bank | layout/comparator.py | 67.06 um by 113.62 um |
+| Capacitor array, one side | layout/cap_dac.py | 66.55 um by 125.27 um |
+| Switch driver | layout/switch_driver.py | 3.60 um by 6.74 um |
+
+The comparator's two halves are mirror images wire for wire, and VDD ripple reaches the preamp output difference at no more than 0.021% of the input-referred signal at 100 MHz (supply bench, five corners). The array's groups match 4:2:1:1 to within 0.03% in its extracted wiring.
 
 ![Comparator layout](comparator_layout.png)
+
+![Capacitor array layout](cap_dac_layout.png)
 
 ## Feedback and start-up
 
@@ -120,4 +130,4 @@ The macro has no feedback amplifier and no self-biased block, so it has no stabi
 
 ## Open items
 
-signoff/pending is empty in the CI run of a568fce. The ladders, multiplexers, arrays and switch drivers are simulated from their schematics with estimated wire loads, since they are not drawn yet.
+signoff/pending is empty in the CI run of a568fce. The ladders and multiplexers are simulated from their schematics with estimated wire loads, since they are not drawn yet, and so are the routes between blocks.
