@@ -54,7 +54,10 @@ xload comp load loadb vdd vss switch_driver
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* Trapezoidal integration takes about a fifth fewer steps through the latch's
+* regeneration than gear. Against gear every trip point came out in the same
+* cell or the next one, on two samples at each corner.
+option method=trap reltol=1e-4
 save v(comp) v(vdd) v(xdut.outp) v(xdut.outn)
 let supply = @vdd[dc]
 
