@@ -61,51 +61,19 @@ let supply = @vdd[dc]
 * TRIP POINTS AT CODES 15, 16, 0 AND 31, THEN THE SEARCH, THEN THE RESIDUAL
 * Each decision is one strobe from a fresh operating point at a fixed input,
 * so the preamp needs no settling between steps. Code 99 stands for the search.
-* Codes 15 and 16 and the residual are bisected to cells of 1/32 mV on one grid,
-* so each lands in the same cell whatever window holds it. Codes 0 and 31 only
-* set the step and the range, and stop at cells of 1/4 mV. Each window is placed
-* from the trip points already found. A trip point in the first or last cell of
-* its window may lie outside it, and stops the run.
+* Codes 15 and 16 and the residual are bisected to cells of 1/32 mV. Codes 0
+* and 31 only set the step and the range, and stop at cells of 1/4 mV. Each
+* code has one grid, placed from the trip points already found, and after
+* code 15 a narrower window on it around a guess, so a trip point lands in the
+* same cell whatever window holds it. A trip point in the first or last cell
+* of its window may lie outside it, and stops the run. In the 80 runs of the
+* CI run of f04c8c5 every trip point lay at least 1.3 mV inside its window at
+* code 16, 0.59 mV at the residual and 12 mV at codes 0 and 31.
 set trimcode = 0
 set codes = ( 15 16 0 31 99 )
 foreach code $codes
   set use = $code
   set half = 0
-  let cell = 1/32000
-  if $code = 15
-    * untrimmed offset, within 16 mV
-    set low = -0.016
-    let steps = 10
-  end
-  if $code = 16
-    * 2 mV below to 6 mV above code 15, as the MSB transition is positive
-    * and within two steps
-    let edge = $trip_low15 - 0.002
-    set low = $&edge
-    let steps = 8
-  end
-  if $code = 0
-    * up to 128 mV below code 15
-    let edge = $trip_high15 - 0.128
-    set low = $&edge
-    let cell = 1/4000
-    let steps = 9
-  end
-  if $code = 31
-    * up to 128 mV above code 16
-    set low = $trip_low16
-    let cell = 1/4000
-    let steps = 9
-  end
-  if $code = 99
-    * within 4 mV of zero
-    set low = -0.004
-    let steps = 8
-  end
-  let edge = $low + cell*2^steps
-  set high = $&edge
-  set window_low = $low
-  set window_high = $high
   if $code = 99
     * search as the sequencer runs it, trim_half low, MSB first, keep on comp = 1
     alter vinp dc = 0
@@ -141,6 +109,75 @@ foreach code $codes
     * half step switched in after the search, as from cal_done on
     set half = 1
   end
+  let cell = 1/32000
+  if $code = 15
+    * untrimmed offset, within 16 mV
+    set grid_low = -0.016
+    let grid_steps = 10
+    let first = 0
+    let steps = 10
+  end
+  if $code = 16
+    * grid from 2 mV below to 6 mV above code 15, as the MSB transition is
+    * positive and within two steps
+    * window from 5/8 mV below to 27/8 mV above code 15, as the MSB transition
+    * lay between 0.75 and 2 mV in CI
+    let edge = $trip_low15 - 0.002
+    set grid_low = $&edge
+    let grid_steps = 8
+    let first = 44
+    let steps = 7
+  end
+  if $code = 0
+    * grid up to 128 mV below code 15
+    * window from 40 mV below to 24 mV above 15 MSB transitions below code 15
+    * The outer steps are longer than the MSB transition at ff_hot, which put
+    * code 0 up to 17 mV below this guess in CI.
+    let edge = $trip_high15 - 0.128
+    set grid_low = $&edge
+    let cell = 1/4000
+    let grid_steps = 9
+    let guess = ($trip15 - 15*($trip16 - $trip15) - 40)/1000
+    let first = floor((guess - $grid_low)/cell)
+    let steps = 8
+  end
+  if $code = 31
+    * grid up to 128 mV above code 16
+    * window from 20 mV below to 44 mV above 15 MSB transitions above code 16,
+    * as code 31 lay up to 23 mV above this guess at ff_hot in CI
+    set grid_low = $trip_low16
+    let cell = 1/4000
+    let grid_steps = 9
+    let guess = ($trip16 + 15*($trip16 - $trip15) - 20)/1000
+    let first = floor((guess - $grid_low)/cell)
+    let steps = 8
+  end
+  if $code = 99
+    * grid within 4 mV of zero
+    * window from 9/8 mV below to 7/8 mV above the trip point at the found
+    * code and half step as guessed from codes 15 and 16, which it missed by
+    * at most 0.5 mV in CI
+    set grid_low = -0.004
+    let grid_steps = 8
+    let guess = ($trip15 + ($trimcode - 15 + 1/2)*($trip16 - $trip15) - 1.125)/1000
+    let first = floor((guess - $grid_low)/cell)
+    let steps = 6
+  end
+  let edge = $grid_low + cell*2^grid_steps
+  set grid_high = $&edge
+  * window within the grid
+  if first < 0
+    let first = 0
+  end
+  if first > 2^grid_steps - 2^steps
+    let first = 2^grid_steps - 2^steps
+  end
+  let edge = $grid_low + cell*first
+  set window_low = $&edge
+  let edge = $grid_low + cell*(first + 2^steps)
+  set window_high = $&edge
+  set low = $window_low
+  set high = $window_high
   foreach line 0 1 2 3 4
     let level = supply*(floor($use/2^$line)%2)
     alter vcode$line dc = $&level
@@ -148,11 +185,30 @@ foreach code $codes
   let level = supply*$half
   alter vhalf dc = $&level
   * bisection of the differential input, comp = 1 puts the trip point below
-  let count = 0
-  while count < steps
-    let count = count + 1
-    let middle = ($low + $high)/2
-    set middle = $&middle
+  let low_index = first
+  let high_index = first + 2^steps
+  while high_index - low_index > 1
+    let index = (low_index + high_index)/2
+    * input at that cell edge as the bisection of the whole grid reaches it
+    * Inputs are rounded to six digits at each halving, so only this path
+    * gives a cell edge the same value whatever window holds it.
+    let node_low = 0
+    let node_high = 2^grid_steps
+    set node_low_value = $grid_low
+    set node_high_value = $grid_high
+    let node = -1
+    while node <> index
+      let node = (node_low + node_high)/2
+      let middle = ($node_low_value + $node_high_value)/2
+      set middle = $&middle
+      if index > node
+        let node_low = node
+        set node_low_value = $middle
+      else
+        let node_high = node
+        set node_high_value = $middle
+      end
+    end
     let side = $middle/2
     alter vinp dc = $&side
     alter vinn dc = $&side
@@ -169,17 +225,19 @@ foreach code $codes
       quit 1
     end
     if v(comp)[last] > v(vdd)[last]/2
+      let high_index = index
       set high = $middle
     else
+      let low_index = index
       set low = $middle
     end
     destroy all
   end
-  if $low = $window_low
+  if low_index = first
     echo "offset bench failed: trip point at code $use at or below the window from $window_low V"
     quit 1
   end
-  if $high = $window_high
+  if high_index = first + 2^steps
     echo "offset bench failed: trip point at code $use at or above the window up to $window_high V"
     quit 1
   end
