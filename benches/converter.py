@@ -62,7 +62,9 @@ def deck(header, netlist, vdd, vref):
 * as the solver's current tolerance. At reltol 1e-3 the error reached 1 fC, about
 * 2 LSB, and moved codes by one when a probe was added.
 * KLU is 18 % faster here than the default solver, with the same codes.
-.option method=gear reltol=1e-4 klu
+* Trapezoidal integration takes 10 to 18 % less CPU than gear, with the same codes
+* at every corner and on both samples, and power within 0.03 %.
+.option method=trap reltol=1e-4 klu
 
 * SUPPLIES
 * Both ramp up from zero and the run starts from rest (uic). The operating point
