@@ -360,7 +360,7 @@ Figures are from the CI run of a568fce unless a row names another run.
        side_difference_ns prints the split between the sides beside it. The final value is
        read 3.35 us after the step, since a slower reset settles later.
      - Own row tracking at every corner, 0.589 ns at ss_cold, with side_difference_ns 0.22
-       to 10.3 ns. tests/test_dac_benches.py runs the bench's arithmetic on
+       to 10.3 ns, and 0.603 ns in the CI run of 9614242 with the array drawn. tests/test_dac_benches.py runs the bench's arithmetic on
        tests/cases/tracking_levels.sp.
    * - 35
      - The droop bench reported the worse plate. The plates drift toward each other, so the
@@ -374,7 +374,8 @@ Figures are from the CI run of a568fce unless a row names another run.
      - Own row droop at every corner, 0.229 mV at ff_hot_low and 0.168 mV at ff_hot, with
        conversion_mv 0.037 mV at most. Attempts 11 to 15 are in the failure note 'Held top
        plate drained by the comparator's input pair'. tests/test_dac_benches.py runs the
-       bench on tests/cases/droop_plates.sp.
+       bench on tests/cases/droop_plates.sp. With the blocks drawn the CI run of 9614242
+       gave 0.253 mV (failure note 'Droop up by a tenth after the comparator redraw').
    * - 36
      - model_agreement held the transistors to the model's noisy codes, while ngspice
        devices are silent in a transient. The transistors read about half a code low on
@@ -394,8 +395,12 @@ Figures are from the CI run of a568fce unless a row names another run.
      - The two halves are drawn as mirror images wire for wire, the pair nets between vss
        shields, the trim bank in common-centroid rows beside the latch and the resistors
        folded, in 7,620 um2 (failure note 'Comparator outputs coupled unequally to VDD').
-     - Own row supply_ripple from benches/supply.sp at every corner, 0.0209% at most
-       (ff_hot_low) against 0.15%, where the old drawing gave 1.15%.
+     - Own row supply_ripple from benches/supply.sp at every corner in signoff/sar_adc.toml,
+       and as the comparator's own row in signoff/comparator.toml, 0.0209% at most
+       (ff_hot_low) against 0.15% in the CI run of 9614242, where the old drawing gave 1.15%.
+       The README gives the matched nets' extracted capacitance before and after. The
+       decision, offset and noise rows stay met in the same run (2.03 ns, 0.92 mV and
+       115 uV at their worst corners).
    * - 38
      - CI took 5416 to 5726 s on eight cores and about 30,000 CPU s, and would take more
        than five hours on two cores.
@@ -403,5 +408,7 @@ Figures are from the CI run of a568fce unless a row names another run.
      - Each long bench made cheaper with its figures shown unchanged beside the old ones
        (doc/ci-time.md), the ladder fault on the one-run row dnl_nominal, the latch fault on
        the one-run row decision_nominal, block decks side by side, and a CPU table by bench.
-     - 1,714 s of wall time and 11,649 CPU s in the CI run of a568fce, printed at the end of `.ci/run`, with every
-       row, corner, sample and fault run. The README keeps the CPU table by bench.
+     - 1,637 s of wall time and 10,985 CPU s in the CI run of 9614242, with the comparator,
+       the arrays and the switch drivers drawn, printed at the end of `.ci/run`, with every
+       row, corner, sample and fault run (1,714 s and 11,649 CPU s for a568fce). The
+       README keeps the CPU table by bench.

@@ -55,9 +55,9 @@ Three blocks are drawn, each by a short gdstk script that places the kit's PCell
 
 | Block | Size | Devices and ports matched in LVS | Extracted wiring | Own row | Source |
 |---|---|---|---|---|---|
-| comparator | 67.06 um by 113.62 um, 7,620 um2 | 100 devices, 12 ports | 903.6 fF | decision time at 1 mV overdrive, 1.23 to 1.85 ns (at most 20 ns) | CI_RUN, signoff/comparator.toml |
-| cap_dac | 66.55 um by 125.27 um, 8,337 um2 | 30 devices, 27 ports | 233.5 fF | largest group ratio error, 0.029% (at most 0.5%) | CI_RUN, signoff/cap_dac.toml |
-| switch_driver | 3.60 um by 6.74 um, 24 um2 | 4 devices, 5 ports | 2.5 fF | slowest 10 to 90% edge into nine group switches, 0.74 ns (at most 3 ns) | CI_RUN, signoff/switch_driver.toml |
+| comparator | 67.06 um by 113.62 um, 7,620 um2 | 100 devices, 12 ports | 903.6 fF | VDD ripple at 100 MHz on the preamp output difference, input referred, 0.0125 to 0.0209% (at most 0.15%) | CI run of 9614242, signoff/comparator.toml |
+| cap_dac | 66.55 um by 125.27 um, 8,337 um2 | 38 devices, 27 ports | 233.5 fF | largest group ratio error, 0.029% (at most 0.5%) | CI run of 9614242, signoff/cap_dac.toml |
+| switch_driver | 3.60 um by 6.74 um, 24 um2 | 4 devices, 5 ports | 2.5 fF | slowest 10 to 90% edge into nine group switches, 0.74 ns (at most 3 ns) | CI run of 9614242, signoff/switch_driver.toml |
 
 ### Comparator
 
@@ -71,7 +71,7 @@ The two halves are mirror images about one vertical axis, device for device and 
 - The trim bank stands beside the latch in four rows a side, each bit's units paired about the middle of the bank, with the pull-up row between them.
 - The thirteen rppd units are folded into six legs each (l=14.06u b=5, which the model counts as the 88 um of an unfolded unit) and stand in one row under the block, each output's loads on its own side.
 
-The matched nets before and after the redraw, extracted at tt with `signoff extract signoff/comparator.toml comparator` on df04af0 and on the commit of CI_RUN, in fF summed over each net's wiring capacitors:
+The matched nets before and after the redraw, extracted at tt with `signoff extract signoff/comparator.toml comparator` on df04af0 and on 9614242, in fF summed over each net's wiring capacitors:
 
 | Nets | Before | Difference | After | Difference | To VDD before | To VDD after |
 |---|---|---|---|---|---|---|
@@ -86,9 +86,13 @@ benches/supply.sp holds the comparator in reset at trim code 16, puts an ac sour
 
 | Corner | Gain | 1 MHz before | 1 MHz after | 100 MHz before | 100 MHz after |
 |---|---|---|---|---|---|
-SUPPLY_TABLE
+| tt | 6.39 before, 6.36 after | 0.033% | 0.0031% | 0.76% | 0.0136% |
+| ss_cold | 6.49 before, 6.47 after | 0.040% | 0.0035% | 0.73% | 0.0125% |
+| ss_hot | 4.61 before, 4.60 after | 0.051% | 0.0046% | 1.02% | 0.0173% |
+| ff_hot | 5.42 before, 5.46 after | 0.030% | 0.0030% | 0.93% | 0.0169% |
+| ff_hot_low | 4.35 before, 4.42 after | 0.038% | 0.0034% | 1.15% | 0.0209% |
 
-Before is the old drawing at df04af0 with the same bench (failure note 'Comparator outputs coupled unequally to VDD'). After is CI_RUN.
+Before is the old drawing at df04af0 with the same bench (failure note 'Comparator outputs coupled unequally to VDD'). After is CI run of 9614242.
 
 ### Capacitor array
 
@@ -101,13 +105,15 @@ layout/cap_dac.py draws one side, and the positive and negative arrays are the s
 - Each bottom plate leaves on Metal4 under vss Metal5 and the dummies, to Metal3 collectors below the array.
 - The sample, group and reset switches stand in an NMOS row and a PMOS row below the array, each group's three switches together.
 
-benches/cap_groups.sp holds the top plate at 0.75 V through a source and drives each group in turn from the even bus, the others on the odd bus at ac ground. The current into the top plate gives each group's capacitance. Extracted array, CI_RUN:
+benches/cap_groups.sp holds the top plate at 0.75 V through a source and drives each group in turn from the even bus, the others on the odd bus at ac ground. The current into the top plate gives each group's capacitance. Extracted array, CI run of 9614242:
 
 | Corner | Group 0 | Group 1 | Group 2 | Group 3 | Ratios against 4:2:1:1 | Largest error | Top plate to ground |
 |---|---|---|---|---|---|---|---|
-CAP_TABLE
+| tt | 301.06 fF | 150.55 fF | 75.27 fF | 75.24 fF | 4.00001, 2.00023, 1.00002, 0.99974 | 0.026% | 28.10 fF |
+| ss_cold | 330.40 fF | 165.22 fF | 82.60 fF | 82.58 fF | 4.00001, 2.00021, 1.00002, 0.99976 | 0.024% | 28.12 fF |
+| ff_hot_low | 271.74 fF | 135.89 fF | 67.94 fF | 67.91 fF | 4.00002, 2.00025, 1.00002, 0.99971 | 0.029% | 28.09 fF |
 
-The top plate to ground is the whole plate's capacitance less the four groups. The ratio error is that of the extracted wiring alone, since the kit's MIM model draws no mismatch in an ac run. Its row allows 0.5%, where it would move bit 9 or bit 10 by at most 0.01 LSB against the 0.8 LSB of the DNL row.
+The top plate to ground is the whole plate's capacitance less the four groups. The ratio error is that of the extracted wiring alone, since this run draws no mismatch. Its row allows 0.5%, where it would move bit 9 or bit 10 by at most 0.01 LSB against the 0.8 LSB of the DNL row.
 
 Wiring added to each plate and bus by the drawing, from the extracted netlist of the same run, in fF. The schematic's estimates before the drawing stand beside it.
 
@@ -128,11 +134,15 @@ The bus and input estimates now stand for the routes outside the cell alone, 20 
 
 ![Switch driver layout](doc/switch_driver_layout.png)
 
-layout/switch_driver.py draws the two inverters like a standard cell, NMOS at the bottom and PMOS at the top, one column a stage. The vss and vdd rails run on Metal1 from edge to edge, so copies abut side by side and in mirrored rows that share a rail. in is on Metal2 at the left, out and outb at the right. benches/driver_edge.sp drives the gates of nine tg_c group switches and the undrawn gate line estimate of spice/sar_adc.sp with the extracted driver, from a 1 ns input edge, with the switches' sides at 0.3 V or at 0.9 V.
+layout/switch_driver.py draws the two inverters like a standard cell, NMOS at the bottom and PMOS at the top, one column a stage. The vss and vdd rails run on Metal1 from edge to edge, so copies abut side by side and in mirrored rows that share a rail. A three by three array of copies, built by a throwaway script and not by a check of ours, was clean in the kit's DRC decks (failure note 'Switch driver in mirrored rows'). in is on Metal2 at the left, out and outb at the right. benches/driver_edge.sp drives the gates of nine tg_c group switches and the undrawn gate line estimate of spice/sar_adc.sp with the extracted driver, from a 1 ns input edge, with the switches' sides at 0.3 V or at 0.9 V.
 
 | Corner | Edge, sides at 0.3 V | Edge, sides at 0.9 V |
 |---|---|---|
-EDGE_TABLE
+| tt | 0.611 ns | 0.584 ns |
+| ss_cold | 0.719 ns | 0.721 ns |
+| ff_hot_low | 0.626 ns | 0.741 ns |
+
+The slowest edge is at ff_hot_low with the sides at 0.9 V. The 3 ns limit comes from the edges that the schematic was sized for into about 0.15 pF at ss_cold. CI run of 9614242.
 
 ## Model
 
@@ -156,84 +166,92 @@ The sequencer has its own bench and flow, both command benches with no corners.
 
 ## Results
 
-Figures are from the CI run (`.ci/run`, which calls `make check`) on a clean clone of commit a568fce, with logs in build/signoff/sar_adc and build/signoff/comparator. The comparator is its extracted layout in every transistor run. The ladder, multiplexer, array and switch drivers are schematics with estimated wire loads. Model rows come from the real-number model on parameters from block simulations of the same corner, and the logic rows from Icarus and the OpenROAD flow. Margin is the share of the limit left over.
+Figures are from the CI run (`.ci/run`, which calls `make check`) on a clean clone of commit 9614242, with logs in build/signoff/sar_adc, comparator, cap_dac and switch_driver. The comparator, the capacitor arrays and the switch drivers are their extracted layouts in every transistor run. The ladders and multiplexers are schematics with estimated wire loads, and so are the routes between the blocks. Model rows come from the real-number model on parameters from block simulations of the same corner, and the logic rows from Icarus and the OpenROAD flow. Margin is the share of the limit left over.
 
 | Row | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
-| Residual offset after calibration, 16 samples a corner | at most 2 mV | 0.86 mV | ff_hot | 57% | extracted comparator |
-| Untrimmed offset, beside the residual | reported | 7.50 mV | ff_hot_low | | extracted comparator |
+| Residual offset after calibration, 16 samples a corner | at most 2 mV | 0.92 mV | ff_hot | 54% | extracted comparator |
+| Untrimmed offset, beside the residual | reported | 6.31 mV | ff_hot_low | | extracted comparator |
 | Comparator noise, rms, estimate from .noise | at most 350 uV | 115 uV | ff_hot_low | 67% | extracted comparator |
-| Decision time at 1 mV overdrive | at most 20 ns | 1.83 ns | ss_hot | 91% | extracted comparator |
-| Decision time at tt (own row, the latch fault's) | at most 20 ns | 1.12 ns | tt | 94% | extracted comparator |
-| Code error of four DC inputs, tt | at most 2 LSB | 0 LSB | tt | 100% | extracted comparator, schematic DAC |
-| Code error of four DC inputs, every corner | at most 2 LSB | 1 LSB | ff_hot, ff_hot_low | 50% | same |
+| Decision time at 1 mV overdrive | at most 20 ns | 2.03 ns | ss_hot | 90% | extracted comparator |
+| Decision time at tt (own row, the latch fault's) | at most 20 ns | 1.23 ns | tt | 94% | extracted comparator |
+| VDD ripple at 100 MHz on the preamp output difference, input referred (own row) | at most 0.15% | 0.0209% | ff_hot_low | 86% | extracted comparator |
+| Code error of four DC inputs, tt | at most 2 LSB | 1 LSB | tt | 50% | extracted comparator, arrays and drivers |
+| Code error of four DC inputs, every corner | at most 2 LSB | 1 LSB | every corner | 50% | same |
 | Code error on two mismatch samples (own row) | at most 2 LSB | 1 LSB | tt, samples 1 and 2 | 50% | same |
 | Cycles from reset release to cal_done | at most 40 | 29 | every corner | 28% | same |
 | Outputs before cal_done | none | none | every corner | | same |
-| Power from VDD and VREF at 100 kS/s, without the sequencer | at most 100 uW at tt | 80.2 uW | tt (96.2 uW at ff_hot) | 20% | same |
+| Power from VDD and VREF at 100 kS/s, without the sequencer | at most 100 uW at tt | 80.3 uW | tt (96.2 uW at ff_hot) | 20% | same |
 | Model's noise-free codes against transistor codes, four DC inputs | at most 1 LSB | 0 LSB | every corner | 100% | model against the same transistor run |
-| DNL from a ramp histogram, 5 samples a corner | at most 0.8 LSB | 0.35 LSB | ff_hot | 57% | model |
-| DNL at tt on the nominal sample (own row, the ladder fault's) | at most 0.8 LSB | 0.28 LSB | tt | 65% | model |
-| SNDR at 47 kHz, 5 samples a corner | at least 57 dB | 59.77 dB | ff_hot_low | 2.77 dB | model |
-| SNDR at 47 kHz, stretch | at least 58 dB | 59.77 dB | ff_hot_low | 1.77 dB | model |
-| INL from a ramp histogram, stretch | at most 1 LSB | 0.45 LSB | ff_hot | 55% | model |
+| DNL from a ramp histogram, 5 samples a corner | at most 0.8 LSB | 0.32 LSB | ff_hot | 60% | model |
+| DNL at tt on the nominal sample (own row, the ladder fault's) | at most 0.8 LSB | 0.22 LSB | tt | 73% | model |
+| SNDR at 47 kHz, 5 samples a corner | at least 57 dB | 59.79 dB | ff_hot_low | 2.79 dB | model |
+| SNDR at 47 kHz, stretch | at least 58 dB | 59.79 dB | ff_hot_low | 1.79 dB | model |
+| INL from a ramp histogram, stretch | at most 1 LSB | 0.47 LSB | ss_hot | 53% | model |
 | Sequencer bench failures | none | none | | | RTL and model, Icarus |
 | Unknown outputs after reset | none | none | | | RTL, Icarus |
 | Routing violations | none | none | | | OpenROAD flow |
 | Setup and hold slack, slow corner, 5% derate | at least 0 ns | 17.46 ns and 0.475 ns | slow | | OpenROAD flow |
 | Setup and hold slack, fast corner, 5% derate | at least 0 ns | 18.93 ns and 0.199 ns | fast | | OpenROAD flow |
 | Sequencer power at 2 MHz (own row) | at most 10 uW | 8.28 uW | typical library | 17% | OpenROAD flow |
-| DAC settling, worse of the bit-2 and bit-4 steps (own row) | at most 200 ns | 188.5 ns | ss_hot | 6% | extracted comparator, schematic DAC |
-| DAC-path noise, rms, worst of three taps, estimate (own row) | at most 150 uV | 84.2 uV | ss_hot | 44% | same |
-| Change of one side's sampling time constant, 0.3 to 0.9 V (own row) | at most 3 ns | 0.589 ns | ss_cold | 80% | same |
-| Change of the top-plate difference over 5.5 us at code 512, full-scale input (own row) | at most 0.3 mV | 0.229 mV | ff_hot_low | 24% | same |
+| DAC settling, worse of the bit-2 and bit-4 steps (own row) | at most 200 ns | 192.5 ns | ss_hot | 4% | extracted comparator, arrays and drivers |
+| DAC-path noise, rms, worst of three taps, estimate (own row) | at most 150 uV | 83.9 uV | ss_hot | 44% | same |
+| Change of one side's sampling time constant, 0.3 to 0.9 V (own row) | at most 3 ns | 0.603 ns | ss_cold | 80% | same |
+| Change of the top-plate difference over 5.5 us at code 512, full-scale input (own row) | at most 0.3 mV | 0.253 mV | ff_hot_low | 16% | same |
 
-Beside its row the tracking bench prints the split between the rising and the falling side at equal input level, 0.22 to 10.3 ns (largest at ss_hot), and the droop bench the change of the plate difference over a full-scale conversion through its own trial codes, 0.037 mV at most (ff_hot_low). The tracking figure takes each side on its own, since the two sides step in opposite directions and their split is no change with the input level.
+Beside its row the tracking bench prints the split between the rising and the falling side at equal input level, 0.39 to 11.0 ns (largest at ss_hot), and the droop bench the change of the plate difference over a full-scale conversion through its own trial codes, 0.040 mV at most (ff_hot_low). The tracking figure takes each side on its own, since the two sides step in opposite directions and their split is no change with the input level.
 
-Droop is met. The top side of the plate's reset T-switch is a PMOS 0.15 um wide and 3 um long beside an NMOS 0.15 um by 0.5 um. At ff_hot_low that side now leaks about 5.7 pA from the upper plate and 2.1 pA into the lower one, where the 0.4 um by 1 um PMOS leaked about 29 pA, and about two thirds of what is left is the comparator's input pair. The narrow switch slows the plate in track to a time constant of about 330 ns at ss_cold, which the 4.5 us of tracking still covers more than ten times. Its lag is nearly the same at every input level, so it shifts the sampling instant, and a 47 kHz full-scale sine through the arrays at ss_cold had its third harmonic at -76.7 dB (failure note 'Held top plate drained by the comparator's input pair', attempts 11 to 15).
+Four rows moved when the blocks were drawn, each within its limit and each traced in a failure note.
 
-The converter's power in ngspice leaves out the sequencer, which runs in d_cosim as logic with no supply current. The flow gives the sequencer 8.28 uW at 2 MHz on the typical library, with the activity of 20 conversion frames. Their sum at tt is 88.5 uW against the specification's 100 uW. Of the transistor part, 66.7 uW is the two ladders from VREF (55.7 uA at 1.197 V) and 13.5 uW comes from VDD.
+- Settling went from 188.5 to 192.5 ns at ss_hot with the wiring of the drawn array, about 50 fF a side on the bottom plates and the buses inside the cell ('Capacitor array wiring and DAC settling').
+- Decision time went from 1.83 to 2.03 ns at ss_hot, as the mirrored drawing carries more wiring on the clock and strobe nets ('Slower decision on the first mirrored drawing').
+- Droop went from 0.229 to 0.253 mV at ff_hot_low. The mirrored comparator's preamp sits about 20 mV lower when held at full scale, and the input device that is on leaks about 17% more gate current into the high plate ('Droop up by a tenth after the comparator redraw').
+- The code error went from 0 to 1 LSB at tt and the slow corners. The nominal comparator's trip point after the trim moved up inside its half-step band, to 0.27 to 0.56 mV over the corners ('One code high after the comparator redraw').
 
-The model's noise-free codes equal the transistors' at every corner. It runs with the trim code that the transistors chose, and its codes with noise are printed beside, one code apart on one input at four corners. Two terms brought the fast hot corners in line. The multiplexers' and arrays' leakage lifts the bus levels at 105 C, which tilts the DAC by +0.38 mV at the bottom of the range and -0.28 mV at the top at ff_hot, and the top-plate capacitance counts the preamp's Miller gain when the plates move in opposite phase (failure note 'Model codes a quarter LSB high at ff_hot'). The first input at ff_hot stays the nearest to a code edge, about 0.03 LSB in the model.
+Droop is met. The top side of the plate's reset T-switch is a PMOS 0.15 um wide and 3 um long beside an NMOS 0.15 um by 0.5 um. At ff_hot_low that side leaks about 5.7 pA from the upper plate and 2.1 pA into the lower one, where the 0.4 um by 1 um PMOS leaked about 29 pA, and most of what is left is the comparator's input pair. The narrow switch slows the plate in track to a time constant of about 330 ns at ss_cold, which the 4.5 us of tracking still covers more than ten times. Its lag is nearly the same at every input level, so it shifts the sampling instant, and a 47 kHz full-scale sine through the arrays at ss_cold had its third harmonic at -76.7 dB (failure note 'Held top plate drained by the comparator's input pair', attempts 11 to 15). The leakage figures and the sine are from the schematic array of that work, and were not run again on the drawn blocks.
+
+The converter's power in ngspice leaves out the sequencer, which runs in d_cosim as logic with no supply current. The flow gives the sequencer 8.28 uW at 2 MHz on the typical library, with the activity of 20 conversion frames. Their sum at tt is 88.6 uW against the specification's 100 uW. Of the transistor part, 66.7 uW is the two ladders from VREF (55.7 uA at 1.197 V) and 13.6 uW comes from VDD.
+
+The model's noise-free codes equal the transistors' at every corner. It runs with the trim code that the transistors chose, and its codes with noise are printed beside, one code apart on one input at every corner. The multiplexers' and arrays' leakage lifts the bus levels at 105 C, and the top-plate capacitance counts the preamp's Miller gain when the plates move in opposite phase. Both are model terms (failure note 'Model codes a quarter LSB high at ff_hot').
 
 | Corner | DNL, worst of 5 | INL, worst of 5 | SNDR, worst of 5 | Model codes, noise-free (transistors) |
 |---|---|---|---|---|
-| tt | 0.28 LSB | 0.39 LSB | 60.24 dB | 99, 901, 400, 650 (the same) |
-| ss_cold | 0.25 LSB | 0.35 LSB | 60.49 dB | 99, 901, 400, 650 (the same) |
-| ss_hot | 0.32 LSB | 0.37 LSB | 60.00 dB | 99, 901, 400, 650 (the same) |
-| ff_hot | 0.35 LSB | 0.45 LSB | 59.84 dB | 98, 901, 399, 650 (the same) |
-| ff_hot_low | 0.31 LSB | 0.43 LSB | 59.77 dB | 99, 901, 399, 650 (the same) |
+| tt | 0.28 LSB | 0.44 LSB | 60.24 dB | 99, 901, 400, 651 (the same) |
+| ss_cold | 0.25 LSB | 0.46 LSB | 60.44 dB | 99, 901, 400, 651 (the same) |
+| ss_hot | 0.25 LSB | 0.47 LSB | 59.94 dB | 100, 901, 400, 651 (the same) |
+| ff_hot | 0.32 LSB | 0.35 LSB | 59.83 dB | 99, 902, 400, 651 (the same) |
+| ff_hot_low | 0.28 LSB | 0.35 LSB | 59.79 dB | 99, 902, 400, 651 (the same) |
 
 The trim and the reference, from the same run:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_low |
 |---|---|---|---|---|---|
-| Trim step, 16 samples | 1.20 to 1.26 mV | 0.83 to 0.89 mV | 1.44 to 1.52 mV | 2.78 to 2.98 mV | 2.25 to 2.36 mV |
-| Trim range, 16 samples | 18.4 to 19.5 mV | 12.8 to 13.8 mV | 22.1 to 23.6 mV | 37.7 to 44.8 mV | 31.9 to 36.0 mV |
-| Untrimmed offset, 16 samples | up to 6.16 mV | up to 6.02 mV | up to 7.17 mV | up to 6.83 mV | up to 7.50 mV |
-| Residual, signed, 16 samples | -0.55 to 0.55 mV | -0.42 to 0.36 mV | -0.52 to 0.64 mV | -0.86 to 0.83 mV | -0.77 to 0.30 mV |
-| Preamp gain at top-plate common mode 0.70, 0.75, 0.80, 0.85 V | 6.5, 6.4, 6.2, 6.1 | 6.6, 6.5, 6.4, 6.2 | 4.7, 4.6, 4.5, 4.4 | 5.5, 5.4, 5.3, 5.2 | 4.5, 4.4, 4.0, 3.0 |
-| Bottom plates against the ideal tap, four codes | 0.025 mV | 0.002 mV | 0.127 mV | 0.433 mV | 0.186 mV |
+| Trim step, 16 samples | 1.20 to 1.24 mV | 0.82 to 0.86 mV | 1.43 to 1.48 mV | 2.49 to 2.81 mV | 2.08 to 2.24 mV |
+| Trim range, 16 samples | 18.5 to 19.2 mV | 12.7 to 13.3 mV | 22.1 to 22.9 mV | 33.6 to 39.3 mV | 29.8 to 32.8 mV |
+| Untrimmed offset, 16 samples | up to 5.91 mV | up to 5.88 mV | up to 6.27 mV | up to 6.08 mV | up to 6.31 mV |
+| Residual, signed, 16 samples | -0.52 to 0.58 mV | -0.39 to 0.39 mV | -0.67 to 0.70 mV | -0.67 to 0.92 mV | -0.70 to 0.83 mV |
+| Preamp gain at top-plate common mode 0.70, 0.75, 0.80, 0.85 V | 6.5, 6.4, 6.2, 6.1 | 6.6, 6.5, 6.3, 6.2 | 4.7, 4.6, 4.5, 4.4 | 5.6, 5.5, 5.3, 5.2 | 4.5, 4.4, 4.2, 3.4 |
+| Bottom plates against the ideal tap, four codes | 0.025 mV | 0.002 mV | 0.127 mV | 0.432 mV | 0.186 mV |
 | Reference input resistance | 21.5 kOhm | 23.4 kOhm | 23.8 kOhm | 19.7 kOhm | 19.7 kOhm |
 | Gain error from the bench's 50 ohm reference source | -0.23% | -0.21% | -0.21% | -0.25% | -0.25% |
 
-The trim step and range at the fast corners are larger than the figures of ee18d79 (2.03 to 2.06 mV, up to 31.7 mV), which were clipped by the offset bench's own window of +-32 mV (failure note 'Offset bench window clipped the trim ends at ff_hot'). The mean step at ff_hot includes the ends of the range, where the preamp reaches its output clamps, so the step at the MSB transition is 0.59 to 0.68 of it there.
+The mean step at the fast corners includes the ends of the range, where the preamp reaches its output clamps, so the step at the MSB transition is 0.66 to 0.79 of it at ff_hot and 0.75 to 0.93 at ff_hot_low. The mismatch samples of the mirrored drawing draw other devices than the old drawing's, since mismatch follows the extracted netlist's device order, so their offsets do not compare one to one with earlier runs.
 
-The top plates sit at 0.75 V through a conversion when the input common mode is 0.6 V. At ff_hot_low the preamp gain falls above 0.8 V, so the input common mode has about 50 mV of room there before the gain drops below 4.
+The top plates sit at 0.75 V through a conversion when the input common mode is 0.6 V. At ff_hot_low the preamp gain falls above 0.8 V, so the input common mode has about 60 mV of room there before the gain drops below 4.
 
 The converter's codes are read against the reference at the macro pin, since the converter is ratiometric. Inputs sit in the middle of codes 100, 900, 400 and 650 of the 1.2 V source, in that order, so the second frame samples the largest step.
 
 | Corner | Codes | Ideal | Trim code |
 |---|---|---|---|
-| tt | 99, 901, 400, 650 | 99, 901, 400, 650 | 15 |
-| ss_cold | 99, 901, 400, 650 | 99, 901, 400, 650 | 15 |
-| ss_hot | 99, 901, 400, 650 | 99, 901, 400, 650 | 15 |
-| ff_hot | 98, 901, 399, 650 | 99, 901, 400, 650 | 15 |
-| ff_hot_low | 99, 901, 399, 650 | 99, 901, 400, 650 | 15 |
-| tt, mismatch sample 1 | 99, 901, 400, 651 | 99, 901, 400, 650 | 16 |
-| tt, mismatch sample 2 | 99, 900, 399, 650 | 99, 901, 400, 650 | 15 |
+| tt | 99, 901, 400, 651 | 99, 901, 400, 650 | 15 |
+| ss_cold | 99, 901, 400, 651 | 99, 901, 400, 650 | 15 |
+| ss_hot | 100, 901, 400, 651 | 99, 901, 400, 650 | 15 |
+| ff_hot | 99, 902, 400, 651 | 99, 901, 400, 650 | 15 |
+| ff_hot_low | 99, 902, 400, 651 | 99, 901, 400, 650 | 15 |
+| tt, mismatch sample 1 | 99, 901, 399, 650 | 99, 901, 400, 650 | 16 |
+| tt, mismatch sample 2 | 98, 900, 399, 650 | 99, 901, 400, 650 | 17 |
 
-The bench places its inputs from the 1.2 V source, so with the lower reference at the pin the ideal codes of the outer two inputs are 99 and 901. Mismatch sample 2 read the ideal codes in the CI run of ee18d79 and now reads two inputs one code low, within the 2 LSB of its row. The top-plate reset switch is the only circuit that changed between the two runs, and we have not traced the shift further. signoff/pending is empty, and CI prints it.
+The bench places its inputs from the 1.2 V source, so with the lower reference at the pin the ideal codes of the outer two inputs are 99 and 901. signoff/pending is empty, and CI prints it.
 
 ## Running
 
@@ -259,23 +277,29 @@ The project needs ngspice 45 with the SG13G2 OSDI models, Verilator, Icarus Veri
 
 Every bench prints `cpu_seconds` for its own run, and `.ci/run` ends with a table of CPU by bench (measure/run_cpu.py), the CPU of all its children from the shell's `times`, and its wall time. The aim is 30 minutes on eight cores and 12,000 CPU s in all, so that a machine of two cores still lands within 120 minutes. doc/ci-time.md shows each bench's figures before and after it was made cheaper, side by side at the same corner and sample.
 
-Before is the fresh clone of 31e8460 that the review of the corners, the model and the drawn comparator measured (finding 18), in seconds of run time with eight cores shared. After is the CI run of a568fce, in CPU seconds that each run printed.
+Before is the fresh clone of 31e8460 that the review of the corners, the model and the drawn comparator measured (finding 18), in seconds of run time with eight cores shared. The two later columns are the CI runs of a568fce (comparator drawn) and 9614242 (comparator, arrays and drivers drawn), in CPU seconds that each run printed.
 
-| Bench | Runs | Before, seconds a run | Before, total | After, CPU s a run, largest | After, total CPU s |
-|---|---|---|---|---|---|
-| offset | 80 | 96 | 7,655 | 45 | 2,724 |
-| converter | 7 | 925 | 6,476 | 604 | 3,916 |
-| linearity | 25 before, 26 after with dnl_nominal | 203 | 5,078 | 140 | 3,070 |
-| settling | 5 | 454 | 2,272 | 161 | 725 |
-| decision | 5 | 150 | 752 | 43 | 200 |
-| tracking | 5 | 120 | 602 | 51 | 244 |
-| droop | 5 | 82 | 412 | 14 | 65 |
-| flow | 1 | not measured apart | | 215 | 215 |
-| dacnoise | 5 | not measured apart | | 24 | 109 |
-| noise | 5 | not measured apart | | 7 | 29 |
-| sequencer | 1 | not measured apart | | 0 | 0 |
-| decision, signoff/comparator.toml | 3 | not measured apart | | 36 | 104 |
-| ladder fault, linearity | 25 before, 1 after | 203 | 5,078 | | |
-| latch fault, decision | 5 before, 1 after | 150 | 752 | | |
+| Bench | Runs | Before, seconds a run | Before, total | a568fce, total CPU s | 9614242, CPU s a run, largest | 9614242, total CPU s |
+|---|---|---|---|---|---|---|
+| offset | 80 | 96 | 7,655 | 2,724 | 38 | 2,178 |
+| converter | 7 | 925 | 6,476 | 3,916 | 578 | 3,516 |
+| linearity | 25 before, 26 after with dnl_nominal | 203 | 5,078 | 3,070 | 149 | 3,263 |
+| settling | 5 | 454 | 2,272 | 725 | 167 | 798 |
+| decision | 5 | 150 | 752 | 200 | 41 | 196 |
+| tracking | 5 | 120 | 602 | 244 | 52 | 252 |
+| droop | 5 | 82 | 412 | 65 | 16 | 77 |
+| flow | 1 | not measured apart | | 215 | 218 | 218 |
+| dacnoise | 5 | not measured apart | | 109 | 26 | 120 |
+| noise | 5 | not measured apart | | 29 | 8 | 29 |
+| supply | 5 | | | | 2 | 7 |
+| sequencer | 1 | not measured apart | | 0 | 0 | 0 |
+| decision, signoff/comparator.toml | 3 | not measured apart | | 104 | | |
+| supply, signoff/comparator.toml | 3 | | | | 2 | 6 |
+| groups, signoff/cap_dac.toml | 3 | | | | 0 | 1 |
+| edge, signoff/switch_driver.toml | 6 | | | | 3 | 14 |
+| ladder fault, linearity | 25 before, 1 after | 203 | 5,078 | | | |
+| latch fault, decision | 5 before, 1 after | 150 | 752 | | | |
 
-The whole `.ci/run` took 1,714 s of wall time and 11,649 CPU s, where the measurement of 31e8460 took 6,002 s and 29,971 CPU s (and the CI run of ee18d79 5,416 s). Of the wall time, the spec rows of signoff/sar_adc.toml took 1,546 s and its three faults 105 s, and the tests ran beside the comparator's sign-off. The converter's two mismatch samples are the last long runs to start and set the end of the spec rows. On a machine of two cores the run would take about 11,649 / 2 s, about 97 minutes, an estimate that assumes the CPU stays the same and both cores stay busy. The converter transient is still the largest single run, at about 500 CPU s of its 570 s a corner. doc/ci-time.md gives each bench's change and figures, and a trial that ran the block decks side by side, which cost more CPU than it saved.
+The whole `.ci/run` of 9614242 took 1,637 s of wall time and 10,985 CPU s, where a568fce took 1,714 s and 11,649 CPU s and the measurement of 31e8460 6,002 s and 29,971 CPU s. Of the wall time, the spec rows of signoff/sar_adc.toml took 1,471 s and its three faults 115 s, and the tests ran beside the sign-off. The converter's two mismatch samples are the last long runs to start and set the end of the spec rows. On a machine of two cores the run would take about 10,985 / 2 s, about 92 minutes, an estimate that assumes the CPU stays the same and both cores stay busy.
+
+The first CI run with all three blocks drawn, on f04c8c5, took 1,828 s and 12,259 CPU s, over both aims. The offset bench's narrower windows and 1 ns steps, the trapezoidal rule in the offset and converter benches, the converter's model on the nominal sample only and the supply row in place of the decision row in signoff/comparator.toml brought it back, with every code the same and every offset figure the same in the runs compared, but for one cell of three trip points at ff_hot. doc/ci-time.md gives each bench's change and figures, and a trial that ran the block decks side by side, which cost more CPU than it saved.

@@ -1,8 +1,8 @@
 # CI run time
 
-`.ci/run` builds the sequencer and the layout, runs the tests and then `signoff run` on signoff/comparator.toml and signoff/sar_adc.toml, whole. Every row runs at its locked corners and samples, with every own row and every planted fault. We aim at 30 minutes of wall time on eight cores and 12,000 CPU seconds in all, so that a two-core machine still lands within the 120 minutes that a landing allows.
+`.ci/run` builds the sequencer and the layout, runs the tests and then `signoff run` on each configuration in signoff/ (cap_dac, comparator, sar_adc and switch_driver), whole. Every row runs at its locked corners and samples, with every own row and every planted fault. We aim at 30 minutes of wall time on eight cores and 12,000 CPU seconds in all, so that a two-core machine still lands within the 120 minutes that a landing allows.
 
-Every bench prints `cpu_seconds` for its own run (decks through benches/cpu_seconds.sh, command benches from their children's rusage). At its end `.ci/run` prints a table of CPU by bench from the run logs (measure/run_cpu.py), the CPU of all its children from the shell's `times`, and the wall time. The README keeps the table of the last CI run. The CI run of a568fce took 1,714 s of wall time and 11,649 CPU s with every row, corner, sample and fault.
+Every bench prints `cpu_seconds` for its own run (decks through benches/cpu_seconds.sh, command benches from their children's rusage). At its end `.ci/run` prints a table of CPU by bench from the run logs (measure/run_cpu.py), the CPU of all its children from the shell's `times`, and the wall time. The README keeps the table of the last CI run. The CI run of 9614242, with the comparator, the arrays and the switch drivers drawn, took 1,637 s of wall time and 10,985 CPU s with every row, corner, sample and fault.
 
 ## Where the time went
 
@@ -129,16 +129,19 @@ A 10 ns limit moved the figure by 2% at ss_hot, so the limit is 6 ns.
 
 Drawing the array and the switch driver and redrawing the comparator added to the run:
 
-- two configurations of kind analog, signoff/cap_dac.toml and signoff/switch_driver.toml, each with DRC, LVS, extraction, one row at three corners and the rules bench,
-- the supply bench at five corners in signoff/sar_adc.toml,
+- two configurations of kind analog, signoff/cap_dac.toml and signoff/switch_driver.toml, each with DRC, LVS, extraction, one row at three corners and the rules bench, about 35 CPU s together,
+- the supply bench at five corners in signoff/sar_adc.toml, 7 CPU s,
 - extraction of the three blocks into every bench of signoff/sar_adc.toml. The mirrored comparator has 657 wiring capacitors where the old one had 468, and six more devices.
 
-On the nominal sample at tt, in one ngspice run each with `rusage all`, the offset bench took 25,038 Newton iterations at 1.28 ms on the mirrored comparator against 23,844 at 1.15 ms on the old one (36.9 against 31.2 CPU s). The converter's transient took 538.8 s at tt with all three blocks drawn, against 520.5 s with the old comparator beside the drawn array and driver, in runs beside other work.
+On the nominal sample at tt, in one ngspice run each with `rusage all`, the offset bench took 25,038 Newton iterations at 1.28 ms on the mirrored comparator against 23,844 at 1.15 ms on the old one (36.9 against 31.2 CPU s). The CI run of f04c8c5, the first with all three blocks drawn, took 1,828 s of wall time and 12,259 CPU s, over both aims. By bench against a568fce: offset 2,971 against 2,724 CPU s, converter 4,018 against 3,916 although its samples no longer ran the model, settling 791 against 725, tracking 308 against 244, and signoff/comparator.toml 133 against 104 CPU s and 45 s of wall time before signoff/sar_adc.toml starts.
 
-Two changes pay for most of it.
+Five changes brought it back.
 
 - The offset bench's transients take steps of up to 1 ns where they took 0.1 ns, so the solver strides over the quiet tail after each decision. Every trip point came out in the same cell.
-- The converter bench runs the model's block decks and the model on the nominal sample only, since model_agreement is judged there alone. On a mismatch sample the decks would draw other mismatch than the converter's. This saves about 65 CPU s on each of the two samples and no wall time.
+- The offset bench places narrower windows from guesses, on the same grids as before, so a search ends in the same cell (44 transients a run in place of 49). Replaying the deck's control code on the trip points of all 80 runs of the CI run of f04c8c5 gave every figure to the last digit, and so did ten simulated runs.
+- The offset bench and the converter bench integrate with the trapezoidal rule in place of gear. The converter gave the same codes, calibration and trim codes at every corner and on both samples, with power 0.02% higher. The offset bench gave the same figures in eight of ten runs, and at ff_hot moved a trip point of code 15, 0 or 31 by one cell of its bisection.
+- The converter bench runs the model's block decks and the model on the nominal sample only, since model_agreement is judged there alone. On a mismatch sample the decks would draw other mismatch than the converter's. This saves about 65 CPU s on each sample and no wall time.
+- signoff/comparator.toml judges the supply row on the comparator alone in place of the decision row, which signoff/sar_adc.toml judges at all five corners on the same extracted cell (14 s in place of 45 s).
 
 | Offset run | residual_signed_mv | trim_code | trim_step_mv | CPU s, 0.1 ns step | CPU s, 1 ns step |
 |---|---|---|---|---|---|
@@ -148,7 +151,29 @@ Two changes pay for most of it.
 | ff_hot, sample 1 | 0.453125 both | 16 both | 2.54433 both | 37.2 | 33.0 |
 | ff_hot, sample 2 | -0.515625 both | 14 both | 2.60282 both | 35.5 | 32.2 |
 
-The sample runs are `signoff sim signoff/sar_adc.toml offset --corner ss_hot,ff_hot --samples 2 -j 6`, before and after the change, on the mirrored comparator.
+The sample runs are `signoff sim signoff/sar_adc.toml offset --corner ss_hot,ff_hot --samples 2 -j 6` before and after the step change, on the mirrored comparator.
+
+Gear against the trapezoidal rule in the offset bench, both with 1 ns steps, on two samples at each corner (gear from the CI run of f04c8c5):
+
+| Run | Figures | Trip points that moved |
+|---|---|---|
+| tt, ss_cold, ss_hot, ff_hot_low, samples 1 and 2 | the same | none |
+| ff_hot, sample 1 | untrimmed_mv 1.375 to 1.35938, trim_step_mv 2.54433 to 2.54333, residual the same | code 15 -2.32812 to -2.29688 mV, code 0 -40.937 to -40.906 mV |
+| ff_hot, sample 2 | trim_step_mv 2.60282 to 2.59475, residual the same | code 31 39.9373 to 39.6873 mV |
+
+On the nominal sample at tt the trapezoidal rule took 15,952 Newton iterations against 23,328 with gear (26.2 against 34.3 CPU s), with the same trip points.
+
+| Converter run | Codes, both rules | Power, gear | Power, trapezoidal | Transient CPU s, gear (CI run of f04c8c5) | trapezoidal |
+|---|---|---|---|---|---|
+| tt | 99, 901, 400, 651 | 80.2523 uW | 80.2705 uW | 534.3 | 435.7 |
+| ss_cold | 99, 901, 400, 651 | 69.9002 uW | 69.9113 uW | 544.5 | 489.4 |
+| ss_hot | 100, 901, 400, 651 | 69.9895 uW | 70.0012 uW | 520.2 | 451.6 |
+| ff_hot | 99, 902, 400, 651 | 96.2034 uW | 96.2257 uW | 527.7 | 479.3 |
+| ff_hot_low | 99, 902, 400, 651 | 87.9823 uW | 87.9958 uW | 505.2 | 471.7 |
+| tt, sample 1 | 99, 901, 399, 650 | 80.1905 uW | 80.2082 uW | 509.8 | 465.3 |
+| tt, sample 2 | 98, 900, 399, 650 | 80.212 uW | 80.2292 uW | 518.4 | 468.0 |
+
+The trapezoidal runs other than tt ran beside up to eleven other simulations on eight cores, so their CPU seconds read high. Trim code, calibration cycles and model_diff_lsb were the same in every run.
 
 ## Faults
 
@@ -169,7 +194,9 @@ We tried running the characterisation's decks three at a time inside each linear
 | cd9845d | 1,863 s | 12,404 s | 3,984 s | 3,060 s | 2,657 s | 1,092 s |
 | f76e593, decks side by side | 1,905 s | 13,143 s | 4,424 s | 3,462 s | 2,882 s | 797 s |
 | a568fce, decks one at a time, tracking at a 6 ns limit | 1,714 s | 11,649 s | 3,916 s | 3,070 s | 2,724 s | 725 s |
+| f04c8c5, comparator, arrays and drivers drawn | 1,828 s | 12,259 s | 4,018 s | 3,088 s | 2,971 s | 791 s |
+| 9614242, offset windows and trapezoidal rule, model on the nominal sample only | 1,637 s | 10,985 s | 3,516 s | 3,263 s | 2,178 s | 798 s |
 
 ## Order of the work
 
-The tests run beside the sign-off of the comparator rather than before it. The two mismatch samples of the converter come last among the long runs, because their own row follows every locked row, so the converter's wall time sets the end of the spec rows.
+The tests run beside the sign-off rather than before it. The configurations run one after the other, the array's, the comparator's, the converter's and the switch driver's, and the three small ones take about 30 s of wall time together. The two mismatch samples of the converter come last among the long runs, because their own row follows every locked row, so the converter's wall time sets the end of the spec rows.

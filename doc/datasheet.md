@@ -42,7 +42,7 @@ A frame is 20 clock cycles. Edges are counted from the rising edge that starts t
 | falling 10 to 19 | comparator strobed, one bit each |
 | rising 11 to 19, then rising 0 | decision captured, next trial set |
 
-The input must be settled during tracking, up to rising edge 9. Tracking takes 4.5 us, and the sampling path delays the input by about 65 ns at tt and 360 ns at ss_cold (group delay of the sample path in the model's characterisation of the CI run). A delay that hardly moves with the input level only shifts the sampling instant. When en falls, the frame in progress completes with its done pulse and the macro then tracks until en rises. code stays 0 and done stays low until cal_done.
+The input must be settled during tracking, up to rising edge 9. Tracking takes 4.5 us, and the sampling path delays the input by about 65 ns at tt and 345 ns at ss_cold (group delay of the sample path in the model's characterisation of the CI run). A delay that hardly moves with the input level only shifts the sampling instant. When en falls, the frame in progress completes with its done pulse and the macro then tracks until en rises. code stays 0 and done stays low until cal_done.
 
 ## Calibration
 
@@ -58,31 +58,32 @@ Code N covers v(vinp) - v(vinn) from -VREF/2 + N × VREF/1024 to one LSB above, 
 
 ## Results
 
-Figures are from the CI run on a clean clone of commit a568fce (`.ci/run`). Transistor rows run at the five corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 105 C), ff_hot (1.32 V, 105 C) and ff_hot_low (1.08 V, 105 C), with the passives at their matching extremes.
+Figures are from the CI run on a clean clone of commit 9614242 (`.ci/run`). Transistor rows run at the five corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 105 C), ff_hot (1.32 V, 105 C) and ff_hot_low (1.08 V, 105 C), with the passives at their matching extremes.
 
 | Figure | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Residual offset after calibration, 16 samples a corner | at most 2 mV | 0.86 mV | ff_hot | transistors, comparator alone |
-| Untrimmed offset | reported | 7.50 mV | ff_hot_low | transistors, comparator alone |
+| Residual offset after calibration, 16 samples a corner | at most 2 mV | 0.92 mV | ff_hot | transistors, comparator alone |
+| Untrimmed offset | reported | 6.31 mV | ff_hot_low | transistors, comparator alone |
 | Comparator noise, rms, estimate from .noise | at most 350 uV | 115 uV | ff_hot_low | transistors, comparator alone |
-| Decision time at 1 mV overdrive | at most 20 ns | 1.83 ns | ss_hot | transistors, comparator alone |
-| Code error of four DC inputs after calibration | at most 2 LSB | 1 LSB | ff_hot, ff_hot_low | transistors |
+| Decision time at 1 mV overdrive | at most 20 ns | 2.03 ns | ss_hot | transistors, comparator alone |
+| Code error of four DC inputs after calibration | at most 2 LSB | 1 LSB | every corner | transistors |
 | Cycles from reset release to cal_done | at most 40 | 29 | every corner | transistors |
 | Outputs before cal_done | none | none | every corner | transistors |
-| Power from VDD and VREF at 100 kS/s | at most 100 uW | 80.2 uW | tt | transistors, sequencer not included |
+| Power from VDD and VREF at 100 kS/s | at most 100 uW | 80.3 uW | tt | transistors, sequencer not included |
 | Model's noise-free codes against transistor codes | at most 1 LSB | 0 LSB | every corner | model and transistors |
-| DNL, ramp histogram, 5 samples a corner | at most 0.8 LSB | 0.35 LSB | ff_hot | model |
-| INL, ramp histogram, 5 samples a corner | stretch, at most 1 LSB | 0.45 LSB | ff_hot | model |
-| SNDR at 47 kHz, 0.5 dB below full scale, 5 samples a corner | at least 57 dB (stretch 58 dB) | 59.77 dB | ff_hot_low | model |
-| DAC settling to a quarter LSB | at most 200 ns | 188.5 ns | ss_hot | transistors |
-| DAC-path noise, rms, estimate | at most 150 uV | 84.2 uV | ss_hot | transistors |
-| Change of one side's sampling time constant over 0.3 to 0.9 V | at most 3 ns | 0.589 ns | ss_cold | transistors |
-| Change of the top-plate difference over 5.5 us at code 512, full scale | at most 0.3 mV | 0.229 mV | ff_hot_low | transistors |
-| The same over a full-scale conversion's own trial codes | reported | 0.037 mV | ff_hot_low | transistors |
+| DNL, ramp histogram, 5 samples a corner | at most 0.8 LSB | 0.32 LSB | ff_hot | model |
+| INL, ramp histogram, 5 samples a corner | stretch, at most 1 LSB | 0.47 LSB | ss_hot | model |
+| SNDR at 47 kHz, 0.5 dB below full scale, 5 samples a corner | at least 57 dB (stretch 58 dB) | 59.79 dB | ff_hot_low | model |
+| DAC settling to a quarter LSB | at most 200 ns | 192.5 ns | ss_hot | transistors |
+| DAC-path noise, rms, estimate | at most 150 uV | 83.9 uV | ss_hot | transistors |
+| Change of one side's sampling time constant over 0.3 to 0.9 V | at most 3 ns | 0.603 ns | ss_cold | transistors |
+| Change of the top-plate difference over 5.5 us at code 512, full scale | at most 0.3 mV | 0.253 mV | ff_hot_low | transistors |
+| The same over a full-scale conversion's own trial codes | reported | 0.040 mV | ff_hot_low | transistors |
+| VDD ripple at 100 MHz on the preamp output difference, input referred | at most 0.15% | 0.0209% | ff_hot_low | transistors, comparator alone |
 | Sequencer setup and hold slack, 5% derate | at least 0 ns | 0.199 ns (hold, fast) | slow and fast | flow |
 | Sequencer power at 2 MHz | at most 10 uW | 8.28 uW | typical library | flow |
 
-Best model figures are at the cold and typical corners (60.5 dB and 60.2 dB of SNDR). The fast hot corners lose about 0.5 dB, part of it to the leakage of the held top plates, which the model takes from a dc sweep of the plate difference.
+Best model figures are at the cold and typical corners (60.4 dB and 60.2 dB of SNDR). The fast hot corners lose about 0.5 dB, part of it to the leakage of the held top plates, which the model takes from a dc sweep of the plate difference.
 
 ![DNL and INL at tt](dnl_inl.png)
 
@@ -95,9 +96,9 @@ The histogram of 32 conversions a code has its own scatter of about 0.1 LSB rms,
 | Part | Supply | Power at tt | Source |
 |---|---|---|---|
 | Two ladders | VREF | 66.7 uW (55.7 uA at 1.197 V at the pin) | transistors |
-| Comparator, switch drivers, switches | VDD | 13.5 uW | transistors |
+| Comparator, switch drivers, switches | VDD | 13.6 uW | transistors |
 | Sequencer at 2 MHz | VDD | 8.28 uW | flow, typical library, activity of 20 conversion frames |
-| Total | | 88.5 uW, limit 100 uW | |
+| Total | | 88.6 uW, limit 100 uW | |
 
 The transistor figure is the mean over whole frames of the converter bench at tt. The sequencer runs in ngspice as logic with no supply current, so its share comes from the OpenROAD flow's power report. The power rises to 96.2 uW at ff_hot without the sequencer.
 
@@ -113,7 +114,7 @@ The comparator, the capacitor array and the switch driver are drawn, each clean 
 | Capacitor array, one side | layout/cap_dac.py | 66.55 um by 125.27 um |
 | Switch driver | layout/switch_driver.py | 3.60 um by 6.74 um |
 
-The comparator's two halves are mirror images wire for wire, and VDD ripple reaches the preamp output difference at no more than 0.021% of the input-referred signal at 100 MHz (supply bench, five corners). The array's groups match 4:2:1:1 to within 0.03% in its extracted wiring.
+The comparator's two halves are mirror images wire for wire. A VDD ripple at 100 MHz reaches the preamp output difference at 0.021% at most, referred to the input through the preamp's gain (supply bench, five corners). The array's groups match 4:2:1:1 to within 0.03% in its extracted wiring.
 
 ![Comparator layout](comparator_layout.png)
 
@@ -130,4 +131,4 @@ The macro has no feedback amplifier and no self-biased block, so it has no stabi
 
 ## Open items
 
-signoff/pending is empty in the CI run of a568fce. The ladders and multiplexers are simulated from their schematics with estimated wire loads, since they are not drawn yet, and so are the routes between blocks.
+signoff/pending is empty in the CI run of 9614242. The ladders and multiplexers are simulated from their schematics with estimated wire loads, since they are not drawn yet, and so are the routes between blocks.
