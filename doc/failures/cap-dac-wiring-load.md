@@ -19,3 +19,5 @@ Every plate line goes down to one set of collectors below the array. Lines from 
 | odd | 53.5 fF | 26.0 fF |
 
 The settling row is now 193.0 ns at ss_hot. The remaining 4.5 ns over the schematic is the wiring that the estimates left out: about 50 fF of each side's plates to ground (the plates' own area and edges, 1.4 fF a unit, and the lines under the dummies) and the buses' wiring inside the cell, which now adds to the 20 fF estimate of their undrawn route from the multiplexer. The group ratio error stayed below 0.03% throughout.
+
+The same wiring moved the tracking row from 0.589 to 0.605 ns at ss_cold (`signoff sim signoff/sar_adc.toml tracking --corner ss_cold`), and the CI run of 9614242 gave 0.603 ns against its 3 ns limit.
