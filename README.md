@@ -267,7 +267,7 @@ The bench places its inputs from the 1.2 V source, so with the lower reference a
 | `make linearity-long` | the linearity bench at tt with 256 conversions per code and a 16384-point sine, on two mismatch samples |
 | `make plots` | the datasheet's plots from a whole run in build/signoff/sar_adc |
 
-make installs requirements.txt into build/venv on first use. The sequencer runs inside ngspice through d_cosim. `make sequencer` builds it from source with `ngspice vlnggen` (Verilator) into build/rtl, and nothing built is committed. `make converter` runs the converter bench with its two mismatch samples, so it starts three converter runs, the nominal one with its block characterisation beside its transient. On a fresh clone of commit 9614242, with nothing else running, it installed the packages, built the sequencer and the three layouts, printed the codes 99, 901, 400 and 651 with code_error_lsb = 1 and exited 0 after 495 s.
+make installs requirements.txt into build/venv on first use. The sequencer runs inside ngspice through d_cosim. `make sequencer` builds it from source with `ngspice vlnggen` (Verilator) into build/rtl, and nothing built is committed. `make converter` runs the converter bench with its two mismatch samples, so it starts three converter runs, the nominal one with its block characterisation beside its transient. On a fresh clone of commit 9614242 it installed the packages, built the sequencer and the three layouts, printed the codes 99, 901, 400 and 651 with code_error_lsb = 1 and exited 0 after 495 s.
 
 ## Tools
 
