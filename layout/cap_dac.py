@@ -3,7 +3,8 @@ from pathlib import Path
 
 import gdstk
 
-from kit import CONT, METAL, NWELL, PIN, POLY, TOPMETAL1, TOPVIA1, VIA, cell_name, draw_kit_cells, rectangle, write
+from kit import (CONT, METAL, NWELL, PIN, POLY, TIES, TOPMETAL1, TOPVIA1, VIA, cell_name, draw_kit_cells, mos,
+                 rectangle, write)
 
 # DEVICE TABLE
 # Sizes in um and nets as in spice/cap_dac.sp: kind, width, length, drain, gate, source.
@@ -80,11 +81,8 @@ def topvia(x, y):
 # KIT DEVICES
 def request(entry, kind):
     if entry == "tap":
-        if kind == "nmos":
-            return "ptap1", {"w": "0.78u", "l": "0.78u"}
-        return "ntap1", {"w": "1u", "l": "1u"}
-    device_kind, width, length = MOS[entry][:3]
-    return device_kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": 1}
+        return TIES[kind]
+    return mos(*MOS[entry][:3])
 
 
 def boxes(cell, layer):

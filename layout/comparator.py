@@ -4,7 +4,8 @@ from pathlib import Path
 
 import gdstk
 
-from kit import CONT, METAL, NWELL, PIN, POLY, TEXT, TOPMETAL1, TOPVIA1, VIA, cell_name, draw_kit_cells, rectangle, write
+from kit import (CONT, METAL, NWELL, PIN, POLY, TEXT, TIES, TOPMETAL1, TOPVIA1, VIA, cell_name, draw_kit_cells, mos,
+                 rectangle, write)
 
 # DEVICE TABLE
 # Sizes in um and nets as in spice/comparator.sp and its blocks, flattened.
@@ -229,10 +230,6 @@ def cut(level, x, y):
 
 
 # KIT DEVICES
-def mos_parameters(kind, width, length, fingers):
-    return kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers}
-
-
 # MOS WIRING
 # Local frame of the kit's cell: strips of contacts every l + 0.38 um, gates between them.
 # Gates join in a poly bar above the active, sources in a Metal1 bar below it,
@@ -298,15 +295,14 @@ def row_devices(rows):
         placed = []
         for entry in entries:
             if entry == "tap":
-                pcell = "ptap1" if kind == "nmos" else "ntap1"
-                parameters = {"w": "0.78u", "l": "0.78u"} if kind == "nmos" else {"w": "1u", "l": "1u"}
+                pcell, parameters = TIES[kind]
                 placed.append(("tap", pcell, parameters, None))
                 continue
             device_kind, width, length, fingers, drain, gate, source = MOS[entry]
             count = units(entry, rows)
             each = max(fingers // count, 1)
             frame = mos_frame(width / count, length, each, drain, gate, source)
-            pcell, parameters = mos_parameters(device_kind, width / count, length, each)
+            pcell, parameters = mos(device_kind, width / count, length, each)
             placed.append((entry, pcell, parameters, frame))
         yield kind, flipped, mirrored, placed
 

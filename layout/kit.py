@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 
 # LAYERS
-ACTIV, PSD, POLY, CONT, NWELL = (1, 0), (14, 0), (5, 0), (6, 0), (31, 0)
+PSD, POLY, CONT, NWELL = (14, 0), (5, 0), (6, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
@@ -25,6 +25,15 @@ def rectangle(cell, layer, x0, y0, x1, y1):
 
 
 # KIT DEVICES
+# The kit's NWell tie needs a width of 1 um (NBL.a).
+TIES = {"nmos": ("ptap1", {"w": "0.78u", "l": "0.78u"}), "pmos": ("ntap1", {"w": "1u", "l": "1u"})}
+
+
+def mos(kind, width, length, fingers=1):
+    """PCell request of a MOS of total width and length in um."""
+    return kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers}
+
+
 def cell_name(pcell, parameters):
     text = "_".join(f"{key}{value}" for key, value in sorted(parameters.items()))
     return f"{pcell}_{text}".replace(".", "p")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import gdstk
 
-from kit import CONT, METAL, NWELL, PIN, POLY, PSD, VIA, cell_name, draw_kit_cells, rectangle, write
+from kit import CONT, METAL, NWELL, PIN, POLY, PSD, TIES, VIA, cell_name, draw_kit_cells, mos, rectangle, write
 
 # DEVICE TABLE
 # Sizes in um as in spice/switch_driver.sp: kind, width, length, gate, drain.
@@ -47,8 +47,7 @@ def pin(net, layer, x0, y0, x1, y1):
 
 # KIT DEVICES
 def mos_request(name):
-    kind, width, length, _, _ = MOS[name]
-    return kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": 1}
+    return mos(*MOS[name][:3])
 
 
 def main():
@@ -59,8 +58,7 @@ def main():
     for name in MOS:
         pcell, parameters = mos_request(name)
         requests[cell_name(pcell, parameters)] = (pcell, parameters)
-    ptap = ("ptap1", {"w": "0.78u", "l": "0.78u"})
-    ntap = ("ntap1", {"w": "1u", "l": "1u"})
+    ptap, ntap = TIES["nmos"], TIES["pmos"]
     for pcell, parameters in (ptap, ntap):
         requests[cell_name(pcell, parameters)] = (pcell, parameters)
     cells = draw_kit_cells(requests, output, "switch_driver_devices")
