@@ -412,3 +412,9 @@ Figures are from the CI run of a568fce unless a row names another run.
        the arrays and the switch drivers drawn, printed at the end of `.ci/run`, with every
        row, corner, sample and fault run (1,714 s and 11,649 CPU s for a568fce). The
        README keeps the CPU table by bench.
+   * - 39
+     - A trim code found cold overcorrects hot, since its weight follows temperature, so the
+       2 mV residual fails.
+     - minor
+     - Release rst_n again once the temperature moves, as the datasheet says.
+     - Datasheet, Calibration. No bench holds a code across temperature.

@@ -1,6 +1,6 @@
 # sar_adc
 
-sar_adc is a 10-bit, 100 kS/s fully differential SAR ADC hard macro on IHP SG13G2, built from sg13_lv devices for 1.08 to 1.32 V and -20 to 105 C. It digitises the on-die temperature and supply sensors of an SoC for its power manager. The comparator trims its own offset at power-up, and no code leaves the macro before cal_done.
+sar_adc is a 10-bit, 100 kS/s fully differential SAR ADC hard macro on IHP SG13G2, built from sg13_lv devices for 1.08 to 1.32 V and -20 to 105 C. It digitises the on-die temperature and supply sensors of an SoC for its power manager. The comparator trims its own offset at each reset release and holds that trim until the next one, and no code leaves the macro before cal_done.
 
 The DAC is hybrid. A 256-unit rppd ladder on each side gives the coarse taps, and both sides move together for the first seven bits. A binary cap_cmim array on each side (groups of 4, 2, 1 and 1 units of 74 fF) samples the input on its bottom plates and makes the fine steps. Bits 8 and 10 move only the positive array and bit 9 only the negative one, which saves the ladder taps and switches of a symmetric scheme. During sampling the top plates are reset through a T-switch to the 0.75 V ladder tap.
 
@@ -170,7 +170,7 @@ Figures are from the CI run (`.ci/run`, which calls `make check`) on a clean clo
 
 | Row | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
-| Residual offset after calibration, 16 samples a corner | at most 2 mV | 0.92 mV | ff_hot | 54% | extracted comparator |
+| Residual offset after calibration at the temperature and supply of the calibration, 16 samples a corner | at most 2 mV | 0.92 mV | ff_hot | 54% | extracted comparator |
 | Untrimmed offset, beside the residual | reported | 6.31 mV | ff_hot_low | | extracted comparator |
 | Comparator noise, rms, estimate from .noise | at most 350 uV | 115 uV | ff_hot_low | 67% | extracted comparator |
 | Decision time at 1 mV overdrive | at most 20 ns | 2.03 ns | ss_hot | 90% | extracted comparator |

@@ -46,7 +46,7 @@ The input must be settled during tracking, up to rising edge 9. Tracking takes 4
 
 ## Calibration
 
-At reset release the two-flop synchroniser starts the trim search. Both arrays stay on code 512 with the sample switches open, so the comparator sees its own offset only. Each of the five trim bits takes four cycles, MSB first: reset the top plates with the trial bit set, open the reset, strobe, keep the bit on comp = 1. The last two bits take the majority of three strobes. The search ends just below zero, so one half-step trim unit is switched in from cal_done on, which puts zero offset mid-step.
+At reset release the two-flop synchroniser starts the trim search. Both arrays stay on code 512 with the sample switches open, so the comparator sees its own offset only. Each of the five trim bits takes four cycles, MSB first: reset the top plates with the trial bit set, open the reset, strobe, keep the bit on comp = 1. The last two bits take the majority of three strobes. The search ends just below zero, so one half-step trim unit is switched in from cal_done on, which puts zero offset mid-step. The trim code is held until the next reset release. Its weight follows temperature while the input pair's offset does not, so the residual offset is within 2 mV only at the temperature and supply of the calibration. A die calibrated at -20 C and then converting at 105 C on slow transistors fails the 2 mV limit, so release rst_n again once the die temperature has moved.
 
 ![Trim search](trim_search.png)
 
@@ -62,7 +62,7 @@ Figures are from the CI run on a clean clone of commit 9614242 (`.ci/run`). Tran
 
 | Figure | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Residual offset after calibration, 16 samples a corner | at most 2 mV | 0.92 mV | ff_hot | transistors, comparator alone |
+| Residual offset after calibration at the temperature and supply of the calibration, 16 samples a corner | at most 2 mV | 0.92 mV | ff_hot | transistors, comparator alone |
 | Untrimmed offset | reported | 6.31 mV | ff_hot_low | transistors, comparator alone |
 | Comparator noise, rms, estimate from .noise | at most 350 uV | 115 uV | ff_hot_low | transistors, comparator alone |
 | Decision time at 1 mV overdrive | at most 20 ns | 2.03 ns | ss_hot | transistors, comparator alone |
